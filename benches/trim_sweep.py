@@ -1,0 +1,23 @@
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import benchlib, measure
+
+
+def main():
+    run = benchlib.Run()
+    periods = benchlib.free_run_periods(run, list(range(32)))
+    figures = measure.trim_figures(periods, benchlib.UNTRIMMED_CODE)
+    for code, value in enumerate(periods):
+        print(f"period_{code}_ns = {value:.4f}")
+    for name in ("step_max_pct", "step_min_pct", "span_pct"):
+        print(f"{name} = {figures[name]:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (benchlib.BenchError, ValueError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

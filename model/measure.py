@@ -1,0 +1,195 @@
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+def read_wrdata(path, ncols):
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: no such file")
+
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != ncols:
+            raise ValueError(f"{path}:{number}: {len(fields)} columns, expected {ncols}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise ValueError(f"{path}:{number}: non-numeric field in {line.strip()!r}") from None
+        if not all(math.isfinite(value) for value in row):
+            raise ValueError(f"{path}:{number}: non-finite value in {line.strip()!r}")
+        rows.append(row)
+
+    if not rows:
+        raise ValueError(f"{path}: no data")
+    return np.array(rows)
+
+
+def _record(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape:
+        raise ValueError("time and value arrays differ in shape")
+    if t.size < 2:
+        raise ValueError("fewer than two samples")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("non-finite sample")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("time is not strictly increasing")
+    return t, v
+
+
+def _increasing(times, name):
+    times = np.asarray(times, dtype=float)
+    if times.ndim != 1 or not np.all(np.isfinite(times)):
+        raise ValueError(f"{name} must be a list of finite times")
+    if np.any(np.diff(times) < 0):
+        raise ValueError(f"{name} are not in time order")
+    return times
+
+
+def crossings(t, v, level, edge):
+    t, v = _record(t, v)
+    above = v >= level
+    if edge == "rising":
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    elif edge == "falling":
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    else:
+        raise ValueError(f"edge must be 'rising' or 'falling', not {edge!r}")
+
+    t0, t1 = t[index], t[index + 1]
+    v0, v1 = v[index], v[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def photon_train(seed, count=40, spacing=(5.0, 80.0), start=50.0):
+    low, high = spacing
+    if count < 1 or not 0 < low <= high:
+        raise ValueError(f"bad train: count {count}, spacing {spacing}")
+    gaps = np.random.default_rng(seed).uniform(low, high, count - 1)
+    return start + np.concatenate(([0.0], np.cumsum(gaps)))
+
+
+def schedule(photons, dead_time, guard=2.0):
+    if not dead_time > 0:
+        raise ValueError(f"dead time must be positive, got {dead_time}")
+    if not guard >= 0:
+        raise ValueError(f"guard must not be negative, got {guard}")
+    photons = _increasing(photons, "photons")
+
+    times = []
+    counted = []
+    rearm = -math.inf
+    delay = 0.0
+    for photon in photons:
+        # a move delays the rest of the train by the same amount, so order and spacing are kept
+        time = photon + delay
+        if abs(time - rearm) <= guard:
+            moved = rearm + guard + 0.5
+            delay += moved - time
+            time = moved
+
+        armed = time >= rearm
+        if armed:
+            rearm = time + dead_time
+        times.append(time)
+        counted.append(armed)
+
+    return np.array(times), np.array(counted, dtype=bool)
+
+
+def count_errors(times, counted, out_edges, latency=(0.0, 3.0)):
+    times = _increasing(times, "photons")
+    counted = np.asarray(counted, dtype=bool)
+    edges = _increasing(out_edges, "edges")
+    early, late = latency
+    if counted.shape != times.shape:
+        raise ValueError("photon times and counted flags differ in length")
+    if not early < late:
+        raise ValueError(f"bad latency window {latency}")
+    # an edge inside two windows could not be given to one photon
+    if np.any(np.diff(times) <= late - early):
+        raise ValueError("photon windows overlap")
+
+    mismatches = []
+    claimed = np.zeros(edges.size, dtype=bool)
+    for time, expected in zip(times, counted):
+        inside = (edges >= time + early) & (edges <= time + late)
+        claimed |= inside
+        found = int(inside.sum())
+        if found != int(expected):
+            mismatches.append(f"photon at {time:.3f} ns: {int(expected)} edge expected, {found} found")
+
+    for edge in edges[~claimed]:
+        mismatches.append(f"stray edge at {edge:.3f} ns")
+
+    return len(mismatches), mismatches
+
+
+def trim_figures(periods, untrimmed_code):
+    periods = np.asarray(periods, dtype=float)
+    if periods.shape != (32,):
+        raise ValueError(f"expected 32 periods, got shape {periods.shape}")
+    if not (np.all(np.isfinite(periods)) and np.all(periods > 0)):
+        raise ValueError("periods must be finite and positive")
+    if untrimmed_code not in range(32):
+        raise ValueError(f"untrimmed code {untrimmed_code} outside 0..31")
+
+    base = periods[int(untrimmed_code)]
+    steps = periods[:-1] - periods[1:]
+    return {
+        "step_max_pct": 100 * steps.max() / base,
+        "step_min_pct": 100 * steps.min() / base,
+        "span_pct": 100 * min(periods[0] / base - 1, 1 - periods[-1] / base),
+    }
+
+
+def period(edges, skip=1):
+    if skip < 0:
+        raise ValueError(f"skip must not be negative, got {skip}")
+    edges = _increasing(edges, "edges")[skip:]
+    if edges.size < 2:
+        raise ValueError(f"{edges.size} edges left after skipping {skip}, need two")
+    return (edges[-1] - edges[0]) / (edges.size - 1)
+
+
+def settle_time(t, v, final, tolerance, after):
+    t, v = _record(t, v)
+    band = tolerance * abs(final)
+    if not band > 0:
+        raise ValueError("tolerance and final value must give a band wider than zero")
+
+    keep = t >= after
+    if not keep.any():
+        raise ValueError(f"record ends before {after}")
+    t, v = t[keep], v[keep]
+
+    excess = np.abs(v - final) - band
+    outside = np.flatnonzero(excess > 0)
+    if outside.size == 0:
+        return after
+    last = outside[-1]
+    if last == t.size - 1:
+        raise ValueError("waveform does not settle within the record")
+
+    # band edge between the last sample outside and the first inside
+    t0, t1 = t[last], t[last + 1]
+    e0, e1 = excess[last], excess[last + 1]
+    return t0 + e0 * (t1 - t0) / (e0 - e1)
+
+
+def mean(t, v, start, stop):
+    t, v = _record(t, v)
+    if not t[0] <= start < stop <= t[-1]:
+        raise ValueError(f"window {start}..{stop} outside record {t[0]}..{t[-1]}")
+
+    inner = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inner], [stop]))
+    values = np.concatenate(([np.interp(start, t, v)], v[inner], [np.interp(stop, t, v)]))
+    area = np.sum((values[1:] + values[:-1]) / 2 * np.diff(times))
+    return area / (stop - start)
