@@ -19,8 +19,8 @@ bpot pot 0 v = {-nlog*ln(exp(-isat/nlog) + exp(-i0*(exp(v(pos)/vslope) - 1)/nlog
 
 * avalanche latch: a photon sets it only above the latching current, and it
 * releases once the current would fall below it
-bset set 0 v = {1/(1 + exp(-min(max((v(photon) - 0.5)/0.01, -60), 60))) * 1/(1 + exp(-min(max((v(pot) - ilatch)/1u, -60), 60)))}
-brel rel 0 v = {1/(1 + exp(-min(max((ilatch - v(pot))/0.5u, -40), 40)))}
+bset set 0 v = {1/(1 + exp(-min(max((v(photon) - 0.5)/0.01, -60), 60))) * 1/(1 + exp(-min(max((v(pot) - ilatch)/0.2u, -60), 60)))}
+brel rel 0 v = {1/(1 + exp(-min(max((ilatch - v(pot))/0.1u, -60), 60)))}
 bstate 0 state i = {0.05*v(set)*(1 - v(state)) - 0.05*v(rel)*v(state)}
 cstate state 0 1p
 rstate state 0 1e9

@@ -110,6 +110,11 @@ wrdata {name}.txt v(sense) v(out) i(v.xfix.vdiode) v(xpix.xcore.phase) v(xpix.xc
     recharge = measure.crossings(t, recharge_b, half, "falling")
     phase_up = measure.crossings(t, phase, half, "rising")
     phase_down = measure.crossings(t, phase, half, "falling")
+    # the diode current also carries the recharge of its own capacitance, so only
+    # its first rise is the avalanche onset
+    if not len(onset):
+        raise BenchError("single photon: no avalanche onset")
+    onset = onset[:1]
     for label, edges in (("onset", onset), ("detection", detect), ("re-arm", rearm),
                          ("quench release", release), ("recharge", recharge)):
         if len(edges) != 1:

@@ -193,3 +193,22 @@ def mean(t, v, start, stop):
     values = np.concatenate(([np.interp(start, t, v)], v[inner], [np.interp(stop, t, v)]))
     area = np.sum((values[1:] + values[:-1]) / 2 * np.diff(times))
     return area / (stop - start)
+
+
+def quench_delay(t, current, level, before):
+    """Avalanche onset to the last fall of the diode current below level ahead of time before.
+
+    An avalanche still running at before gives before less the onset, a lower bound.
+    """
+    t, current = _record(t, current)
+    window = t <= before
+    if window.sum() < 2:
+        raise ValueError("no samples ahead of the end of the window")
+    onsets = crossings(t[window], current[window], level, "rising")
+    if onsets.size == 0:
+        raise ValueError("the diode current never rises through the level")
+    releases = crossings(t[window], current[window], level, "falling")
+    releases = releases[releases > onsets[0]]
+    if current[window][-1] >= level or releases.size == 0:
+        return before - onsets[0]
+    return releases[-1] - onsets[0]

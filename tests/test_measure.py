@@ -13,6 +13,7 @@ from model.measure import (  # noqa: E402
     mean,
     period,
     photon_train,
+    quench_delay,
     read_wrdata,
     schedule,
     settle_time,
@@ -301,3 +302,39 @@ def test_mean_window_outside_record_raises():
         mean(t, v, 30.0, 41.0)
     with pytest.raises(ValueError):
         mean(t, v, 5.0, 5.0)
+
+
+# quench delay
+
+def _avalanche(bursts, stop=40.0):
+    t = np.linspace(0.0, stop, 4001)
+    current = np.full_like(t, 1e-9)
+    for start, end in bursts:
+        current[(t >= start) & (t < end)] = 1e-3
+    return t, current
+
+
+def test_quench_delay_single_burst():
+    t, current = _avalanche([(2.0, 2.6)])
+    assert quench_delay(t, current, 10e-6, 30.0) == pytest.approx(0.6, abs=0.02)
+
+
+def test_quench_delay_takes_the_last_release():
+    t, current = _avalanche([(2.0, 2.6), (12.0, 12.3)])
+    assert quench_delay(t, current, 10e-6, 30.0) == pytest.approx(10.3, abs=0.02)
+
+
+def test_quench_delay_ignores_current_after_the_window():
+    t, current = _avalanche([(2.0, 2.6), (32.0, 33.0)])
+    assert quench_delay(t, current, 10e-6, 30.0) == pytest.approx(0.6, abs=0.02)
+
+
+def test_quench_delay_unquenched_is_a_lower_bound():
+    t, current = _avalanche([(2.0, 35.0)])
+    assert quench_delay(t, current, 10e-6, 30.0) == pytest.approx(28.0, abs=0.02)
+
+
+def test_quench_delay_without_onset_raises():
+    t, current = _avalanche([])
+    with pytest.raises(ValueError):
+        quench_delay(t, current, 10e-6, 30.0)

@@ -76,46 +76,58 @@ C {devices/lab_pin.sym} 380 600 0 1 {name=l46 sig_type=std_logic lab=PBIAS}
 C {devices/lab_pin.sym} 420 570 0 0 {name=l47 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 420 600 0 0 {name=l48 sig_type=std_logic lab=VDD}
 T {reset ramp current} 450 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 800 0 0 {name=MRSW L=0.15 W=1 nf=1 mult=1 ad="'int((1+1)/2) * 1/1 * 0.29'" pd="'2*int((1+1)/2) * (1/1 + 0.29)'" as="'int((1+2)/2) * 1/1 * 0.29'" ps="'2*int((1+2)/2) * (1/1 + 0.29)'" nrd="'0.29 / 1'" nrs="'0.29 / 1'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 830 0 0 {name=l49 sig_type=std_logic lab=RR}
-C {devices/lab_pin.sym} 380 800 0 1 {name=l50 sig_type=std_logic lab=PHASEB}
-C {devices/lab_pin.sym} 420 770 0 0 {name=l51 sig_type=std_logic lab=RA}
+C {sky130_fd_pr/pfet_01v8.sym} 400 800 0 0 {name=MRS5 L=1 W=2 nf=1 mult=1 ad="'int((1+1)/2) * 2/1 * 0.29'" pd="'2*int((1+1)/2) * (2/1 + 0.29)'" as="'int((1+2)/2) * 2/1 * 0.29'" ps="'2*int((1+2)/2) * (2/1 + 0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 830 0 0 {name=l49 sig_type=std_logic lab=RA}
+C {devices/lab_pin.sym} 380 800 0 1 {name=l50 sig_type=std_logic lab=PBIAS}
+C {devices/lab_pin.sym} 420 770 0 0 {name=l51 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 420 800 0 0 {name=l52 sig_type=std_logic lab=VDD}
-T {reset ramp switch} 450 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1000 0 0 {name=CR W=2.5 L=2.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 400 970 0 0 {name=l53 sig_type=std_logic lab=RR}
-C {devices/lab_pin.sym} 400 1030 0 0 {name=l54 sig_type=std_logic lab=VSS}
-T {reset ramp capacitor} 450 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=MRDIS L=0.15 W=0.84 nf=1 mult=1 ad="'int((1+1)/2) * 0.84/1 * 0.29'" pd="'2*int((1+1)/2) * (0.84/1 + 0.29)'" as="'int((1+2)/2) * 0.84/1 * 0.29'" ps="'2*int((1+2)/2) * (0.84/1 + 0.29)'" nrd="'0.29 / 0.84'" nrs="'0.29 / 0.84'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 1170 0 0 {name=l55 sig_type=std_logic lab=RR}
-C {devices/lab_pin.sym} 380 1200 0 1 {name=l56 sig_type=std_logic lab=PHASEB}
-C {devices/lab_pin.sym} 420 1230 0 0 {name=l57 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 420 1200 0 0 {name=l58 sig_type=std_logic lab=VSS}
-T {discharge, back at zero well within 1 ns of re-arm} 450 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1400 0 0 {name=MRIP L=0.15 W=0.84 nf=1 mult=1 ad="'int((1+1)/2) * 0.84/1 * 0.29'" pd="'2*int((1+1)/2) * (0.84/1 + 0.29)'" as="'int((1+2)/2) * 0.84/1 * 0.29'" ps="'2*int((1+2)/2) * (0.84/1 + 0.29)'" nrd="'0.29 / 0.84'" nrs="'0.29 / 0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 1430 0 0 {name=l59 sig_type=std_logic lab=RDONE}
-C {devices/lab_pin.sym} 380 1400 0 1 {name=l60 sig_type=std_logic lab=RDB}
-C {devices/lab_pin.sym} 420 1370 0 0 {name=l61 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 420 1400 0 0 {name=l62 sig_type=std_logic lab=VDD}
-T {restores the sense of the shared inverting trigger} 450 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MRIN L=0.15 W=0.42 nf=1 mult=1 ad="'int((1+1)/2) * 0.42/1 * 0.29'" pd="'2*int((1+1)/2) * (0.42/1 + 0.29)'" as="'int((1+2)/2) * 0.42/1 * 0.29'" ps="'2*int((1+2)/2) * (0.42/1 + 0.29)'" nrd="'0.29 / 0.42'" nrs="'0.29 / 0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 -30 0 0 {name=l63 sig_type=std_logic lab=RDONE}
-C {devices/lab_pin.sym} 780 0 0 1 {name=l64 sig_type=std_logic lab=RDB}
+T {reset ramp current} 450 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1000 0 0 {name=MRS6 L=1 W=2 nf=1 mult=1 ad="'int((1+1)/2) * 2/1 * 0.29'" pd="'2*int((1+1)/2) * (2/1 + 0.29)'" as="'int((1+2)/2) * 2/1 * 0.29'" ps="'2*int((1+2)/2) * (2/1 + 0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1030 0 0 {name=l53 sig_type=std_logic lab=RA}
+C {devices/lab_pin.sym} 380 1000 0 1 {name=l54 sig_type=std_logic lab=PBIAS}
+C {devices/lab_pin.sym} 420 970 0 0 {name=l55 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 420 1000 0 0 {name=l56 sig_type=std_logic lab=VDD}
+T {reset ramp current} 450 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=MRSW L=0.15 W=1 nf=1 mult=1 ad="'int((1+1)/2) * 1/1 * 0.29'" pd="'2*int((1+1)/2) * (1/1 + 0.29)'" as="'int((1+2)/2) * 1/1 * 0.29'" ps="'2*int((1+2)/2) * (1/1 + 0.29)'" nrd="'0.29 / 1'" nrs="'0.29 / 1'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1230 0 0 {name=l57 sig_type=std_logic lab=RR}
+C {devices/lab_pin.sym} 380 1200 0 1 {name=l58 sig_type=std_logic lab=PHASEB}
+C {devices/lab_pin.sym} 420 1170 0 0 {name=l59 sig_type=std_logic lab=RA}
+C {devices/lab_pin.sym} 420 1200 0 0 {name=l60 sig_type=std_logic lab=VDD}
+T {reset ramp switch} 450 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1400 0 0 {name=CR W=2.2 L=2.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 400 1370 0 0 {name=l61 sig_type=std_logic lab=RR}
+C {devices/lab_pin.sym} 400 1430 0 0 {name=l62 sig_type=std_logic lab=VSS}
+T {reset ramp capacitor, sets about 1 ns with the trigger} 450 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MRDIS L=0.15 W=0.84 nf=1 mult=1 ad="'int((1+1)/2) * 0.84/1 * 0.29'" pd="'2*int((1+1)/2) * (0.84/1 + 0.29)'" as="'int((1+2)/2) * 0.84/1 * 0.29'" ps="'2*int((1+2)/2) * (0.84/1 + 0.29)'" nrd="'0.29 / 0.84'" nrs="'0.29 / 0.84'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 -30 0 0 {name=l63 sig_type=std_logic lab=RR}
+C {devices/lab_pin.sym} 780 0 0 1 {name=l64 sig_type=std_logic lab=PHASEB}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l65 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l66 sig_type=std_logic lab=VSS}
-T {restores the sense} 850 -20 0 0 0.2 0.2 {}
-C {devices/capa.sym} 800 200 0 0 {name=CW1 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 800 170 0 0 {name=l67 sig_type=std_logic lab=PHASE}
-C {devices/lab_pin.sym} 800 230 0 0 {name=l68 sig_type=std_logic lab=VSS}
-T {wire load estimate} 850 180 0 0 0.2 0.2 {}
-C {devices/capa.sym} 800 400 0 0 {name=CW2 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 800 370 0 0 {name=l69 sig_type=std_logic lab=PHASEB}
-C {devices/lab_pin.sym} 800 430 0 0 {name=l70 sig_type=std_logic lab=VSS}
-T {wire load estimate} 850 380 0 0 0.2 0.2 {}
-C {devices/capa.sym} 800 600 0 0 {name=CW3 m=1 value=1f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 800 570 0 0 {name=l71 sig_type=std_logic lab=RR}
-C {devices/lab_pin.sym} 800 630 0 0 {name=l72 sig_type=std_logic lab=VSS}
+T {discharge, back at zero well within 1 ns of re-arm} 850 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 200 0 0 {name=MRIP L=0.15 W=0.84 nf=1 mult=1 ad="'int((1+1)/2) * 0.84/1 * 0.29'" pd="'2*int((1+1)/2) * (0.84/1 + 0.29)'" as="'int((1+2)/2) * 0.84/1 * 0.29'" ps="'2*int((1+2)/2) * (0.84/1 + 0.29)'" nrd="'0.29 / 0.84'" nrs="'0.29 / 0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 230 0 0 {name=l67 sig_type=std_logic lab=RDONE}
+C {devices/lab_pin.sym} 780 200 0 1 {name=l68 sig_type=std_logic lab=RDB}
+C {devices/lab_pin.sym} 820 170 0 0 {name=l69 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 820 200 0 0 {name=l70 sig_type=std_logic lab=VDD}
+T {restores the sense of the shared inverting trigger} 850 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=MRIN L=0.15 W=0.42 nf=1 mult=1 ad="'int((1+1)/2) * 0.42/1 * 0.29'" pd="'2*int((1+1)/2) * (0.42/1 + 0.29)'" as="'int((1+2)/2) * 0.42/1 * 0.29'" ps="'2*int((1+2)/2) * (0.42/1 + 0.29)'" nrd="'0.29 / 0.42'" nrs="'0.29 / 0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 370 0 0 {name=l71 sig_type=std_logic lab=RDONE}
+C {devices/lab_pin.sym} 780 400 0 1 {name=l72 sig_type=std_logic lab=RDB}
+C {devices/lab_pin.sym} 820 430 0 0 {name=l73 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 820 400 0 0 {name=l74 sig_type=std_logic lab=VSS}
+T {restores the sense} 850 380 0 0 0.2 0.2 {}
+C {devices/capa.sym} 800 600 0 0 {name=CW1 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 800 570 0 0 {name=l75 sig_type=std_logic lab=PHASE}
+C {devices/lab_pin.sym} 800 630 0 0 {name=l76 sig_type=std_logic lab=VSS}
 T {wire load estimate} 850 580 0 0 0.2 0.2 {}
+C {devices/capa.sym} 800 800 0 0 {name=CW2 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 800 770 0 0 {name=l77 sig_type=std_logic lab=PHASEB}
+C {devices/lab_pin.sym} 800 830 0 0 {name=l78 sig_type=std_logic lab=VSS}
+T {wire load estimate} 850 780 0 0 0.2 0.2 {}
+C {devices/capa.sym} 800 1000 0 0 {name=CW3 m=1 value=1f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 800 970 0 0 {name=l79 sig_type=std_logic lab=RR}
+C {devices/lab_pin.sym} 800 1030 0 0 {name=l80 sig_type=std_logic lab=VSS}
+T {wire load estimate} 850 980 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -300 40 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -300 80 0 0 {name=p3 lab=PBIAS}
