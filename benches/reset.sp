@@ -22,10 +22,12 @@ meas tran release when v(xpix.xcore.xsense.q)={vdd/2} fall=1 td=101n
 let reset_ns = (sense_high - recharge_on)*1e9
 let reset_pulse_ns = (recharge_off - recharge_on)*1e9
 let window_ns = (recharge_off - release)*1e9
+let dead_time_ns = (recharge_off - 100n)*1e9
 let start_mv = sense_low*1e3
 echo "reset_ns = $&reset_ns"
 echo "sense_at_recharge_mv = $&start_mv"
 echo "reset_pulse_ns = $&reset_pulse_ns"
 echo "window_ns = $&window_ns"
+echo "dead_time_ns = $&dead_time_ns"
 .endc
 .end

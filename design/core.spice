@@ -6,8 +6,8 @@
 xsense VDD VSS SENSE INJ PHASE PHASEB DET OUT sense_quench
 
 * hold-off ramp, its trim current and trip
-xtrim VDD VSS PBIAS GATEB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 RAMP trim_dac
-xhold VDD VSS PBIAS NBIAS DET PHASEB GATEB RAMP CMPB holdoff
+xtrim VDD VSS PBIAS GATEB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 RAMP VREF trim_dac
+xhold VDD VSS PBIAS NBIAS DET PHASEB GATEB RAMP VREF CMPB holdoff
 xhold_trigger VDD VSS CMPB TRIP schmitt
 
 * recharge phase and reset ramp

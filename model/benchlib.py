@@ -8,7 +8,7 @@ import numpy as np
 from model import measure
 
 ROOT = Path(__file__).resolve().parent.parent
-UNTRIMMED_CODE = 10
+UNTRIMMED_CODE = 11
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -102,7 +102,12 @@ wrdata {name}.txt v(sense) v(out) i(v.xfix.vdiode) v(xpix.xcore.phase) v(xpix.xc
     t = data[:, 0] * 1e9
     sense, out, diode = data[:, 1], data[:, 3], data[:, 5]
     phase, quench, recharge_b = data[:, 7], data[:, 9], data[:, 11]
+    # the operating point can leave the phase latch set, which clears itself within
+    # a few ns, so only edges after the photon count
     half = vdd_value / 2
+    after = t > 100.0
+    t, sense, out, diode = t[after], sense[after], out[after], diode[after]
+    phase, quench, recharge_b = phase[after], quench[after], recharge_b[after]
     onset = measure.crossings(t, diode, 10e-6, "rising")
     detect = measure.crossings(t, out, half, "rising")
     rearm = measure.crossings(t, recharge_b, half, "rising")
@@ -146,3 +151,26 @@ def free_run_periods(run, codes, vdd=None, temp=None, name="sweep", stop_ns=200.
             raise BenchError(f"code {code}: {len(edges)} output edges in {stop_ns} ns, the loop does not free-run")
         periods.append(measure.period(edges, skip=2))
     return periods
+
+
+def dead_times(run, codes, vdd=None, temp=None, name="dead", photon_ns=20.0, stop_ns=75.0):
+    """Single-photon dead time, avalanche onset to the end of the recharge, at each code."""
+    vdd_value = run.vdd if vdd is None else vdd
+    lines = [photon_source([photon_ns]), ".control", "save i(v.xfix.vdiode) v(xpix.xcore.xsense.rchb)"]
+    for code in codes:
+        lines += [f"alterparam code={code}", "reset", f"tran 20p {stop_ns}n",
+                  f"wrdata {name}_{code}.txt i(v.xfix.vdiode) v(xpix.xcore.xsense.rchb)", "destroy all"]
+    lines.append(".endc")
+    deck = run.deck(name, "\n".join(lines), vdd=vdd, temp=temp, code=codes[0])
+    run.simulate(deck, [f"{name}_{code}.txt" for code in codes])
+    values = []
+    for code in codes:
+        data = measure.read_wrdata(run.dir / f"{name}_{code}.txt", 4)
+        after = data[:, 0] * 1e9 > photon_ns
+        t = data[after, 0] * 1e9
+        onset = measure.crossings(t, data[after, 1], 10e-6, "rising")
+        rearm = measure.crossings(t, data[after, 3], vdd_value / 2, "rising")
+        if not len(onset) or len(rearm) != 1:
+            raise BenchError(f"code {code}: {len(onset)} onsets and {len(rearm)} re-arms in {stop_ns} ns")
+        values.append(rearm[0] - onset[0])
+    return values

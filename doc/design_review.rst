@@ -1,0 +1,123 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and who worked concrete cases through it. A second reading of the plan and the specification followed. Each finding below names its failing case, the fix taken in the design and the test or run that now covers it. Runs are named as the sign-off command makes them (``signoff run signoff/snipad.toml``, or ``signoff sim signoff/snipad.toml BENCH``), and every figure comes from the schematic.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A 100 kOhm Rq feeds up to 23 uA at ff_hot, above the 10 uA latching current, so an avalanche never ends and Mr fights it at recharge.
+     - serious
+     - Rq is four 80 um res_high_po segments (about 300 kOhm, under 8 uA at every corner). MQ clamps the node to about 3 mV in mid hold-off.
+     - quench bench at every corner (rows quench_delay and quench_clamp, hold_ua printed); hazards bench, photon in mid hold-off
+   * - R2
+     - An untrimmed recharge pulse of 2.1 to 2.4 ns at ss_cold lets a counted photon land on a released MQ and latch.
+     - serious
+     - The reset ramp is about 0.9 ns at tt, and MQ release to re-arm is 1.1 ns at tt and 1.4 ns at ss_cold. MR waits for the MQ gate through the recharge gate.
+     - hazards bench at every corner (rows rearm_window and reset_pulse), photons 2.05 ns before and after re-arm
+   * - R3
+     - A photon 0.2 ns into the recharge at ss_cold can leave det high at re-arm, and the pixel stays clamped.
+     - serious
+     - A recharge phase latch discharges the hold-off ramp for the whole phase. If det is still high when the phase ends, MQ clamps again and the ramp starts again.
+     - hazards bench: the photon 0.2 ns into the recharge, and a recharge held down by a bench sink, each followed by a photon 10 ns after the last re-arm that must count
+   * - R4
+     - The trim step was judged on a favourable base.
+     - serious
+     - Every step and the span are divided by the dead time at the untrimmed code (see S2 below).
+     - tests/test_measure.py, synthetic table 1.3 + 19.7 x 1.36/(1 + 0.036 k) ns (4.43% on the untrimmed base); trim_sweep bench
+   * - R5
+     - The kit's resistor and capacitor corners put the untrimmed dead time outside the trim reach.
+     - serious
+     - The hold-off goes as Rref x Ch, so its spread is that of res_high_po and the MIM capacitor, and mobility does not enter it. Code 11 is the untrimmed code.
+     - trim_sweep bench at ss_cold and ff_hot; the table in README.md
+   * - R6
+     - res_high_po against mobility moves the hold-off by 10% over temperature, and a VDD-referenced trip adds 10% over supply.
+     - serious
+     - The trip level is the unit current in a res_high_po reference and the ramp current is the same unit times the code, so the hold-off is a ratio of mirrored currents times Rref x Ch. The bias resistor is mostly n+ diffusion.
+     - reset bench at tt over 0 and 70 C and over 1.62 and 1.98 V (README.md); trim bench at the four supply and temperature extremes of every corner
+   * - R7
+     - The hold-off trip lasted 0.1 to 0.2 ns at ff_hot, shorter than the reset hand-over.
+     - moderate
+     - The trip sets the recharge phase latch, which holds the phase until the reset ramp ends it.
+     - count bench at ff_hot; hazards bench
+   * - R8
+     - The free-run offset varies from -0.1 to +0.3 ns and the search assumed it constant.
+     - moderate
+     - The trim bench measures the offset on this process and sample at 27 C and 1.8 V and adds it to the search target.
+     - trim bench, free_run_offset_ns and target_ticks printed for every run
+   * - R9
+     - Keeping a bit while the count is at or above the target rounds up every time.
+     - moderate
+     - A sixth trial measures the next code up and keeps the nearer.
+     - tests/test_trim_search.py, targets 270 and 264 where the next code is nearer
+   * - R10
+     - Switched-off DAC units change the ramp node capacitance with the code.
+     - moderate
+     - Every group is steered to the ramp or to VSS. The steering switches are sized in proportion to their group, so the charge on a group's drain scales with its current and the time it costs does not depend on the code.
+     - trim_sweep bench, step_min_pct and span_pct
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The hold-off ramp was cleared only when det fell, so a failed recharge left the pixel clamped for good.
+     - serious
+     - The recharge phase latch (set by the trip level, cleared by the reset ramp) discharges the hold-off ramp through the whole phase, whatever det does.
+     - hazards bench case with the recharge held down, followed by a photon that must count
+   * - S2
+     - Steps divided by the longer code of their pair hid a miss of the 4% limit.
+     - serious
+     - Steps and span share the untrimmed base. The base current is 33 units and the trip reference falls by a quarter unit a code step, which cancels the fixed part of the dead time, so the law is close to a pure 1/(33 + k).
+     - trim_sweep bench (rows trim_step, trim_span and their mismatch rows); tests/test_measure.py
+
+Design changes found on the way
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Switching the common source of the trim units kicked PBIAS by 0.2 V and starved the ramp.
+     - serious
+     - The units conduct all the time and are steered at their drains (doc/notes/trim-dac-supply-switch.md).
+     - quench and trim_sweep benches
+   * - D2
+     - The PMOS threshold of the kit near 1 V leaves a PMOS comparator pair no headroom at 1.62 V.
+     - serious
+     - Low-threshold NMOS pair, idle output held low, skewed second stage (doc/notes/holdoff-comparator.md).
+     - trim bench at ss_cold
+   * - D3
+     - A tenfold MQ length moves the quench delay by only 0.15 ns, because the diode quenches passively through Rq.
+     - moderate
+     - The clamp level is held to its 5 mV budget by the row quench_clamp, which catches the fault (doc/notes/quench-fault.md).
+     - faults long_quench and long_quench_clamp
+   * - D4
+     - Free-running periods vary by about 0.4 ns from cycle to cycle, because each cycle kicks the gate lines that the hold-off current mirrors.
+     - moderate
+     - The trim steps are taken from single-photon dead times. The search still runs on the free-running loop, as production trim does. The gate-line kick is open.
+     - trim_sweep bench; signoff/pending

@@ -12,4 +12,4 @@ The pull-up first had its gate on NBIAS, so that it would nearly turn off once t
 
 ## Decoupling against settling
 
-Each plate of the PBIAS decoupling capacitor also slows the settling after start-up, because the multiplier recovers from the injector's overshoot with a time constant set by that capacitance and the M3 transconductance, lengthened by the loop gain. With 6.4 pF the kick from the switched consumer sources was 5 mV, but the current took 3.7 us to come within 2% at ss_cold. The capacitor is 3.2 pF (two 28 um by 28 um plates), which settles in 0.96 us at ss_cold and lets a 10 mV kick through.
+Each plate of a PBIAS decoupling capacitor also slows the settling after start-up, because the multiplier recovers from the injector's overshoot with a time constant set by that capacitance and the M3 transconductance, lengthened by the loop gain. With 6.4 pF the current took 3.7 us to come within 2% at ss_cold, and 3.2 pF took 0.96 us. The capacitor was meant to hold the kick from consumer sources switched at their common source. The trim units now conduct all the time and are steered at their drains, so PBIAS sees no such kick, and the capacitor was removed. The gate capacitance of the 85 unit sources on PBIAS (about 2.5 pF) now sets the settling, which the startup bench measures.
