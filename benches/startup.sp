@@ -14,8 +14,8 @@ xfix vdd sense out t4 t3 t2 t1 t0 inj photon fixture
 vph photon 0 0
 
 .control
-save v(vdd) v(sense) v(out) v(xpix.xcore.xhold.vref)
+save v(vdd) v(sense) v(out) v(xpix.xcore.vref)
 tran 5n 15u 0 5n uic
-wrdata startup.txt v(vdd) v(sense) v(out) v(xpix.xcore.xhold.vref)
+wrdata startup.txt v(vdd) v(sense) v(out) v(xpix.xcore.vref)
 .endc
 .end
