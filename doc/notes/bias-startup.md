@@ -12,4 +12,4 @@ The pull-up first had its gate on NBIAS, so that it would nearly turn off once t
 
 ## Decoupling against settling
 
-Each plate of a PBIAS decoupling capacitor also slows the settling after start-up, because the multiplier recovers from the injector's overshoot with a time constant set by that capacitance and the M3 transconductance, lengthened by the loop gain. With 6.4 pF the current took 3.7 us to come within 2% at ss_cold, and 3.2 pF took 0.96 us. The capacitor was meant to hold the kick from consumer sources switched at their common source. The trim units now conduct all the time and are steered at their drains, so PBIAS sees no such kick, and the capacitor was removed. The gate capacitance of the 85 unit sources on PBIAS (about 2.5 pF) now sets the settling, which the startup bench measures.
+Each plate of a PBIAS decoupling capacitor also slows the settling after start-up, because the multiplier recovers from the injector's overshoot with a time constant set by that capacitance and the M3 transconductance, lengthened by the loop gain. With 6.4 pF the current took 3.7 us to come within 2% at ss_cold, and 3.2 pF took 0.96 us. The capacitor was meant to hold the kick from consumer sources switched at their common source. The trim units now conduct all the time and are steered at their drains, so PBIAS sees no such kick, and the capacitor was removed. The gate capacitance of the unit sources on PBIAS (96 units at L=8 um and 62 quarter-unit devices at L=16 um, several pF) now sets the settling, which the startup bench measures.
