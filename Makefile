@@ -7,7 +7,7 @@ NETLISTS := $(patsubst design/xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist count test pytest signoff plots clean
+.PHONY: all netlist count test pytest signoff plots clean layout layout-png timestep target crossings
 
 all: count
 
@@ -32,7 +32,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
 	@for config in $(SIGNOFF_CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config > $(BUILD)/$$(basename $$config .toml).signoff.log 2>&1; status=$$?; \
@@ -45,5 +45,64 @@ signoff: netlist
 plots: count
 	cp $(BUILD)/count_tt.png doc/count_tt.png
 
+# the drawn core, and the leaves for LVS without their estimated wire loads
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LEAVES := sense_quench trim_dac holdoff reset_pulse schmitt
+LVS_NETLISTS := $(patsubst %,$(BUILD)/layout/lvs/%.spice,$(LEAVES))
+
+layout: netlist $(LVS_NETLISTS)
+	@mkdir -p $(BUILD)/layout
+	rm -f $(BUILD)/layout/*.mag $(BUILD)/layout/core.gds
+	NETLIST_DIR=$(BUILD)/xschem CORE_NETLIST=design/core.spice LAYOUT_DIR=$(BUILD)/layout \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > $(BUILD)/layout/magic.log 2>&1
+	@grep '^core.tcl:' $(BUILD)/layout/magic.log
+	@test -s $(BUILD)/layout/core.gds || { echo "no core.gds, see $(BUILD)/layout/magic.log"; exit 1; }
+
+$(BUILD)/layout/lvs/%.spice: $(BUILD)/xschem/%.spice
+	@mkdir -p $(dir $@)
+	grep -v -E '^CW[0-9]+ ' $< > $@
+
+# datasheet picture of the drawn core, committed under doc/ with this target as its generator
+layout-png: layout
+	klayout -zz -r layout/plot.py -rd gds=$(BUILD)/layout/core.gds -rd png=doc/core_layout.png
+
 clean:
 	rm -rf $(BUILD)
+
+# step checks: each timing bench at tt at its largest step and at half of it; the
+# figures are recorded in doc/notes/timestep.md
+TIMESTEP_RUNS := reset:20p:10p quench:20p:10p ramp_start:50p:25p count:100p:50p \
+  hazards:100p:50p trim_sweep:100p:50p trim:100p:50p
+
+timestep: netlist
+	@mkdir -p $(BUILD)/timestep
+	@for run in $(TIMESTEP_RUNS); do \
+	  bench=$${run%%:*}; steps=$${run#*:}; \
+	  for step in $${steps%%:*} $${steps#*:}; do \
+	    echo "$$bench at $$step"; \
+	    signoff sim signoff/snipad.toml $$bench --corner tt --samples 0 --at tstep=$$step \
+	      --out $(BUILD)/timestep/$$bench.$$step > $(BUILD)/timestep/$$bench.$$step.txt 2>&1 || exit 1; \
+	    grep -v '^row\|^Not a sign-off' $(BUILD)/timestep/$$bench.$$step.txt; \
+	  done; \
+	done
+
+# the search target: free-run offset of the untrimmed code at tt, at 27 C and 1.8 V
+target: netlist
+	signoff sim signoff/snipad.toml trim --corner tt --samples 0 --out $(BUILD)/target | tee $(BUILD)/target.txt
+	@grep -o 'free_run_offset_ns=[-0-9.]*' $(BUILD)/target.txt | head -n 1
+
+# each block's shortest bench at the crossings of benches/crossings.toml, and the
+# trim over supply and temperature with the passives against the transistors; the
+# figures are recorded in doc/notes/crossings.md
+CROSSING_CORNERS := ss_hot ss_cold_high ff_cold_low ff_hot_low ss_passives_low ff_passives_high
+CROSSING_BENCHES := bias quench reset ramp_start startup hazards
+
+CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),$(bench).$(corner))) \
+  trim.ss_passives_low trim.ff_passives_high
+
+crossings: netlist
+	@mkdir -p $(BUILD)/crossings
+	@printf '%s\n' $(CROSSING_RUNS) | xargs -P 6 -I RUN sh -c 'run=RUN; \
+	  signoff sim benches/crossings.toml $${run%%.*} --corner $${run#*.} --samples 0 \
+	    --out $(BUILD)/crossings/$$run > $(BUILD)/crossings/$$run.txt 2>&1'
+	@cat $(BUILD)/crossings/*.txt | grep '^row'

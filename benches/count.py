@@ -20,7 +20,7 @@ def main():
     body = f"""{benchlib.photon_source(times, PHOTON_WIDTH_NS)}
 .control
 save v(out) v(sense)
-tran 50p {stop:.1f}n
+tran {benchlib.tran_step()} {stop:.1f}n
 wrdata train.txt v(out) v(sense)
 .endc
 """

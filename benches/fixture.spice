@@ -1,21 +1,28 @@
 * bench fixture: the diode, its anode supply, code and injection through kit
 * inverters, and OUT into a kit buffer
 
-.subckt fixture vdd sense out t4 t3 t2 t1 t0 inj photon
+.subckt fixture vdd sense out t4 t3 t2 t1 t0 inj photon inject_stop=1
 
 * diode with anode at minus breakdown
 xdiode cathode anode photon spad
 vanode anode 0 -10.2
 vdiode sense cathode 0
 
-* code and injection from the global parameters code and inject, each through a kit
-* inverter; injection starts at 2 ns so that the operating point is the armed pixel
-vc4 c4 0 {(1 - floor(code/16)%2)*vdd}
-vc3 c3 0 {(1 - floor(code/8)%2)*vdd}
-vc2 c2 0 {(1 - floor(code/4)%2)*vdd}
-vc1 c1 0 {(1 - floor(code/2)%2)*vdd}
-vc0 c0 0 {(1 - code%2)*vdd}
-vci ci 0 pwl(0 {vdd} 2n {vdd} 2.1n {(1 - inject)*vdd})
+* code and injection through kit inverters, their levels riding the supply node;
+* injection starts at 2 ns so that the operating point is the armed pixel, and
+* stops at inject_stop
+.param bit4 = {floor(code/16)%2}
+bc4 c4 0 v = ({1 - bit4}) * v(vdd)
+.param bit3 = {floor(code/8)%2}
+bc3 c3 0 v = ({1 - bit3}) * v(vdd)
+.param bit2 = {floor(code/4)%2}
+bc2 c2 0 v = ({1 - bit2}) * v(vdd)
+.param bit1 = {floor(code/2)%2}
+bc1 c1 0 v = ({1 - bit1}) * v(vdd)
+.param bit0 = {code%2}
+bc0 c0 0 v = ({1 - bit0}) * v(vdd)
+vinjection injection 0 pwl(0 1 2n 1 2.1n {1 - inject} {inject_stop} {1 - inject} {inject_stop + 0.1n} 1)
+bci ci 0 v = v(injection) * v(vdd)
 xi4 c4 0 0 vdd vdd t4 sky130_fd_sc_hd__inv_1
 xi3 c3 0 0 vdd vdd t3 sky130_fd_sc_hd__inv_1
 xi2 c2 0 0 vdd vdd t2 sky130_fd_sc_hd__inv_1

@@ -5,7 +5,8 @@ snipad idle bench
 .include design/snipad.spice
 .include benches/spad.spice
 .include benches/fixture.spice
-.param code=10 inject=0
+.include benches/untrimmed.spice
+.param code={untrimmed_code} inject=0
 
 vdd vdd 0 {vdd}
 xpix vdd 0 sense out t4 t3 t2 t1 t0 inj snipad

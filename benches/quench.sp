@@ -5,18 +5,21 @@ snipad quench bench
 .include design/snipad.spice
 .include benches/spad.spice
 .include benches/fixture.spice
-.param code=10 inject=0
+.include benches/untrimmed.spice
+.param code={untrimmed_code} inject=0
+.param tstep=20p
+.csparam tstep={tstep}
 
 vdd vdd 0 {vdd}
 xpix vdd 0 sense out t4 t3 t2 t1 t0 inj snipad
 xfix vdd sense out t4 t3 t2 t1 t0 inj photon fixture
-vph photon 0 pwl(0 0 200n 0 200.05n 1 200.15n 1 200.2n 0 208n 0 208.05n 1 208.15n 1 208.2n 0)
+vph photon 0 pwl(0 0 30n 0 30.05n 1 30.15n 1 30.2n 0 38n 0 38.05n 1 38.15n 1 38.2n 0)
 
 .control
 save v(vdd) v(sense) i(v.xfix.vdiode) v(xpix.xcore.xsense.q)
-tran 20p 250n 150n
-meas tran clamp_v find v(sense) at=206n
-meas tran hold_a find i(v.xfix.vdiode) at=206n
+tran $&tstep 80n 20n
+meas tran clamp_v find v(sense) at=36n
+meas tran hold_a find i(v.xfix.vdiode) at=36n
 let clamp_mv = clamp_v*1e3
 let hold_ua = hold_a*1e6
 echo "clamp_mv = $&clamp_mv"

@@ -4,7 +4,10 @@ snipad reset bench
 .include design/snipad.spice
 .include benches/spad.spice
 .include benches/fixture.spice
-.param code=10 inject=0
+.include benches/untrimmed.spice
+.param code={untrimmed_code} inject=0
+.param tstep=20p
+.csparam tstep={tstep}
 
 vdd vdd 0 {vdd}
 xpix vdd 0 sense out t4 t3 t2 t1 t0 inj snipad
@@ -13,7 +16,7 @@ vph photon 0 pwl(0 0 100n 0 100.05n 1 100.15n 1 100.2n 0)
 
 .control
 save v(vdd) v(sense) v(xpix.xcore.xsense.rchb) v(xpix.xcore.xsense.q)
-tran 20p 140n 60n
+tran $&tstep 140n 60n
 meas tran recharge_on when v(xpix.xcore.xsense.rchb)={vdd/2} fall=1 td=101n
 meas tran sense_high when v(sense)={0.9*vdd} rise=1 td=101n
 meas tran sense_low find v(sense) when v(xpix.xcore.xsense.rchb)={vdd/2} fall=1 td=101n

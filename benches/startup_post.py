@@ -2,36 +2,62 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import measure
 
 RAMP_END_US = 10.0
-
-
-def armed_after(t, vdd, sense, out):
-    """Last time after the ramp at which the pixel is not armed, less the ramp end."""
-    final = vdd[-1]
-    armed = (sense > 0.9 * final) & (out < 0.1 * final)
-    if not armed[-1]:
-        raise ValueError("the pixel is not armed at the end of the record")
-    late = t >= RAMP_END_US
-    unarmed = np.flatnonzero(late & ~armed)
-    return 0.0 if unarmed.size == 0 else t[unarmed[-1] + 1] - RAMP_END_US
+BAND = 0.01
+FINAL_WINDOW_US = 1.0
+FINAL_LOOKBACK_US = 10.0
+RAMP_IDLE_V = 0.05
+LOGIC_VDD = 1.0
+INPUT_MARGIN_V = 0.1
 
 
 def main():
-    data = measure.read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "startup.txt", 8)
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    data = measure.read_wrdata(folder / "startup.txt", 16)
     t = data[:, 0] * 1e6
-    vdd, sense, out, reference = data[:, 1], data[:, 3], data[:, 5], data[:, 7]
-    final = measure.mean(t, reference, t[-1] - 1.0, t[-1])
-    bias_us = measure.settle_time(t, reference, final, 0.02, RAMP_END_US) - RAMP_END_US
-    arm_us = armed_after(t, vdd, sense, out)
+    vdd, sense, out, reference, recharge_b, ramp, code0, inject = (data[:, column] for column in range(1, 16, 2))
+    if t[-1] < RAMP_END_US + FINAL_LOOKBACK_US + 2 * FINAL_WINDOW_US:
+        raise ValueError(f"record ends at {t[-1]:.2f} us, too short for a final value")
+
+    # code and injection must ride the ramping supply
+    for name, level in (("TRIM0", code0), ("INJ", inject)):
+        if (level - vdd).max() > INPUT_MARGIN_V:
+            raise ValueError(f"{name} rises {(level - vdd).max():.3f} V above the ramping supply")
+
+    # the final reference must be still for a tenth of the band over the last 10 us
+    final = measure.steady_value(t, reference, FINAL_WINDOW_US, FINAL_LOOKBACK_US, BAND / 10)
+    bias_us = measure.settle_time(t, reference, final, BAND, RAMP_END_US) - RAMP_END_US
+
+    # armed: sense node up, OUT low, MR off and the hold-off ramp idle
+    supply = measure.steady_value(t, vdd, FINAL_WINDOW_US, FINAL_LOOKBACK_US, 1e-4)
+    armed = (sense > 0.9 * supply) & (out < 0.1 * supply) & (recharge_b > 0.9 * vdd) & (ramp < RAMP_IDLE_V)
+    arm_us = measure.held_from(t, armed, RAMP_END_US) - RAMP_END_US
+    settled = measure.held_from(t, armed, RAMP_END_US + bias_us)
+    if settled > RAMP_END_US + bias_us:
+        raise ValueError(f"MR on or hold-off running at {settled:.3f} us, after the bias settled")
+
+    # quench, recharge or hold-off during the ramp, once the logic has a supply
+    logic = measure.crossings(t, vdd, LOGIC_VDD, "rising")
+    if logic.size != 1:
+        raise ValueError(f"supply crosses {LOGIC_VDD} V {logic.size} times")
+    ramping = (sense > 0.9 * vdd) & (out < 0.1 * vdd) & (recharge_b > 0.9 * vdd) & (ramp < RAMP_IDLE_V)
+    recharge_us = measure.time_where(t, recharge_b < vdd / 2, logic[0])
+    unarmed_us = measure.time_where(t, ~ramping, logic[0])
+
+    print(f"vref_final_v = {final:.5f}")
     print(f"bias_settle_us = {bias_us:.4f}")
     print(f"pixel_armed_us = {arm_us:.4f}")
+    print(f"recharge_on_us = {recharge_us:.4f}")
+    print(f"unarmed_ramp_us = {unarmed_us:.4f}")
     print(f"armed_us = {max(bias_us, arm_us):.4f}")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (KeyError, ValueError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -8,7 +8,16 @@ import numpy as np
 from model import measure
 
 ROOT = Path(__file__).resolve().parent.parent
-UNTRIMMED_CODE = 11
+
+
+def untrimmed_code(path=ROOT / "benches" / "untrimmed.spice"):
+    found = re.findall(r"^\.param\s+untrimmed_code\s*=\s*(\d+)\s*$", Path(path).read_text(), re.MULTILINE)
+    if len(found) != 1 or int(found[0]) not in range(32):
+        raise ValueError(f"{path}: expected one .param untrimmed_code between 0 and 31")
+    return int(found[0])
+
+
+UNTRIMMED_CODE = untrimmed_code()
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -37,7 +46,7 @@ class Run:
                 raise BenchError(f"{path}: no such file")
         (self.dir / ".spiceinit").write_text(SPICEINIT)
 
-    def deck(self, name, body, vdd=None, temp=None, code=UNTRIMMED_CODE, inject=0):
+    def deck(self, name, body, vdd=None, temp=None, code=UNTRIMMED_CODE, inject=0, inject_stop_ns=1e9):
         vdd = self.vdd if vdd is None else vdd
         temp = self.temp if temp is None else temp
         text = f"""snipad {name}
@@ -52,7 +61,11 @@ class Run:
 
 vdd vdd 0 {{vdd}}
 xpix vdd 0 sense out t4 t3 t2 t1 t0 inj snipad
-xfix vdd sense out t4 t3 t2 t1 t0 inj photon fixture
+xfix vdd sense out t4 t3 t2 t1 t0 inj photon fixture inject_stop={inject_stop_ns}n
+
+* the hold-off loop has a mid-level static solution as well as the armed one, so
+* the operating point holds the sense node up
+.ic v(sense)={vdd}
 {body}
 .end
 """
@@ -86,13 +99,18 @@ def photon_source(times_ns, width=0.1):
     return "vph photon 0 pwl(" + " ".join(points) + ")"
 
 
-def single_photon(run, vdd=None, temp=None, code=UNTRIMMED_CODE, name="single"):
-    """Onset, detection and re-arm of one photon at 100 ns on the armed pixel, in ns."""
+def tran_step():
+    """Largest transient step; SIGNOFF_TSTEP (set by --at tstep=...) halves it for the step checks."""
+    return os.environ.get("SIGNOFF_TSTEP", "100p")
+
+
+def single_photon(run, vdd=None, temp=None, code=UNTRIMMED_CODE, name="single", photon_ns=30.0):
+    """Onset, detection and re-arm of one photon on the armed pixel, in ns."""
     vdd_value = run.vdd if vdd is None else vdd
-    body = f"""{photon_source([100.0])}
+    body = f"""{photon_source([photon_ns])}
 .control
 save v(sense) v(out) i(v.xfix.vdiode) v(xpix.xcore.phase) v(xpix.xcore.xsense.q) v(xpix.xcore.xsense.rchb)
-tran 20p 180n 60n
+tran {tran_step()} {photon_ns + 80.0}n
 wrdata {name}.txt v(sense) v(out) i(v.xfix.vdiode) v(xpix.xcore.phase) v(xpix.xcore.xsense.q) v(xpix.xcore.xsense.rchb)
 .endc
 """
@@ -102,10 +120,9 @@ wrdata {name}.txt v(sense) v(out) i(v.xfix.vdiode) v(xpix.xcore.phase) v(xpix.xc
     t = data[:, 0] * 1e9
     sense, out, diode = data[:, 1], data[:, 3], data[:, 5]
     phase, quench, recharge_b = data[:, 7], data[:, 9], data[:, 11]
-    # the operating point can leave the phase latch set, which clears itself within
-    # a few ns, so only edges after the photon count
+    # only edges after the photon count
     half = vdd_value / 2
-    after = t > 100.0
+    after = t > photon_ns
     t, sense, out, diode = t[after], sense[after], out[after], diode[after]
     phase, quench, recharge_b = phase[after], quench[after], recharge_b[after]
     onset = measure.crossings(t, diode, 10e-6, "rising")
@@ -133,33 +150,54 @@ wrdata {name}.txt v(sense) v(out) i(v.xfix.vdiode) v(xpix.xcore.phase) v(xpix.xc
     }
 
 
-def free_run_periods(run, codes, vdd=None, temp=None, name="sweep", stop_ns=200.0):
-    """Free-run period in ns at each code with injection on, one ngspice run."""
+def free_run(run, codes, vdd=None, temp=None, name="free", stop_ns=125.0, skip=1):
+    """Free-run period, hold-off ramp slope and trip level at each code, in ns, V/ns and V.
+
+    The slope is taken between 30% and 90% of the trip level, so a step at the start
+    of the ramp does not enter it.
+    """
     vdd_value = run.vdd if vdd is None else vdd
-    lines = ["vph photon 0 0", ".control", "save v(out)"]
+    probes = "v(out) v(xpix.xcore.ramp) v(xpix.xcore.vref)"
+    lines = ["vph photon 0 0", ".control", f"save {probes}"]
     for code in codes:
-        lines += [f"alterparam code={code}", "reset", f"tran 50p {stop_ns}n",
-                  f"wrdata {name}_{code}.txt v(out)", "destroy all"]
+        lines += [f"alterparam code={code}", "reset", f"tran {tran_step()} {stop_ns}n",
+                  f"wrdata {name}_{code}.txt {probes}", "destroy all"]
     lines.append(".endc")
     deck = run.deck(name, "\n".join(lines), vdd=vdd, temp=temp, code=codes[0], inject=1)
     run.simulate(deck, [f"{name}_{code}.txt" for code in codes])
-    periods = []
+    results = []
     for code in codes:
-        data = measure.read_wrdata(run.dir / f"{name}_{code}.txt", 2)
-        edges = measure.crossings(data[:, 0] * 1e9, data[:, 1], vdd_value / 2, "rising")
-        if len(edges) < 4:
+        data = measure.read_wrdata(run.dir / f"{name}_{code}.txt", 6)
+        t, out, ramp, reference = data[:, 0] * 1e9, data[:, 1], data[:, 3], data[:, 5]
+        edges = measure.crossings(t, out, vdd_value / 2, "rising")
+        if len(edges) < skip + 3:
             raise BenchError(f"code {code}: {len(edges)} output edges in {stop_ns} ns, the loop does not free-run")
-        periods.append(measure.period(edges, skip=2))
-    return periods
+        first, last = edges[skip], edges[-1]
+        window = (t >= first) & (t <= last)
+        level = measure.mean(t, reference, first, last)
+        low = [x for x in measure.crossings(t[window], ramp[window], 0.3 * level, "rising")]
+        high = [x for x in measure.crossings(t[window], ramp[window], 0.9 * level, "rising")]
+        if not low or len(low) != len(high) or any(b <= a for a, b in zip(low, high)):
+            raise BenchError(f"code {code}: {len(low)} ramp starts and {len(high)} ramp ends do not pair")
+        slope = 0.6 * level / float(np.mean(np.subtract(high, low)))
+        results.append({"period": measure.period(edges, skip=skip), "slope": slope, "level": level})
+    return results
 
 
-def dead_times(run, codes, vdd=None, temp=None, name="dead", photon_ns=20.0, stop_ns=75.0):
-    """Single-photon dead time, avalanche onset to the end of the recharge, at each code."""
+def dead_times(run, codes, vdd=None, temp=None, name="dead", photon_ns=20.0, first_stop_ns=80.0, margin_ns=4.0):
+    """Single-photon dead time, avalanche onset to the end of the recharge, at each code.
+
+    The codes run in one ngspice session, and each run stops margin_ns after the
+    re-arm of the code before it, so codes must come in order of falling dead time.
+    """
     vdd_value = run.vdd if vdd is None else vdd
-    lines = [photon_source([photon_ns]), ".control", "save i(v.xfix.vdiode) v(xpix.xcore.xsense.rchb)"]
+    probes = "i(v.xfix.vdiode) v(xpix.xcore.xsense.rchb)"
+    lines = [photon_source([photon_ns]), ".control", f"save {probes}", f"set stop = {first_stop_ns}e-9"]
     for code in codes:
-        lines += [f"alterparam code={code}", "reset", f"tran 20p {stop_ns}n",
-                  f"wrdata {name}_{code}.txt i(v.xfix.vdiode) v(xpix.xcore.xsense.rchb)", "destroy all"]
+        lines += [f"alterparam code={code}", "reset", f"tran {tran_step()} $stop",
+                  f"wrdata {name}_{code}.txt {probes}",
+                  f"meas tran rearm_{code} when v(xpix.xcore.xsense.rchb)={vdd_value / 2} rise=1 td={photon_ns}n",
+                  f"let next = rearm_{code} + {margin_ns}e-9", 'set stop = "$&next"', "destroy all"]
     lines.append(".endc")
     deck = run.deck(name, "\n".join(lines), vdd=vdd, temp=temp, code=codes[0])
     run.simulate(deck, [f"{name}_{code}.txt" for code in codes])
@@ -171,6 +209,6 @@ def dead_times(run, codes, vdd=None, temp=None, name="dead", photon_ns=20.0, sto
         onset = measure.crossings(t, data[after, 1], 10e-6, "rising")
         rearm = measure.crossings(t, data[after, 3], vdd_value / 2, "rising")
         if not len(onset) or len(rearm) != 1:
-            raise BenchError(f"code {code}: {len(onset)} onsets and {len(rearm)} re-arms in {stop_ns} ns")
+            raise BenchError(f"code {code}: {len(onset)} onsets and {len(rearm)} re-arms after the photon")
         values.append(rearm[0] - onset[0])
     return values

@@ -212,3 +212,47 @@ def quench_delay(t, current, level, before):
     if current[window][-1] >= level or releases.size == 0:
         return before - onsets[0]
     return releases[-1] - onsets[0]
+
+
+def steady_value(t, v, window, lookback, tolerance):
+    """Mean of the last window, checked against the window that ends lookback earlier."""
+    t, v = _record(t, v)
+    if not (window > 0 and lookback > 0 and tolerance > 0):
+        raise ValueError("window, lookback and tolerance must be positive")
+    end = t[-1]
+    final = mean(t, v, end - window, end)
+    earlier = mean(t, v, end - lookback - window, end - lookback)
+    if abs(final - earlier) > tolerance * abs(final):
+        raise ValueError(f"still moving at the end of the record: {earlier:.6g} then {final:.6g}")
+    return final
+
+
+def held_from(t, condition, after):
+    """First time at or after after from which condition holds to the end of the record."""
+    t = np.asarray(t, dtype=float)
+    condition = np.asarray(condition)
+    if condition.dtype != bool or t.shape != condition.shape:
+        raise ValueError("condition must be a boolean array shaped like time")
+    _record(t, np.zeros_like(t))
+    keep = t >= after
+    if not keep.any():
+        raise ValueError(f"record ends before {after}")
+    t, condition = t[keep], condition[keep]
+    if not condition[-1]:
+        raise ValueError("condition does not hold at the end of the record")
+    failing = np.flatnonzero(~condition)
+    return after if failing.size == 0 else t[failing[-1] + 1]
+
+
+def time_where(t, condition, after):
+    """Total time at or after after for which condition holds, sample by sample."""
+    t = np.asarray(t, dtype=float)
+    condition = np.asarray(condition)
+    if condition.dtype != bool or t.shape != condition.shape:
+        raise ValueError("condition must be a boolean array shaped like time")
+    _record(t, np.zeros_like(t))
+    keep = t >= after
+    if keep.sum() < 2:
+        raise ValueError(f"fewer than two samples after {after}")
+    t, condition = t[keep], condition[keep]
+    return float(np.sum(np.diff(t)[condition[:-1]]))

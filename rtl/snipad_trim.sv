@@ -1,12 +1,11 @@
 `timescale 1ns/1ps
 
-module snipad_trim #(
-    parameter logic [9:0] TARGET = 10'd256
-) (
+module snipad_trim (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       start,
     input  logic       loop,
+    input  logic [9:0] target,
     output logic [4:0] trim,
     output logic       inj,
     output logic       busy,
@@ -82,7 +81,7 @@ module snipad_trim #(
     logic       low_valid;
 
     function automatic logic [9:0] distance(input logic [9:0] count);
-        return (count >= TARGET) ? count - TARGET : TARGET - count;
+        return (count >= target) ? count - target : target - count;
     endfunction
 
     // bit trials
@@ -90,7 +89,7 @@ module snipad_trim #(
     logic [4:0] kept_code;
     logic       kept_valid;
 
-    assign keep       = ticks >= TARGET;
+    assign keep       = ticks >= target;
     assign kept_code  = keep ? trim : code;
     assign kept_valid = low_valid | keep;
 

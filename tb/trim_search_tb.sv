@@ -25,8 +25,10 @@ module trim_search_tb;
     int    file;
     logic [4:0] held_code;
 
-    snipad_trim #(.TARGET(10'(TARGET))) dut (
-        .clk, .rst_n, .start, .loop, .trim, .inj, .busy, .done, .fault
+    logic [9:0] target = 10'(TARGET);
+
+    snipad_trim dut (
+        .clk, .rst_n, .start, .loop, .target, .trim, .inj, .busy, .done, .fault
     );
 
     always #(CLOCK_NS / 2.0) clk = ~clk;

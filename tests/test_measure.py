@@ -17,6 +17,9 @@ from model.measure import (  # noqa: E402
     read_wrdata,
     schedule,
     settle_time,
+    steady_value,
+    held_from,
+    time_where,
     trim_figures,
 )
 
@@ -338,3 +341,57 @@ def test_quench_delay_without_onset_raises():
     t, current = _avalanche([])
     with pytest.raises(ValueError):
         quench_delay(t, current, 10e-6, 30.0)
+
+
+# steady value, held conditions
+
+def test_steady_value_of_settled_exponential():
+    t, v = exponential()
+    assert steady_value(t, v, 1.0, 5.0, 1e-3) == pytest.approx(1.8, rel=1e-4)
+
+
+def test_steady_value_still_moving_raises():
+    t = np.linspace(0.0, 40.0, 4001)
+    v = 0.74 * (1 + 0.013 * np.exp(-t / 20.0))
+    with pytest.raises(ValueError):
+        steady_value(t, v, 1.0, 10.0, 1e-3)
+    with pytest.raises(ValueError):
+        steady_value(t, v, 1.0, 50.0, 1e-3)
+    with pytest.raises(ValueError):
+        steady_value(t, v[:-1], 1.0, 10.0, 1e-3)
+
+
+def test_held_from_takes_the_last_entry():
+    t = np.arange(0.0, 20.0, 0.5)
+    condition = (t < 3.0) | (t >= 12.0)
+    assert held_from(t, condition, 0.0) == pytest.approx(12.0)
+    assert held_from(t, condition, 13.0) == pytest.approx(13.0)
+    assert held_from(t, t >= 6.0, 2.0) == pytest.approx(6.0)
+
+
+def test_held_from_bad_input_raises():
+    t = np.arange(0.0, 20.0, 0.5)
+    with pytest.raises(ValueError):
+        held_from(t, t < 12.0, 0.0)
+    with pytest.raises(ValueError):
+        held_from(t, t > 1.0, 25.0)
+    with pytest.raises(ValueError):
+        held_from(t, (t > 1.0).astype(float), 0.0)
+    with pytest.raises(ValueError):
+        held_from(t[:-1], t > 1.0, 0.0)
+
+
+def test_time_where_counts_both_windows():
+    t = np.arange(0.0, 20.0, 0.5)
+    condition = ((t >= 2.0) & (t < 4.0)) | ((t >= 10.0) & (t < 16.0))
+    assert time_where(t, condition, 0.0) == pytest.approx(8.0)
+    assert time_where(t, condition, 11.0) == pytest.approx(5.0)
+    assert time_where(t, np.zeros_like(t, dtype=bool), 0.0) == 0.0
+
+
+def test_time_where_bad_input_raises():
+    t = np.arange(0.0, 20.0, 0.5)
+    with pytest.raises(ValueError):
+        time_where(t, t > 1.0, 19.9)
+    with pytest.raises(ValueError):
+        time_where(t, t, 0.0)

@@ -33,23 +33,23 @@ C {devices/lab_pin.sym} 20 830 0 0 {name=l17 sig_type=std_logic lab=PHASEB}
 C {devices/lab_pin.sym} -20 800 0 1 {name=l18 sig_type=std_logic lab=TRIP}
 C {devices/lab_pin.sym} 20 770 0 0 {name=l19 sig_type=std_logic lab=LP2}
 C {devices/lab_pin.sym} 20 800 0 0 {name=l20 sig_type=std_logic lab=VDD}
-T {phase latch, nor of trip and phase} 50 780 0 0 0.2 0.2 {}
+T {phase latch, nor of trip and phase, held clear while bok is low} 50 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=ML2P2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((1+1)/2) * 0.84/1 * 0.29'" pd="'2*int((1+1)/2) * (0.84/1 + 0.29)'" as="'int((1+2)/2) * 0.84/1 * 0.29'" ps="'2*int((1+2)/2) * (0.84/1 + 0.29)'" nrd="'0.29 / 0.84'" nrs="'0.29 / 0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1030 0 0 {name=l21 sig_type=std_logic lab=LP2}
 C {devices/lab_pin.sym} -20 1000 0 1 {name=l22 sig_type=std_logic lab=PHASE}
 C {devices/lab_pin.sym} 20 970 0 0 {name=l23 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 1000 0 0 {name=l24 sig_type=std_logic lab=VDD}
 T {phase latch} 50 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=ML2N1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((1+1)/2) * 0.42/1 * 0.29'" pd="'2*int((1+1)/2) * (0.42/1 + 0.29)'" as="'int((1+2)/2) * 0.42/1 * 0.29'" ps="'2*int((1+2)/2) * (0.42/1 + 0.29)'" nrd="'0.29 / 0.42'" nrs="'0.29 / 0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=ML2N1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((1+1)/2) * 0.84/1 * 0.29'" pd="'2*int((1+1)/2) * (0.84/1 + 0.29)'" as="'int((1+2)/2) * 0.84/1 * 0.29'" ps="'2*int((1+2)/2) * (0.84/1 + 0.29)'" nrd="'0.29 / 0.84'" nrs="'0.29 / 0.84'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1170 0 0 {name=l25 sig_type=std_logic lab=PHASEB}
 C {devices/lab_pin.sym} -20 1200 0 1 {name=l26 sig_type=std_logic lab=TRIP}
-C {devices/lab_pin.sym} 20 1230 0 0 {name=l27 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 1230 0 0 {name=l27 sig_type=std_logic lab=LN2}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l28 sig_type=std_logic lab=VSS}
 T {phase latch} 50 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=ML2N2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((1+1)/2) * 0.42/1 * 0.29'" pd="'2*int((1+1)/2) * (0.42/1 + 0.29)'" as="'int((1+2)/2) * 0.42/1 * 0.29'" ps="'2*int((1+2)/2) * (0.42/1 + 0.29)'" nrd="'0.29 / 0.42'" nrs="'0.29 / 0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=ML2N2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((1+1)/2) * 0.84/1 * 0.29'" pd="'2*int((1+1)/2) * (0.84/1 + 0.29)'" as="'int((1+2)/2) * 0.84/1 * 0.29'" ps="'2*int((1+2)/2) * (0.84/1 + 0.29)'" nrd="'0.29 / 0.84'" nrs="'0.29 / 0.84'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1370 0 0 {name=l29 sig_type=std_logic lab=PHASEB}
 C {devices/lab_pin.sym} -20 1400 0 1 {name=l30 sig_type=std_logic lab=PHASE}
-C {devices/lab_pin.sym} 20 1430 0 0 {name=l31 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 1430 0 0 {name=l31 sig_type=std_logic lab=LN2}
 C {devices/lab_pin.sym} 20 1400 0 0 {name=l32 sig_type=std_logic lab=VSS}
 T {phase latch} 50 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MRS1 L=1 W=2 nf=1 mult=1 ad="'int((1+1)/2) * 2/1 * 0.29'" pd="'2*int((1+1)/2) * (2/1 + 0.29)'" as="'int((1+2)/2) * 2/1 * 0.29'" ps="'2*int((1+2)/2) * (2/1 + 0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -128,6 +128,54 @@ C {devices/capa.sym} 800 1000 0 0 {name=CW3 m=1 value=1f footprint=1206 device="
 C {devices/lab_pin.sym} 800 970 0 0 {name=l79 sig_type=std_logic lab=RR}
 C {devices/lab_pin.sym} 800 1030 0 0 {name=l80 sig_type=std_logic lab=VSS}
 T {wire load estimate} 850 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MBKP L=0.15 W=0.84 nf=1 mult=1 ad="'int((1+1)/2) * 0.84/1 * 0.29'" pd="'2*int((1+1)/2) * (0.84/1 + 0.29)'" as="'int((1+2)/2) * 0.84/1 * 0.29'" ps="'2*int((1+2)/2) * (0.84/1 + 0.29)'" nrd="'0.29 / 0.84'" nrs="'0.29 / 0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -30 0 0 {name=l500 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1180 0 0 1 {name=l501 sig_type=std_logic lab=BOK}
+C {devices/lab_pin.sym} 1220 30 0 0 {name=l502 sig_type=std_logic lab=PHASEB}
+C {devices/lab_pin.sym} 1220 0 0 0 {name=l503 sig_type=std_logic lab=VDD}
+T {holds phaseb high until the bias runs} 1250 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=MBKN L=0.15 W=1 nf=1 mult=1 ad="'int((1+1)/2) * 1/1 * 0.29'" pd="'2*int((1+1)/2) * (1/1 + 0.29)'" as="'int((1+2)/2) * 1/1 * 0.29'" ps="'2*int((1+2)/2) * (1/1 + 0.29)'" nrd="'0.29 / 1'" nrs="'0.29 / 1'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 170 0 0 {name=l504 sig_type=std_logic lab=LN2}
+C {devices/lab_pin.sym} 1180 200 0 1 {name=l505 sig_type=std_logic lab=BOK}
+C {devices/lab_pin.sym} 1220 230 0 0 {name=l506 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1220 200 0 0 {name=l507 sig_type=std_logic lab=VSS}
+T {set path enabled by bok} 1250 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 400 0 0 {name=MBDP L=0.5 W=1 nf=1 mult=1 ad="'int((1+1)/2) * 1/1 * 0.29'" pd="'2*int((1+1)/2) * (1/1 + 0.29)'" as="'int((1+2)/2) * 1/1 * 0.29'" ps="'2*int((1+2)/2) * (1/1 + 0.29)'" nrd="'0.29 / 1'" nrs="'0.29 / 1'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 370 0 0 {name=l508 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1180 400 0 1 {name=l509 sig_type=std_logic lab=PBIAS}
+C {devices/lab_pin.sym} 1220 430 0 0 {name=l510 sig_type=std_logic lab=BIASUP}
+C {devices/lab_pin.sym} 1220 400 0 0 {name=l511 sig_type=std_logic lab=VDD}
+T {bias detector, conducts a mirror current once the bias runs} 1250 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MBDN L=10 W=0.42 nf=1 mult=1 ad="'int((1+1)/2) * 0.42/1 * 0.29'" pd="'2*int((1+1)/2) * (0.42/1 + 0.29)'" as="'int((1+2)/2) * 0.42/1 * 0.29'" ps="'2*int((1+2)/2) * (0.42/1 + 0.29)'" nrd="'0.29 / 0.42'" nrs="'0.29 / 0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 570 0 0 {name=l512 sig_type=std_logic lab=BIASUP}
+C {devices/lab_pin.sym} 1180 600 0 1 {name=l513 sig_type=std_logic lab=PBIAS}
+C {devices/lab_pin.sym} 1220 630 0 0 {name=l514 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1220 600 0 0 {name=l515 sig_type=std_logic lab=VSS}
+T {bias detector pull-down, on while pbias sits near VDD} 1250 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 800 0 0 {name=MBI1P L=0.15 W=0.42 nf=1 mult=1 ad="'int((1+1)/2) * 0.42/1 * 0.29'" pd="'2*int((1+1)/2) * (0.42/1 + 0.29)'" as="'int((1+2)/2) * 0.42/1 * 0.29'" ps="'2*int((1+2)/2) * (0.42/1 + 0.29)'" nrd="'0.29 / 0.42'" nrs="'0.29 / 0.42'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 770 0 0 {name=l516 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1180 800 0 1 {name=l517 sig_type=std_logic lab=BIASUP}
+C {devices/lab_pin.sym} 1220 830 0 0 {name=l518 sig_type=std_logic lab=BOKB}
+C {devices/lab_pin.sym} 1220 800 0 0 {name=l519 sig_type=std_logic lab=VDD}
+T {bias detector buffer} 1250 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1000 0 0 {name=MBI1N L=0.15 W=0.42 nf=1 mult=1 ad="'int((1+1)/2) * 0.42/1 * 0.29'" pd="'2*int((1+1)/2) * (0.42/1 + 0.29)'" as="'int((1+2)/2) * 0.42/1 * 0.29'" ps="'2*int((1+2)/2) * (0.42/1 + 0.29)'" nrd="'0.29 / 0.42'" nrs="'0.29 / 0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 970 0 0 {name=l520 sig_type=std_logic lab=BOKB}
+C {devices/lab_pin.sym} 1180 1000 0 1 {name=l521 sig_type=std_logic lab=BIASUP}
+C {devices/lab_pin.sym} 1220 1030 0 0 {name=l522 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1220 1000 0 0 {name=l523 sig_type=std_logic lab=VSS}
+T {bias detector buffer} 1250 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=MBI2P L=0.15 W=0.84 nf=1 mult=1 ad="'int((1+1)/2) * 0.84/1 * 0.29'" pd="'2*int((1+1)/2) * (0.84/1 + 0.29)'" as="'int((1+2)/2) * 0.84/1 * 0.29'" ps="'2*int((1+2)/2) * (0.84/1 + 0.29)'" nrd="'0.29 / 0.84'" nrs="'0.29 / 0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1170 0 0 {name=l524 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1180 1200 0 1 {name=l525 sig_type=std_logic lab=BOKB}
+C {devices/lab_pin.sym} 1220 1230 0 0 {name=l526 sig_type=std_logic lab=BOK}
+C {devices/lab_pin.sym} 1220 1200 0 0 {name=l527 sig_type=std_logic lab=VDD}
+T {bias detector buffer} 1250 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1400 0 0 {name=MBI2N L=0.15 W=0.42 nf=1 mult=1 ad="'int((1+1)/2) * 0.42/1 * 0.29'" pd="'2*int((1+1)/2) * (0.42/1 + 0.29)'" as="'int((1+2)/2) * 0.42/1 * 0.29'" ps="'2*int((1+2)/2) * (0.42/1 + 0.29)'" nrd="'0.29 / 0.42'" nrs="'0.29 / 0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1370 0 0 {name=l528 sig_type=std_logic lab=BOK}
+C {devices/lab_pin.sym} 1180 1400 0 1 {name=l529 sig_type=std_logic lab=BOKB}
+C {devices/lab_pin.sym} 1220 1430 0 0 {name=l530 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1220 1400 0 0 {name=l531 sig_type=std_logic lab=VSS}
+T {bias detector buffer} 1250 1380 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -300 40 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -300 80 0 0 {name=p3 lab=PBIAS}
@@ -139,3 +187,5 @@ C {devices/iopin.sym} -300 280 0 0 {name=p8 lab=RR}
 T {recharge phase latch and the reset ramp} -300 -200 0 0 0.3 0.3 {}
 T {the phase is set by the level of the hold-off trip and cleared by the reset ramp, and the ramp starts from} -300 -230 0 0 0.3 0.3 {}
 T {the phase, so a short trip still gives a whole recharge pulse} -300 -260 0 0 0.3 0.3 {}
+T {while the bias is down pbias sits at VDD, bok is low and the latch is held clear, so the pixel never powers up in} -300 -290 0 0 0.3 0.3 {}
+T {the recharge phase} -300 -320 0 0 0.3 0.3 {}

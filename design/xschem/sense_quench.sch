@@ -36,12 +36,12 @@ C {devices/lab_pin.sym} -20 1000 0 1 {name=l18 sig_type=std_logic lab=RCHB}
 C {devices/lab_pin.sym} 20 970 0 0 {name=l19 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 1000 0 0 {name=l20 sig_type=std_logic lab=VDD}
 T {recharge, 150 fF to 90% in 0.5 ns at ss_cold and overpowers MINJ} 50 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MINJ L=0.15 W=0.84 nf=1 mult=1 ad="'int((1+1)/2) * 0.84/1 * 0.29'" pd="'2*int((1+1)/2) * (0.84/1 + 0.29)'" as="'int((1+2)/2) * 0.84/1 * 0.29'" ps="'2*int((1+2)/2) * (0.84/1 + 0.29)'" nrd="'0.29 / 0.84'" nrs="'0.29 / 0.84'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MINJ L=0.15 W=1.68 nf=1 mult=1 ad="'int((1+1)/2) * 1.68/1 * 0.29'" pd="'2*int((1+1)/2) * (1.68/1 + 0.29)'" as="'int((1+2)/2) * 1.68/1 * 0.29'" ps="'2*int((1+2)/2) * (1.68/1 + 0.29)'" nrd="'0.29 / 1.68'" nrs="'0.29 / 1.68'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1170 0 0 {name=l21 sig_type=std_logic lab=SENSE}
-C {devices/lab_pin.sym} -20 1200 0 1 {name=l22 sig_type=std_logic lab=INJ}
+C {devices/lab_pin.sym} -20 1200 0 1 {name=l22 sig_type=std_logic lab=INJG}
 C {devices/lab_pin.sym} 20 1230 0 0 {name=l23 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {test injection, about 0.3 mA pulls the node past the inverter within 0.5 ns} 50 1180 0 0 0.2 0.2 {}
+T {test injection, about 0.6 mA pulls the node past the inverter within 0.3 ns, gated by the injection latch} 50 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=MSP L=0.15 W=1 nf=1 mult=1 ad="'int((1+1)/2) * 1/1 * 0.29'" pd="'2*int((1+1)/2) * (1/1 + 0.29)'" as="'int((1+2)/2) * 1/1 * 0.29'" ps="'2*int((1+2)/2) * (1/1 + 0.29)'" nrd="'0.29 / 1'" nrs="'0.29 / 1'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1430 0 0 {name=l25 sig_type=std_logic lab=DET}
 C {devices/lab_pin.sym} -20 1400 0 1 {name=l26 sig_type=std_logic lab=SENSE}
@@ -194,6 +194,70 @@ C {devices/capa.sym} 1600 200 0 0 {name=CW5 m=1 value=2f footprint=1206 device="
 C {devices/lab_pin.sym} 1600 170 0 0 {name=l121 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1600 230 0 0 {name=l122 sig_type=std_logic lab=VSS}
 T {wire load estimate} 1650 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 400 0 0 {name=MJN1 L=0.15 W=1.5 nf=1 mult=1 ad="'int((1+1)/2) * 1.5/1 * 0.29'" pd="'2*int((1+1)/2) * (1.5/1 + 0.29)'" as="'int((1+2)/2) * 1.5/1 * 0.29'" ps="'2*int((1+2)/2) * (1.5/1 + 0.29)'" nrd="'0.29 / 1.5'" nrs="'0.29 / 1.5'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 370 0 0 {name=l500 sig_type=std_logic lab=JN1}
+C {devices/lab_pin.sym} 1580 400 0 1 {name=l501 sig_type=std_logic lab=DETI}
+C {devices/lab_pin.sym} 1620 430 0 0 {name=l502 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1620 400 0 0 {name=l503 sig_type=std_logic lab=VSS}
+T {injection latch, set by inj once MR has let go and det is low} 1650 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=MJN2 L=0.15 W=1.5 nf=1 mult=1 ad="'int((1+1)/2) * 1.5/1 * 0.29'" pd="'2*int((1+1)/2) * (1.5/1 + 0.29)'" as="'int((1+2)/2) * 1.5/1 * 0.29'" ps="'2*int((1+2)/2) * (1.5/1 + 0.29)'" nrd="'0.29 / 1.5'" nrs="'0.29 / 1.5'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 570 0 0 {name=l504 sig_type=std_logic lab=JN2}
+C {devices/lab_pin.sym} 1580 600 0 1 {name=l505 sig_type=std_logic lab=RCHB}
+C {devices/lab_pin.sym} 1620 630 0 0 {name=l506 sig_type=std_logic lab=JN1}
+C {devices/lab_pin.sym} 1620 600 0 0 {name=l507 sig_type=std_logic lab=VSS}
+T {injection latch set} 1650 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 800 0 0 {name=MJN3 L=0.15 W=1.5 nf=1 mult=1 ad="'int((1+1)/2) * 1.5/1 * 0.29'" pd="'2*int((1+1)/2) * (1.5/1 + 0.29)'" as="'int((1+2)/2) * 1.5/1 * 0.29'" ps="'2*int((1+2)/2) * (1.5/1 + 0.29)'" nrd="'0.29 / 1.5'" nrs="'0.29 / 1.5'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 770 0 0 {name=l508 sig_type=std_logic lab=INJGB}
+C {devices/lab_pin.sym} 1580 800 0 1 {name=l509 sig_type=std_logic lab=INJ}
+C {devices/lab_pin.sym} 1620 830 0 0 {name=l510 sig_type=std_logic lab=JN2}
+C {devices/lab_pin.sym} 1620 800 0 0 {name=l511 sig_type=std_logic lab=VSS}
+T {injection latch set} 1650 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1000 0 0 {name=MJN4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((1+1)/2) * 0.42/1 * 0.29'" pd="'2*int((1+1)/2) * (0.42/1 + 0.29)'" as="'int((1+2)/2) * 0.42/1 * 0.29'" ps="'2*int((1+2)/2) * (0.42/1 + 0.29)'" nrd="'0.29 / 0.42'" nrs="'0.29 / 0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 970 0 0 {name=l512 sig_type=std_logic lab=INJGB}
+C {devices/lab_pin.sym} 1580 1000 0 1 {name=l513 sig_type=std_logic lab=INJG}
+C {devices/lab_pin.sym} 1620 1030 0 0 {name=l514 sig_type=std_logic lab=JN1}
+C {devices/lab_pin.sym} 1620 1000 0 0 {name=l515 sig_type=std_logic lab=VSS}
+T {injection latch hold until det rises} 1650 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1200 0 0 {name=MJP1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((1+1)/2) * 0.84/1 * 0.29'" pd="'2*int((1+1)/2) * (0.84/1 + 0.29)'" as="'int((1+2)/2) * 0.84/1 * 0.29'" ps="'2*int((1+2)/2) * (0.84/1 + 0.29)'" nrd="'0.29 / 0.84'" nrs="'0.29 / 0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1170 0 0 {name=l516 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1580 1200 0 1 {name=l517 sig_type=std_logic lab=DETI}
+C {devices/lab_pin.sym} 1620 1230 0 0 {name=l518 sig_type=std_logic lab=INJGB}
+C {devices/lab_pin.sym} 1620 1200 0 0 {name=l519 sig_type=std_logic lab=VDD}
+T {injection latch cleared by det} 1650 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1400 0 0 {name=MJP2 L=0.15 W=1 nf=1 mult=1 ad="'int((1+1)/2) * 1/1 * 0.29'" pd="'2*int((1+1)/2) * (1/1 + 0.29)'" as="'int((1+2)/2) * 1/1 * 0.29'" ps="'2*int((1+2)/2) * (1/1 + 0.29)'" nrd="'0.29 / 1'" nrs="'0.29 / 1'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1370 0 0 {name=l520 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1580 1400 0 1 {name=l521 sig_type=std_logic lab=INJ}
+C {devices/lab_pin.sym} 1620 1430 0 0 {name=l522 sig_type=std_logic lab=JP}
+C {devices/lab_pin.sym} 1620 1400 0 0 {name=l523 sig_type=std_logic lab=VDD}
+T {injection latch} 1650 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MJP3 L=0.15 W=1 nf=1 mult=1 ad="'int((1+1)/2) * 1/1 * 0.29'" pd="'2*int((1+1)/2) * (1/1 + 0.29)'" as="'int((1+2)/2) * 1/1 * 0.29'" ps="'2*int((1+2)/2) * (1/1 + 0.29)'" nrd="'0.29 / 1'" nrs="'0.29 / 1'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -30 0 0 {name=l524 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1980 0 0 1 {name=l525 sig_type=std_logic lab=RCHB}
+C {devices/lab_pin.sym} 2020 30 0 0 {name=l526 sig_type=std_logic lab=JP}
+C {devices/lab_pin.sym} 2020 0 0 0 {name=l527 sig_type=std_logic lab=VDD}
+T {injection latch} 2050 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 200 0 0 {name=MJP4 L=0.15 W=1 nf=1 mult=1 ad="'int((1+1)/2) * 1/1 * 0.29'" pd="'2*int((1+1)/2) * (1/1 + 0.29)'" as="'int((1+2)/2) * 1/1 * 0.29'" ps="'2*int((1+2)/2) * (1/1 + 0.29)'" nrd="'0.29 / 1'" nrs="'0.29 / 1'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 170 0 0 {name=l528 sig_type=std_logic lab=JP}
+C {devices/lab_pin.sym} 1980 200 0 1 {name=l529 sig_type=std_logic lab=INJG}
+C {devices/lab_pin.sym} 2020 230 0 0 {name=l530 sig_type=std_logic lab=INJGB}
+C {devices/lab_pin.sym} 2020 200 0 0 {name=l531 sig_type=std_logic lab=VDD}
+T {injection latch} 2050 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 400 0 0 {name=MJIP L=0.15 W=1.5 nf=1 mult=1 ad="'int((1+1)/2) * 1.5/1 * 0.29'" pd="'2*int((1+1)/2) * (1.5/1 + 0.29)'" as="'int((1+2)/2) * 1.5/1 * 0.29'" ps="'2*int((1+2)/2) * (1.5/1 + 0.29)'" nrd="'0.29 / 1.5'" nrs="'0.29 / 1.5'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 370 0 0 {name=l532 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1980 400 0 1 {name=l533 sig_type=std_logic lab=INJGB}
+C {devices/lab_pin.sym} 2020 430 0 0 {name=l534 sig_type=std_logic lab=INJG}
+C {devices/lab_pin.sym} 2020 400 0 0 {name=l535 sig_type=std_logic lab=VDD}
+T {injection gate driver} 2050 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 600 0 0 {name=MJIN L=0.15 W=1.5 nf=1 mult=1 ad="'int((1+1)/2) * 1.5/1 * 0.29'" pd="'2*int((1+1)/2) * (1.5/1 + 0.29)'" as="'int((1+2)/2) * 1.5/1 * 0.29'" ps="'2*int((1+2)/2) * (1.5/1 + 0.29)'" nrd="'0.29 / 1.5'" nrs="'0.29 / 1.5'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 570 0 0 {name=l536 sig_type=std_logic lab=INJG}
+C {devices/lab_pin.sym} 1980 600 0 1 {name=l537 sig_type=std_logic lab=INJGB}
+C {devices/lab_pin.sym} 2020 630 0 0 {name=l538 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2020 600 0 0 {name=l539 sig_type=std_logic lab=VSS}
+T {injection gate driver} 2050 580 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2000 800 0 0 {name=CW6 m=1 value=1f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2000 770 0 0 {name=l540 sig_type=std_logic lab=INJG}
+C {devices/lab_pin.sym} 2000 830 0 0 {name=l541 sig_type=std_logic lab=VSS}
+T {wire load estimate} 2050 780 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -300 40 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -300 80 0 0 {name=p3 lab=SENSE}
@@ -203,3 +267,4 @@ C {devices/ipin.sym} -300 200 0 0 {name=p6 lab=PHASEB}
 C {devices/opin.sym} -300 240 0 0 {name=p7 lab=DET}
 C {devices/opin.sym} -300 280 0 0 {name=p8 lab=OUT}
 T {sense node, quench and recharge switches, quench gate and output buffer} -300 -200 0 0 0.3 0.3 {}
+T {once set, an injection runs until det rises, so releasing inj in mid pull-down can not strand the sense node} -300 -230 0 0 0.3 0.3 {}

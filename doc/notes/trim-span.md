@@ -15,3 +15,47 @@ The trip reference gained quarter units in binary groups that feed the reference
 Base of 33 units, with the reference compensation kept. The free-running periods varied by about 0.4 ns from cycle to cycle, because each cycle kicks the gate lines that the hold-off current mirrors, so the trim_sweep bench now takes the steps from single-photon dead times at every code. At tt this gave a largest step of 3.97% and a span of 31.0% (a 32-unit base, trim_sweep bench, schematic). The figures of the 33-unit base over corners and mismatch are those of the last whole sign-off run, which signoff/pending quotes.
 
 In the last whole sign-off run the 33-unit base gave a largest step of 3.83% at tt, 3.71% at ss_cold and 4.11% at ff_hot, spans of 30.5%, 30.3% and 31.6%, and 3 of 10 mismatch samples at tt over 4% (worst 4.71%). The span row is met and the step rows stand in signoff/pending. Note that the sweep's photon arrives 20 ns after the start of each run, and the dead time there is 0.5 ns shorter than 100 ns after the start (20.64 against 21.14 ns at tt and code 11), so the sweep may still see the trip reference settling from the operating point.
+
+## Attempt 4
+
+Removing the charge step at the start of the ramp (ramp-start-charge.md) took away a constant that had been acting as a negative fixed part. With the ramp starting clean, the 33-unit base at code 11 gave spans of 19.8% at tt, 22.6% at ss_cold and 17.9% at ff_hot. A fit of the tt sweep to D(k) = F + T (39.75 - 0.25 k)/(33 + k) gives a fixed part F of 10.1 ns, half the dead time. Three terms made it up.
+
+- Drain capacitance that rode the ramp with the selected current. Each group's steering switches were sized 0.42 um a unit, so every selected unit brought its own drain and about 0.84 um of switch junction onto the ramp. Capacitance that grows with the current acts as a fixed time c V / i.
+- The NMOS comparator, about 2.5 ns at tt and more as the trip level fell (trip-comparator-delay.md).
+- The hold release (0.7 to 1.1 ns), the reset pulse (about 0.9 ns) and the detection and logic delays.
+
+### Changes
+
+The steering switches of every group, to the ramp and to VSS, are now 0.42 um, with drivers of one size, so the ramp carries only the unit drains and a fixed switch capacitance for each group. The comparator is a low-threshold PMOS pair with a tail that flows only while the ramp runs (trip-comparator-delay.md). The trip reference now removes full units, so the law is
+
+D(k) = F + T (R0 + 31 - k)/(B + k)
+
+| Item | Attempt 3 | Attempt 4 |
+|---|---|---|
+| base B | 33 units | 80 units (MB[79:0], W=0.42 um, L=8 um) |
+| fixed reference R0 | 32 units + 31 quarter units at code 0 | 40 units (MREF[39:0]) |
+| reference units removed by the code | 31 quarter units, two L=16 um in series | 31 units (MRU0 to MRU4[15:0]), W=0.42 um, L=8 um |
+| trip level, code 31 against code 0 | 0.80 | 0.56 (0.37 and 0.65 V at tt) |
+| reference resistor | 2 x 60 um of res_high_po_0p35 | 2 x 31 um |
+| ramp capacitor | 7 x 7 um MIM | 13.5 x 13.5 um MIM |
+| untrimmed code | 11 | 13 (benches/untrimmed.spice) |
+
+The base units are copies of the trim unit. Wide two-finger base devices (W=3.36 um, L=8 um) were tried first to halve the drain area a unit, but that size falls in a model bin of the kit that stops ngspice at tt (Vsat below zero), and the bins that do run give currents that do not scale with the width (a W=3 um, L=8 um device carries 2.4 times the unit, not 7), so the base would not have tracked the units over process. A law model with F near 5 ns gives a best worst step of 2.85% for B = 80, R0 = 40 and code 13 at a 32% span.
+
+### Figures
+
+A fit of the tt sweep gives F = 4.4 ns (3.6 ns at ff_hot, 4.6 ns at ss_cold), against 10.1 ns before. The comparator takes 1.5 to 2.0 ns of it, the hold release 0.8 ns.
+
+| Corner | Untrimmed dead time | Code 0 | Code 31 | step_max_pct | step_min_pct | span_pct |
+|---|---|---|---|---|---|---|
+| tt | 20.86 ns | 29.17 ns | 14.49 ns | 2.96 | 1.50 | 32.44 |
+| ss_cold | 25.63 ns | 34.86 ns | 17.02 ns | 7.96 (3.51 without code 24) | -4.27 (1.48 without code 24) | 33.59 |
+| ff_hot | 16.97 ns | 22.42 ns | 11.24 ns | 2.95 | 1.55 | 32.10 |
+
+The tt row comes from `signoff sim signoff/snipad.toml trim_sweep --corner tt --samples 0`, the others from `--corner ss_cold` and `--corner ff_hot` (schematic). The ss_cold and ff_hot sweeps and the tt law fit were run with the final netlist except for the tt sweep's 14 x 14 um capacitor in the fit. The untrimmed dead time at tt is the dead_time_ns of `signoff sim signoff/snipad.toml reset --corner tt`.
+
+At ss_cold, code 24 alone came out 1.6 ns short. Its operating point is a false one (sweep-operating-point.md): the pixel starts clamped with GATEB at 0.79 V, and as it resolves it pulls PBIAS down by 45 mV, which then takes microseconds to recover. Without that code the largest step at ss_cold is 3.51% and the smallest 1.48%. Codes 23 and 25 lie 3.69% apart.
+
+Of 10 mismatch samples at tt (`signoff sim signoff/snipad.toml trim_sweep --corner tt --samples 10 -j 2`), 7 gave a largest step of 2.89 to 3.26%, a smallest of 1.46 to 1.51% and a span of 31.98 to 33.32%. Samples 1, 6 and 7 stopped in the bench at one code each (22, 24 and 16), where the re-arm measure found nothing inside its window, because a false operating point fired a recharge before the photon (seen in sample 1).
+
+The ramp_start row stays met at 0.03 to 0.94% (`signoff sim signoff/snipad.toml ramp_start --corner CORNER --at vdd=1.62,1.98`), and the idle current at tt is 28.7 uA (`signoff sim signoff/snipad.toml idle --corner tt`), since the reference and the base now draw 182 units.
