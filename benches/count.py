@@ -6,12 +6,13 @@ from model import benchlib, measure
 
 SEED = 1
 PHOTON_WIDTH_NS = 0.1
+PHOTON_NS = 30.0
 
 
 def main():
     run = benchlib.Run()
-    single = benchlib.single_photon(run)
-    dead_time = single["rearm"] - 100.0
+    single = benchlib.single_photon(run, photon_ns=PHOTON_NS)
+    dead_time = single["rearm"] - PHOTON_NS
 
     photons = measure.photon_train(SEED, count=40, spacing=(5.0, 80.0), start=50.0)
     times, counted = measure.schedule(photons, dead_time, guard=2.0)

@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -7,8 +6,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import benchlib, measure
 
-# every run here resolves 10 ps; --at tstep=5p halves it for the step check
-STEP = os.environ.setdefault("SIGNOFF_TSTEP", "10p")
+STEP = benchlib.tran_step()
 
 FIRST_NS = 30.0
 LATENCY_NS = 3.0

@@ -227,7 +227,7 @@ proc generator_args {device {gate_side down}} {
                 nf 1 m 1 guard 0 topc $top botc [expr {!$top}]]
         }
         res {return [list sky130::$model l [grid_round [param $device l 0]] m 1 guard 0]}
-        cap {return [list sky130::$model w [grid_round [param $device w 0]] l [grid_round [param $device l 0]] m 1]}
+        cap {return [list sky130::$model w [grid_round [param $device w 0]] l [grid_round [param $device l 0]] m 1 ccov 30]}
     }
 }
 
@@ -1006,6 +1006,7 @@ proc build_leaf {leaf ports rows edge_nets no_spine} {
     # devices, wells and taps
     set reach [dict create]
     set metal3_used {}
+    set stubs {}
     set i 0
     set wells {}
     foreach entry $laid {
@@ -1031,6 +1032,7 @@ proc build_leaf {leaf ports rows edge_nets no_spine} {
                 set c [terminal_channel $i $side]
                 set track_y [dict get [lindex $channel_tracks $c] $net]
                 connect_terminal $x $ty $track_y $contact
+                if {$contact ne "m3"} {lappend stubs [list $x [expr {min($ty, $track_y)}] [expr {max($ty, $track_y)}]]}
                 dict lappend reach "$c $net" $x
             }
         }
@@ -1045,6 +1047,7 @@ proc build_leaf {leaf ports rows edge_nets no_spine} {
             set track_y [dict get [lindex $channel_tracks $c] $supply]
             draw metal2 [expr {$x - 0.07}] [expr {$tap_y + 0.085}] [expr {$x + 0.07}] $track_y
             via1_at $x $track_y x
+            lappend stubs [list $x $tap_y $track_y]
             dict lappend reach "$c $supply" $x
             if {$kind eq "p"} {
                 lappend wells [list [expr {$row_left - 0.4}] [expr {$ry - 0.2}] [expr {$row_right + 1.4}] [expr {$tap_y + 0.5}]]
@@ -1078,11 +1081,18 @@ proc build_leaf {leaf ports rows edge_nets no_spine} {
         dict for {key list} $reach {
             lassign $key c other
             if {$other eq $net} {lappend xs {*}$list}
-            if {$c in $channels} {
-                foreach x $list {lappend blocked [list [expr {$x - 0.5}] [expr {$x + 0.5}]]}
-            }
         }
         set ys [lmap c $channels {dict get [lindex $channel_tracks $c] $net}]
+        # only the metal2 stubs that cross one of the net's tracks get in the way of its vias
+        foreach stub $stubs {
+            lassign $stub sx sy1 sy2
+            foreach y $ys {
+                if {$y > $sy1 - 0.4 && $y < $sy2 + 0.4} {
+                    lappend blocked [list [expr {$sx - 0.5}] [expr {$sx + 0.5}]]
+                    break
+                }
+            }
+        }
         set y1 [tcl::mathfunc::min {*}$ys]
         set y2 [tcl::mathfunc::max {*}$ys]
         foreach range $local_ranges {
@@ -1190,16 +1200,62 @@ proc connect_terminal {x y track_y contact} {
     via1_at $x $track_y x
 }
 
-# generic leaves: pmos rows, nmos rows and passives, packed to the leaf width
+# devices in an order that keeps every signal net short: each next device is the one that
+# shares most nets with the devices just placed
+proc signal_order {devices} {
+    set left $devices
+    set order {}
+    set recent {}
+    while {[llength $left]} {
+        set best ""
+        set best_score -1
+        foreach device $left {
+            set score 0
+            set nets [lsort -unique [lrange [dict get $device nets] 0 2]]
+            set weight 4
+            foreach net $recent {
+                if {$net in $nets && $net ni {VDD VSS}} {incr score $weight}
+                if {$weight > 1} {incr weight -1}
+            }
+            if {$score > $best_score} {set best $device; set best_score $score}
+        }
+        lappend order $best
+        set left [without $left [list $best]]
+        set recent [concat [lsort -unique [lrange [dict get $best nets] 0 2]] [lrange $recent 0 5]]
+    }
+    return $order
+}
+
+# generic leaves: an nmos row and a pmos row for each stretch of the signal order, then passives
 proc generic_rows {devices width} {
     lassign [split_kinds $devices] p n res caps
     set rows {}
-    foreach chunk [pack_devices $n $width down up] {
-        lappend rows [dict merge [mos_row $chunk down up] [dict create kind n]]
+    set chunk_n {}
+    set chunk_p {}
+    set used_n 0.0
+    set used_p 0.0
+    foreach device [signal_order [concat $n $p]] {
+        set w [item_width [dict create device $device gate down sd up]]
+        if {[is_pmos $device]} {
+            if {$used_p + $w > $width && [llength $chunk_p]} {
+                if {[llength $chunk_n]} {lappend rows [dict merge [mos_row $chunk_n down up] [dict create kind n]]}
+                if {[llength $chunk_p]} {lappend rows [dict merge [mos_row $chunk_p down up] [dict create kind p]]}
+                set chunk_n {}; set chunk_p {}; set used_n 0.0; set used_p 0.0
+            }
+            lappend chunk_p $device
+            set used_p [expr {$used_p + $w}]
+        } else {
+            if {$used_n + $w > $width && [llength $chunk_n]} {
+                if {[llength $chunk_n]} {lappend rows [dict merge [mos_row $chunk_n down up] [dict create kind n]]}
+                if {[llength $chunk_p]} {lappend rows [dict merge [mos_row $chunk_p down up] [dict create kind p]]}
+                set chunk_n {}; set chunk_p {}; set used_n 0.0; set used_p 0.0
+            }
+            lappend chunk_n $device
+            set used_n [expr {$used_n + $w}]
+        }
     }
-    foreach chunk [pack_devices $p $width down up] {
-        lappend rows [dict merge [mos_row $chunk down up] [dict create kind p]]
-    }
+    if {[llength $chunk_n]} {lappend rows [dict merge [mos_row $chunk_n down up] [dict create kind n]]}
+    if {[llength $chunk_p]} {lappend rows [dict merge [mos_row $chunk_p down up] [dict create kind p]]}
     set passives {}
     foreach chain [resistor_chains $res] {
         lappend passives [dict create block [make_block {chain_block $chain}]]
@@ -1323,7 +1379,7 @@ proc trim_rows {devices} {
         set reference_block [make_block {unit_block $reference_rows p up 0}]
         set width [expr {max($width, [dict get $reference_block width])}]
     }
-    # the logic rows on top, next to the spines' ends at the leaf's upper edge
+    # reference units at the bottom, then the ramp array about its switch row
     set rows {}
     if {[dict size $others]} {
         lappend rows [dict create type passive items [list [dict create block $reference_block lines_to up]]]
@@ -1331,10 +1387,12 @@ proc trim_rows {devices} {
     set lines_channel [expr {2 * ([llength $rows] + 1)}]
     set lower_items [lmap item $lower_items {dict merge $item [dict create lines_to [list channel $lines_channel]]}]
     set upper_items [lmap item $upper_items {dict merge $item [dict create lines_to [list channel $lines_channel]]}]
+    # the drivers of the switches right over the switch row, so that their nets stay short;
+    # the upper half's lines pass down through them on metal3
     lappend rows [dict create type passive items $lower_items]
     lappend rows [dict merge [mos_row $sequence up down $wanted] [dict create kind n forbidden $forbidden]]
-    lappend rows [dict create type passive items $upper_items]
     lappend rows {*}[generic_rows $rest $width]
+    lappend rows [dict create type passive items $upper_items]
     return $rows
 }
 
@@ -1532,6 +1590,14 @@ foreach instance $order {
     lassign [dict get $places $name] px py
     dict set places $name [list $px [expr {$py - $low}]]
     set height [expr {max($height, $py - $low + [dict get [dict get $leaves $leaf] height])}]
+}
+
+# a leaf joined to nothing on its left stands at the top, next to the bus
+foreach instance [lrange $order 1 end] {
+    lassign $instance name nodes leaf
+    if {[lsearch -index 3 $joins $name] >= 0} continue
+    lassign [dict get $places $name] px py
+    dict set places $name [list $px [expr {max(0.0, $height - [dict get [dict get $leaves $leaf] height])}]]
 }
 
 set bus_nets $core_ports

@@ -63,9 +63,10 @@ vdd vdd 0 {{vdd}}
 xpix vdd 0 sense out t4 t3 t2 t1 t0 inj snipad
 xfix vdd sense out t4 t3 t2 t1 t0 inj photon fixture inject_stop={inject_stop_ns}n
 
-* the hold-off loop has a mid-level static solution as well as the armed one, so
-* the operating point holds the sense node up
-.ic v(sense)={vdd}
+* the hold-off loop also has a static solution with every node at mid level, which
+* Newton and gmin stepping find at some codes, so the operating point comes from
+* ngspice's transient settling from rest instead
+.options noopiter gminsteps=0 srcsteps=0
 {body}
 .end
 """
@@ -206,6 +207,8 @@ def dead_times(run, codes, vdd=None, temp=None, name="dead", photon_ns=20.0, fir
         data = measure.read_wrdata(run.dir / f"{name}_{code}.txt", 4)
         after = data[:, 0] * 1e9 > photon_ns
         t = data[after, 0] * 1e9
+        if measure.crossings(data[~after, 0] * 1e9, data[~after, 3], vdd_value / 2, "falling").size:
+            raise BenchError(f"code {code}: the recharge runs before the photon, the pixel did not start armed")
         onset = measure.crossings(t, data[after, 1], 10e-6, "rising")
         rearm = measure.crossings(t, data[after, 3], vdd_value / 2, "rising")
         if not len(onset) or len(rearm) != 1:
