@@ -71,7 +71,7 @@ clean:
 
 # step checks: each timing bench at tt at its largest step and at half of it; the
 # figures are recorded in doc/notes/timestep.md
-TIMESTEP_RUNS := reset:20p:10p quench:20p:10p ramp_start:50p:25p count:100p:50p \
+TIMESTEP_RUNS := reset:20p:10p quench:20p:10p ramp_start:5p:2.5p count:100p:50p \
   hazards:100p:50p trim_sweep:100p:50p trim:100p:50p
 
 timestep: netlist

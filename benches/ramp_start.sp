@@ -8,6 +8,8 @@ snipad ramp start bench
 .include benches/fixture.spice
 .include benches/untrimmed.spice
 .param code={untrimmed_code} inject=0
+.param tstep=5p
+.csparam tstep={tstep}
 
 vdd vdd 0 {vdd}
 xpix vdd 0 sense out t4 t3 t2 t1 t0 inj snipad
@@ -16,7 +18,7 @@ vph photon 0 pwl(0 0 100n 0 100.05n 1 100.15n 1 100.2n 0)
 
 .control
 save v(vdd) v(xpix.xcore.ramp) v(xpix.xcore.vref) v(xpix.xcore.gateb) v(xpix.xcore.xtrim.hold)
-tran 5p 125n 95n
+tran $&tstep 125n 95n
 
 * the hold switch is off once its gate is below 0.4 V
 meas tran gate_fall when v(xpix.xcore.gateb)={vdd/2} fall=1 td=100n

@@ -53,8 +53,8 @@ First review
    * - R8
      - The free-run offset varies from -0.1 to +0.3 ns and the search assumed it constant.
      - moderate
-     - The trim bench measures the offset on this process and sample at 27 C and 1.8 V and adds it to the search target.
-     - trim bench, free_run_offset_ns and target_ticks printed for every run
+     - The offset is a constant of the design, derived at tt (V3 below), and the trimmed rows judge the spread that it leaves.
+     - trim bench, free_run_offset_ns printed for every run; rows dead_time_trimmed and dead_time_trimmed_mismatch
    * - R9
      - Keeping a bit while the count is at or above the target rounds up every time.
      - moderate
@@ -117,7 +117,68 @@ Design changes found on the way
      - The clamp level is held to its 5 mV budget by the row quench_clamp, which catches the fault (doc/notes/quench-fault.md).
      - faults long_quench and long_quench_clamp
    * - D4
-     - Free-running periods vary by about 0.4 ns from cycle to cycle, because each cycle kicks the gate lines that the hold-off current mirrors.
+     - Free-running periods varied by about 0.4 ns from cycle to cycle. The gate-line kick first blamed for it does not exist, because the spread came from the simulation step (V2 below).
      - moderate
-     - The trim steps are taken from single-photon dead times. The search still runs on the free-running loop, as production trim does. The gate-line kick is open.
-     - trim_sweep bench; signoff/pending
+     - The trim steps are taken from single-photon dead times, and every timing bench resolves its edges (V2).
+     - trim_sweep bench; make timestep (doc/notes/timestep.md)
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed by reading its netlists, running single benches and reading their waveforms. Every figure below is from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The hold-off ramp jumped by 166 mV (25% of the trip level) at tt when the discharge let go, because the charge of the 13.86 um steering switch stayed on the ramp. The step grew with VDD and made most of the supply term.
+     - serious
+     - A hold switch keeps the ramp at VSS until every steering switch is on, and lets go slowly, so the switch charge drains to VSS. The base switches are 0.84 um and every group switch 0.42 um (doc/notes/ramp-start-charge.md).
+     - ramp_start bench, row ramp_start (at most 2% of the trip level at every corner and supply end)
+   * - V2
+     - Free-run periods spread by 0.26 ns at a 50 ps step and by 0.004 ns at 10 ps, so the search target came out one code off.
+     - serious
+     - The sign-off configuration sets reltol=1e-4, which puts the edges at the same place at any step up to 100 ps. At tt and code 11 a single-photon dead time moved by 10 ps between a 5 ps and a 200 ps step, against 80 ps at the default tolerance. Python benches take their step from benchlib.tran_step and decks from the parameter tstep, so a run can be repeated at half the step.
+     - make timestep (doc/notes/timestep.md)
+   * - V3
+     - The search target was taken from a single-photon run on the same die, which a tester can not make.
+     - serious
+     - The target is an input port of snipad_trim and a constant of the trim bench (260 ticks, a free-run offset of 0.30 ns derived at tt by make target). The trimmed rows judge the spread that the constant leaves.
+     - trim bench at every corner, supply and temperature end and mismatch sample; tests/test_trim_search.py
+   * - V4
+     - The trim law had about 3% joint margin on step and span, and once the ramp started clean (V1) the span fell to 19.8% at tt, because about 10 ns of the dead time did not scale with the ramp current.
+     - serious
+     - Group switches of one size, so the selected drains no longer add capacitance in proportion to the current. A PMOS-input comparator whose delay does not grow as the trip level falls. A base of 80 units and a trip reference that loses one of its 71 units a code, untrimmed code 13 (doc/notes/trim-span.md, Attempt 4).
+     - trim_sweep bench at every corner and over 10 samples at tt
+   * - V5
+     - Monotonicity passed at ff_hot on a 3.5 ps step while steps moved by 7 ps with the simulation step.
+     - moderate
+     - The sweep resolves its steps (V2). The smallest step is now about 1.5% of the dead time at every corner.
+     - trim_sweep bench at half its step (make timestep)
+   * - V6
+     - INJ released 0.3 ns after a re-arm left SENSE at 0.89 V without a detection, for about 100 ns.
+     - moderate
+     - An injection latch drives MINJ. It is set only on an armed pixel and cleared by the detection, so a started injection always runs to a detection (doc/notes/injection-latch.md).
+     - hazards bench, INJ released at seven phases of the free-running loop
+   * - V7
+     - The recharge phase latch powered up set, so MR was on for several microseconds of the supply ramp.
+     - moderate
+     - A bias detector holds the latch clear until PBIAS has moved away from VDD (doc/notes/phase-latch-power-up.md).
+     - startup bench, which fails if MR is on or the hold-off runs after the bias has settled
+   * - V8
+     - The start-up bench drove TRIM and INJ at the full supply during the ramp and judged settling against a value that was still moving.
+     - moderate
+     - The fixture's inputs ride the supply node. The final value is checked to be steady, and the bias counts as settled within 1% of it (doc/notes/startup-settling.md).
+     - startup bench
+   * - V9
+     - reset.sp ran code 10 while the documents spoke of code 11.
+     - minor
+     - benches/untrimmed.spice holds the untrimmed code once, and every deck and Python bench reads it.
+     - tests/test_untrimmed.py; reset, quench, idle, startup and ramp_start benches
+

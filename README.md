@@ -10,7 +10,7 @@ snipad-aq is the active-quench, active-reset front end of one single-photon aval
 SENSE o------+-------------+------------+-------------+                        |
              |             |            |                                      |
            [MQ quench]  [MINJ]    sense inverter --> DET --+--> OUT buffer     |
-             | ^ Q         | ^ INJ                         |                   |
+             | ^ Q         | ^ INJ latch                   |                   |
             VSS |         VSS                              v                   |
                 +-- quench gate <-- DET, PHASE     hold-off ramp, trip         |
                                                    comparator, Schmitt         |
@@ -20,58 +20,61 @@ SENSE o------+-------------+------------+-------------+                        |
                                                    reset ramp, Schmitt
 ```
 
-The distinctive part is the compensated hold-off. The ramp current is a number of unit current sources and the trip level is a number of the same units in a res_high_po reference, so the hold-off goes as Rref x Ch times a ratio of unit counts, and neither mobility nor VDD enters it. The reference also carries quarter units that the code removes, which cancels the part of the dead time that does not scale with the ramp current, so the trim law is close to a pure 1/(33 + k).
+The distinctive part is the compensated hold-off. The ramp current is a number of unit current sources and the trip level is a number of the same units in a res_high_po reference, so the hold-off goes as Rref x Ch times a ratio of unit counts, and neither mobility nor VDD enters it. The code adds units to the ramp (80 base units plus k) and takes units out of the reference (40 fixed units plus 31 - k), so the hold-off goes as (71 - k)/(80 + k). The falling trip level cancels the part of the dead time that does not scale with the ramp current, which flattens the law enough for a 4% step limit and a 30% span on each side.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet). The runs are `signoff run signoff/snipad.toml` (the whole sign-off, report in build/signoff/snipad/report.json) or `signoff sim signoff/snipad.toml BENCH`, as named.
+Every figure below comes from the schematic. The core is drawn (see Layout), but its extraction is not yet close enough to the schematic for the rows to be judged on it, so signoff/snipad.toml still simulates the schematic. The run is `signoff run signoff/snipad.toml` (report in build/signoff/snipad/report.json), the last whole run of this tree, unless another command is named.
 
-| Row | Limit | Worst figure | Where | Status | Run |
-|---|---|---|---|---|---|
-| count, 40-photon train | 0 errors | 0 | every corner | met | signoff run, count bench |
-| quench delay | at most 3 ns (stretch 1 ns at tt) | 0.667 ns (0.489 ns at tt) | ss_cold | met, stretch met | signoff run, quench bench |
-| reset, 0 to 90% of VDD | at most 3 ns | 0.412 ns | ss_cold | met | signoff run, reset bench |
-| dead time after trim | 15 to 25 ns (stretch 17.6 to 22.4 ns) | 18.85 to 21.82 ns | ss_cold, 70 C, 1.62 V | met, stretch met | signoff run, trim bench |
-| dead time after trim, 10 samples a corner | 15 to 25 ns | 19.11 to 21.38 ns | ss_cold sample 6 | met | signoff run, trim bench |
-| trim step | at most 4% | 4.109% | ff_hot | missed | signoff run, trim_sweep bench |
-| trim step, 10 samples | at most 4% | 4.709% | tt sample 2 | missed | signoff run, trim_sweep bench |
-| trim monotonic | step at least 0 | 0.023% | ff_hot | met | signoff run, trim_sweep bench |
-| trim span | at least 30% | 30.34% | ss_cold | met | signoff run, trim_sweep bench |
-| idle supply current | at most 40 uA at tt | 17.3 uA | tt | met | signoff run, idle bench |
-| start-up | at most 2 us | 0.033 us | ss_cold | met | signoff sim signoff/snipad.toml startup |
-| hazards (project row) | 0 errors | 0 | every corner | met | signoff run, hazards bench |
-| quench release to re-arm (project row) | at most 1.6 ns | 1.413 ns | ss_cold | met | signoff run, hazards bench |
-| recharge pulse (project row) | 0.6 to 1.5 ns | 0.766 to 1.188 ns | ff_hot, ss_cold | met | signoff run, hazards bench |
-| quench clamp (project row) | at most 5 mV | 3.07 mV | ff_hot | met | signoff run, quench bench |
-| model, logic and flow rows | | | | not built yet | |
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| count, 40-photon train | 0 errors | 0 | every corner | met |
+| quench delay | at most 3 ns (stretch 1 ns at tt) | 0.667 ns (0.488 ns at tt) | ss_cold | met, stretch met |
+| reset, 0 to 90% of VDD | at most 3 ns | 0.416 ns | ss_cold | met |
+| dead time after trim, supply and temperature ends | 15 to 25 ns (stretch 17.6 to 22.4 ns) | 19.11 to 20.97 ns | ff_hot, 70 C, 1.62 V | met, stretch met |
+| dead time after trim, 10 samples a corner | 15 to 25 ns | 19.89 to 20.71 ns | ff_hot sample 8 | met |
+| trim step | at most 4% | 3.51% | ss_cold | met |
+| trim step, 10 samples at tt | at most 4% | 3.16% | tt sample 8 | met |
+| trim monotonic | step at least 0 | 1.49% | ss_cold | met |
+| trim monotonic, 10 samples at tt | step at least 0 | 1.48% | tt sample 10 | met |
+| trim span | at least 30% on each side | 32.1% | ff_hot | met |
+| idle supply current | at most 40 uA at tt | 28.7 uA | tt | met |
+| start-up | at most 2 us | 1.16 us | ss_cold | met |
+| hazards (project row) | 0 errors | 0 | every corner | met |
+| quench release to re-arm (project row) | at most 1.6 ns | 1.435 ns | ss_cold | met |
+| recharge pulse (project row) | 0.6 to 1.5 ns | 0.755 to 1.185 ns | ff_hot, ss_cold | met |
+| quench clamp (project row) | at most 5 mV | 3.07 mV | ff_hot | met |
+| ramp start step (project row) | at most 2% of the trip level | 0.94% | ss_cold, 1.62 V | met |
+| model, logic and flow rows | | | | not built yet |
 
-The untrimmed dead time (code 11, single photon, trim_sweep bench of the last signoff run) is 20.64 ns at tt, 26.79 ns at ss_cold (1.30 times tt) and 15.32 ns at ff_hot (0.74 times tt). Codes 0 and 31 reach 35.45 and 18.66 ns at ss_cold and 20.81 and 10.47 ns at ff_hot, so 20 ns lies inside the reach at both ends. At code 11 and tt the hold-off drifts by -0.2% at 0 C and +1.9% at 70 C against 27 C, and by +4.7% at 1.62 V and -4.3% at 1.98 V against 1.8 V (`signoff sim signoff/snipad.toml reset --corner tt --at temp=0,70` and `--at vdd=1.62,1.98`, dead_time_ns 21.10, 21.14, 21.55, 22.14 and 20.23 ns). The supply term is over its 3% budget. Rows that are missed or not built stand in signoff/pending with their figures.
+The untrimmed dead time (code 13, single photon, trim_sweep bench of the same run) is 20.83 ns at tt, 25.63 ns at ss_cold (1.23 times tt) and 16.97 ns at ff_hot (0.82 times tt). Codes 0 and 31 reach 34.87 and 17.02 ns at ss_cold and 22.42 and 11.24 ns at ff_hot, so 20 ns lies inside the reach at both ends. At code 13 and tt the dead time moves by -1.3% at 0 C and +2.3% at 70 C against 27 C, and by +1.8% at 1.62 V and -1.0% at 1.98 V against 1.8 V (`signoff sim signoff/snipad.toml reset --corner tt`, with `--at temp=0,70` and `--at vdd=1.62,1.98`, dead_time_ns 20.855, 20.578, 21.338, 21.230 and 20.641 ns). The found codes range from 2 to 25 over the corners and samples, and the free-run offset of the trim runs from 0.16 to 0.45 ns.
 
-The CPU time of each bench is measured from the last whole run on an 8-core machine:
+The CPU time of each bench comes from the same run, which took 88 CPU-minutes and 12 minutes on 8 cores.
 
 | Bench | Runs in a whole run | Time a run |
 |---|---|---|
-| count | 3 | about 2 min |
-| quench, reset, idle, startup | 3 each | 5 to 30 s |
-| hazards | 3 | about 2 min |
-| trim | 42 | about 6.5 min |
-| trim_sweep | 13 | about 4 min |
+| trim | 42 | about 65 s |
+| trim_sweep | 13 | about 110 s |
+| count | 3 | about 105 s |
+| hazards | 3 | about 125 s |
+| ramp_start | 6 | about 60 s |
+| quench, reset, idle, startup | 1 to 3 each | 7 to 25 s |
 
-The times are the wall times of single-threaded runs in the last whole run, with eight runs sharing eight cores.
+Every timing bench resolves its edges: the configuration sets reltol=1e-4, and `make timestep` repeats each at half its largest step (doc/notes/timestep.md).
 
 ## Blocks
 
 | Block | Source | Contents |
 |---|---|---|
 | bias | design/xschem/bias.sch | beta multiplier, K = 4, resistor of res_high_po and n+ diffusion, start-up, gate lines PBIAS and NBIAS |
-| sense_quench | design/xschem/sense_quench.sch | Rq, MQ, MR, MINJ, sense inverter, quench and recharge gates, OUT buffer |
-| trim_dac | design/xschem/trim_dac.sch | 33 base units and 31 trim units steered to the ramp or VSS, 31 quarter units steered to the trip reference or VSS |
-| holdoff | design/xschem/holdoff.sch | run gate, ramp capacitor and discharge, 32-unit trip reference into res_high_po, comparator |
-| reset_pulse | design/xschem/reset_pulse.sch | recharge phase latch, reset ramp |
+| sense_quench | design/xschem/sense_quench.sch | Rq, MQ, MR, MINJ and its injection latch, sense inverter, quench and recharge gates, OUT buffer |
+| trim_dac | design/xschem/trim_dac.sch | 80 base units and 31 trim units steered to the ramp or VSS, 31 reference units steered to the trip reference or VSS, the hold switch that keeps the ramp at VSS until the steering has settled |
+| holdoff | design/xschem/holdoff.sch | run gate, ramp capacitor and discharge, 40-unit trip reference into res_high_po, comparator with a low-threshold PMOS pair and a tail that flows only while the ramp runs |
+| reset_pulse | design/xschem/reset_pulse.sch | recharge phase latch, held clear by a bias detector until PBIAS runs, reset ramp |
 | schmitt | design/xschem/schmitt.sch | six-transistor Schmitt trigger, used by both monostables |
-| core | design/core.spice | sense_quench, trim_dac, holdoff, reset_pulse and two Schmitt triggers, the block to be drawn |
+| core | design/core.spice | sense_quench, trim_dac, holdoff, reset_pulse and two Schmitt triggers, drawn by layout/core.tcl |
 | snipad | design/snipad.spice | core and bias |
-| snipad_trim | rtl/snipad_trim.sv | search state machine, loop prescaler, synchroniser, tick counter, watchdog |
+| snipad_trim | rtl/snipad_trim.sv | search state machine, loop prescaler, synchroniser, tick counter, watchdog, target input |
 | spad | benches/spad.spice | diode bench model, not part of the IP |
 
 ## Ports
@@ -82,16 +85,32 @@ The times are the wall times of single-threaded runs in the last whole run, with
 | VSS | ground | |
 | SENSE | analog | diode cathode; the anode sits at minus the breakdown voltage |
 | OUT | output | one pulse for each detection, high from detection to recharge |
-| TRIM[4:0] | input | hold-off trim code, 0 gives the longest dead time, 11 is the untrimmed code |
+| TRIM[4:0] | input | hold-off trim code, 0 gives the longest dead time, 13 is the untrimmed code (benches/untrimmed.spice) |
 | INJ | input | test injection, the loop free-runs while it is high |
 
 ## Operation
 
-Armed, SENSE sits at VDD through Rq. A photon starts an avalanche of about 1 mA, SENSE falls and DET rises, and the quench gate turns MQ on. DET also starts the hold-off ramp, whose current is steered from the trim DAC into the ramp capacitor. When the ramp reaches the trip reference, the comparator and its Schmitt trigger raise TRIP, which sets the recharge phase latch. The phase discharges the hold-off ramp, releases MQ, then turns MR on, and starts the reset ramp. When the reset ramp trips, the latch clears, MR turns off and the pixel is armed again. If DET is still high at that point, MQ clamps the node again and the hold-off starts again, so the pixel can never stay clamped. With INJ high, MINJ pulls SENSE down after each re-arm and the loop free-runs.
+Armed, SENSE sits at VDD through Rq. A photon starts an avalanche of about 1 mA, SENSE falls and DET rises, and the quench gate turns MQ on. DET also starts the hold-off. The trim DAC steers the base units and the selected trim units to the ramp, and a hold switch keeps the ramp at VSS until every steering switch is on, so the switches' charge drains to VSS and the ramp starts clean. When the ramp reaches the trip reference, the comparator and its Schmitt trigger raise TRIP, which sets the recharge phase latch. The phase discharges the hold-off ramp, releases MQ, then turns MR on, and starts the reset ramp. When the reset ramp trips, the latch clears, MR turns off and the pixel is armed again. If DET is still high at that point, MQ clamps the node again and the hold-off starts again, so the pixel can never stay clamped.
+
+With INJ high, an injection latch is set on each re-arm and drives MINJ, which pulls SENSE down, so the loop free-runs. The latch is set only on an armed pixel (MR off and DET low) and is cleared by the detection, so a release of INJ at any phase leaves the pixel armed within one more cycle and never strands SENSE half way. At power-up a bias detector holds the phase latch clear until PBIAS has moved away from VDD, so MR stays off while the bias starts.
 
 ## Trim
 
-The search (rtl/snipad_trim.sv) runs with INJ high at 27 C and 1.8 V. An 8-bit prescaler clocked by OUT divides the loop by 256, its MSB is synchronised into the 50 MHz clock domain, and a 10-bit counter counts ticks between two of its rising edges. The code is set MSB first, keeping a bit while the count is at or above the target, and a sixth trial compares the result with the next code up and keeps the nearer. The target is 256 ticks plus the free-run offset (the free-run period less the single-photon dead time) in ticks. A watchdog raises fault when the loop stops. The trim bench runs this logic in Icarus against the 32 free-run periods that ngspice measures on the same process corner and mismatch sample, then measures the single-photon dead time with the found code at the corner's supply and temperature.
+The search (rtl/snipad_trim.sv) runs with INJ high at 27 C and 1.8 V. An 8-bit prescaler clocked by OUT divides the loop by 256, its MSB is synchronised into the 50 MHz clock domain, and a 10-bit counter counts ticks between two of its rising edges. The code is set MSB first, keeping a bit while the count is at or above the target, and a sixth trial compares the result with the next code up and keeps the nearer. A watchdog raises fault when the loop stops.
+
+The target is an input of the logic, so one netlist serves every die. It is 260 ticks, that is 256 loop cycles of 20 ns plus the free-run offset (free-run period less single-photon dead time) of 0.30 ns, a constant of the design derived at tt by `make target` (0.304 ns on the schematic). The offset varies from die to die (0.16 to 0.45 ns over the corners and samples of the last run), and the trimmed rows judge the spread that it leaves.
+
+The trim bench builds the search's table of 32 free-run periods from the DAC law in model/trim_law.py. It simulates the free-running loop at code 0 and at each single bit (codes 1, 2, 4, 8 and 16) on the same netlist and mismatch sample, and measures the period, the ramp slope and the trip level at each. Slopes and trip levels add up over the bits, and the rest of the period does not depend on the code:
+
+P(k) = P(0) - V(0)/S(0) + V(k)/S(k)
+
+The search then runs in Icarus on that table, and the single-photon dead time with the found code is simulated at the corner's supply and temperature.
+
+## Layout
+
+layout/core.tcl draws the core in Magic with the kit's device generators. It reads the devices, sizes and nets of each leaf from the netlisted schematic, draws each leaf as its own cell in rows that share wells and tap strips, and joins them with straight wires. The trim units form common-centroid arrays with a dummy at each end of every row. `make layout` writes build/layout/core.gds, and `make layout-png` renews doc/core_layout.png.
+
+signoff/core.toml judges the drawn core alone (kind analog, same three corners). Its last run (`signoff run signoff/core.toml`) gives zero DRC errors in both decks, an LVS match, an area of 42,419 um2 (171 x 248 um, far above the 3,600 um2 planned) and the planted layout fault caught. Its row on the extracted core, the single-photon dead time at the untrimmed code (15.4 to 28.6 ns, where a 30% span still reaches 20 ns), is missed: 34.80 ns at tt and 28.34 ns at ff_hot against 20.13 and 16.35 ns on the schematic, and no value at ss_cold. The hold delay chain, the steered group lines, the reset ramp and GATEB carry too much wiring (doc/notes/layout-third-cut.md). Until the extraction comes close to the schematic, signoff/snipad.toml simulates the schematic, and the drawn core stands in signoff/pending.
 
 ## Sign-off and tests
 
@@ -100,14 +119,19 @@ The search (rtl/snipad_trim.sv) runs with INJ high at 27 C and 1.8 V. An 8-bit p
 | Command | What it does |
 |---|---|
 | `make` | netlists the schematics, runs the count bench at tt and writes build/count_tt.png |
-| `make test` | runs the pytest tests and `signoff run` on every configuration in signoff/ |
+| `make test` | runs the pytest tests, draws the core and runs `signoff run` on every configuration in signoff/ |
+| `make layout`, `make layout-png` | draws the core, renews doc/core_layout.png |
+| `make target` | runs the trim bench at tt and prints the free-run offset behind the search target |
+| `make timestep` | runs each timing bench at tt at its step and at half of it (doc/notes/timestep.md) |
+| `make crossings` | runs each block's shortest bench at the crossings of benches/crossings.toml (doc/notes/crossings.md) |
 
-`.ci/run` installs the Python packages in requirements.txt (numpy, pytest, matplotlib) and calls `make test`. The EDA tools (ngspice, xschem, Icarus Verilog, Yosys, signoff) come with the machine image, and the script fails when one is missing. A whole `signoff run` takes about 50 minutes on 8 cores, longer than the 30 minutes aimed at, because the trim bench sweeps all 32 codes in each of its 42 runs until the model carries the search.
+`.ci/run` installs the Python packages in requirements.txt (numpy, pytest, matplotlib) and calls `make test`. The EDA tools (ngspice, xschem, Icarus Verilog, Yosys, Magic, Netgen, KLayout, signoff) come with the machine image, and the script fails when one is missing.
 
-The planted fault tests/faults/long_quench.patch draws MQ at ten times its length. It is entered twice, once on quench_delay (not caught, see doc/notes/quench-fault.md) and once on quench_clamp.
+The planted fault tests/faults/long_quench.patch draws MQ at ten times its length. It is entered twice, once on quench_delay (not caught, see doc/notes/quench-fault.md) and once on quench_clamp. tests/faults/missing_contact.patch leaves the via under the MIM top plates out of the layout script and is caught by LVS in signoff/core.toml.
 
 ## Documents
 
 - doc/design_review.rst: the findings of the design reviews, with their fixes and the runs that cover them
 - doc/notes/: design failures met on the way, with their causes and fixes
 - doc/count_tt.png: SENSE and OUT in the count bench at tt, schematic (generated by `make plots`)
+- doc/core_layout.png: the drawn core (generated by `make layout-png`)
