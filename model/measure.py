@@ -227,13 +227,18 @@ def steady_value(t, v, window, lookback, tolerance):
     return final
 
 
-def held_from(t, condition, after):
-    """First time at or after after from which condition holds to the end of the record."""
+def _condition(t, condition):
     t = np.asarray(t, dtype=float)
     condition = np.asarray(condition)
     if condition.dtype != bool or t.shape != condition.shape:
         raise ValueError("condition must be a boolean array shaped like time")
     _record(t, np.zeros_like(t))
+    return t, condition
+
+
+def held_from(t, condition, after):
+    """First time at or after after from which condition holds to the end of the record."""
+    t, condition = _condition(t, condition)
     keep = t >= after
     if not keep.any():
         raise ValueError(f"record ends before {after}")
@@ -246,11 +251,7 @@ def held_from(t, condition, after):
 
 def time_where(t, condition, after):
     """Total time at or after after for which condition holds, sample by sample."""
-    t = np.asarray(t, dtype=float)
-    condition = np.asarray(condition)
-    if condition.dtype != bool or t.shape != condition.shape:
-        raise ValueError("condition must be a boolean array shaped like time")
-    _record(t, np.zeros_like(t))
+    t, condition = _condition(t, condition)
     keep = t >= after
     if keep.sum() < 2:
         raise ValueError(f"fewer than two samples after {after}")

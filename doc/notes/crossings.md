@@ -1,0 +1,30 @@
+# Crossings
+
+The three corners of the limits file pair a slow process with low supply, cold and high resistors and capacitors, and a fast process with the opposite. The specification's ranges also allow the crossings below, which benches/crossings.toml defines on top of the sign-off configuration. `make crossings` runs each block's shortest bench once at each of them on the schematic, outside CI, and holds every figure to the same rows.
+
+| Crossing | Process | VDD | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_hot | ss | 1.62 V | 70 C | high |
+| ss_cold_high | ss | 1.98 V | 0 C | high |
+| ff_cold_low | ff | 1.62 V | 0 C | low |
+| ff_hot_low | ff | 1.62 V | 70 C | low |
+| ss_passives_low | ss | 1.62 V | 0 C | low |
+| ff_passives_high | ff | 1.98 V | 70 C | high |
+
+The benches were bias, quench, reset, ramp_start, startup and hazards at every crossing, and the trim (search at 27 C and 1.8 V, then the four supply and temperature ends) with the passives against the transistors. Every row was met. The worst figures:
+
+| Row | Limit | Worst at the crossings | Where |
+|---|---|---|---|
+| quench delay | at most 3 ns | 0.666 ns | ss_passives_low |
+| quench clamp | at most 5 mV | 3.21 mV | ss_passives_low |
+| reset, 0 to 90% of VDD | at most 3 ns | 0.413 ns | ss_passives_low |
+| ramp start step | at most 2% | 1.41% | ss_passives_low, 1.62 V |
+| start-up | at most 2 us | 1.19 us | ss_hot |
+| hazards | 0 errors | 0 | every crossing |
+| quench release to re-arm | at most 1.6 ns | 1.460 ns | ff_passives_high |
+| recharge pulse | 0.6 to 1.5 ns | 0.688 to 1.341 ns | ff_hot_low, ff_passives_high |
+| dead time after trim | 15 to 25 ns | 19.45 to 21.13 ns | ss_passives_low, 70 C, 1.62 V |
+
+The passives decide the untrimmed dead time more than the transistors do. With the passives low the slow process gives only 21.5 ns of free-run period at code 0, so the search stops at code 3, close to the long end of the reach. With them high the fast process gives 35.4 ns at code 0 and the search ends at code 25. The recharge pulse and the re-arm window follow the resistors and capacitors too, and ff_passives_high comes within 0.14 ns of the 1.6 ns window limit. The bias current runs from 0.76 uA (ff_passives_high) to 1.41 uA (ss_passives_low).
+
+No block stopped working, so no crossing was added as a row. The figures come from the run of `make crossings` on the tree of the last whole sign-off run (build/crossings/).

@@ -1,0 +1,28 @@
+# Simulation step
+
+At a 50 ps step and ngspice's default tolerance the free-run period of the first cut spread by 0.26 ns from cycle to cycle, and by 0.004 ns at 10 ps. The edges of the loop were placed differently in each cycle, because the step controller accepted a point anywhere within a step of a fast edge. The gate-line kick first blamed for the spread does not exist.
+
+The sign-off configuration now sets reltol=1e-4. A single-photon dead time at tt and code 11 then moved by 10 ps between a 5 ps and a 200 ps largest step (20.719 to 20.714 ns), where the default tolerance moved it by 80 ps between 2 ps and 20 ps. Over 17 free-run cycles at tt the period spread by 0.020 ns at a 100 ps step and 0.010 ns at 20 ps, with the mean within 6 ps. The Python benches take their largest step from benchlib.tran_step (100 ps) and the decks from the parameter tstep, so `--at tstep=...` repeats any bench at another step.
+
+## Halving check
+
+`make timestep` runs each timing bench at tt at its largest step and at half of it. Every figure moved by less than a tenth of its margin to the limit. Figures from the schematic, run on the tree of the last whole sign-off run (build/timestep/).
+
+| Bench | Figure | Step | Half step | Margin | Moved |
+|---|---|---|---|---|---|
+| reset | reset_ns | 0.2998 ns | 0.2996 ns | 2.70 ns | 0.2 ps |
+| reset | dead_time_ns | 20.855 ns | 20.853 ns | | 2 ps |
+| quench | quench_delay_ns | 0.4881 ns | 0.4942 ns | 2.51 ns (stretch 0.51 ns) | 6 ps |
+| ramp_start, 1.62 V | ramp_step_pct | 0.7618% | 0.7618% | 1.24% | 0 |
+| ramp_start, 1.98 V | ramp_step_pct | 0.2113% | 0.2107% | 1.79% | 0.0006% |
+| count | count_errors | 0 | 0 | | 0 |
+| hazards | window_ns | 1.0861 ns | 1.0811 ns | 0.514 ns | 5 ps |
+| hazards | reset_pulse_ns | 0.9267 ns | 0.9210 ns | 0.327 ns | 6 ps |
+| hazards | hazard_errors | 0 | 0 | | 0 |
+| trim_sweep | step_max_pct | 2.9644% | 2.9635% | 1.04% | 0.0009% |
+| trim_sweep | step_min_pct | 1.5010% | 1.4934% | 1.50% | 0.008% |
+| trim_sweep | span_pct | 32.442% | 32.434% | 2.44% | 0.008% |
+| trim, 0 C, 1.98 V | dead_time_ns | 19.450 ns | 19.469 ns | 4.45 ns | 19 ps |
+| trim, 70 C, 1.62 V | dead_time_ns | 20.729 ns | 20.732 ns | 4.27 ns | 3 ps |
+
+The steps were 20 and 10 ps for reset and quench, 5 and 2.5 ps for ramp_start, and 100 and 50 ps for count, hazards, trim_sweep and trim. The trim found code 15 at both steps. The hazards bench was also run by hand at ss_cold at 10 and 5 ps on a frozen netlist (window_ns 1.4279 and 1.4277 ns, reset_pulse_ns 1.1810 and 1.1811 ns), and its 100 ps figure in the whole run (1.435 ns) lies 7 ps from the 10 ps one.
