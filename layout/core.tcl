@@ -13,13 +13,13 @@ set device_gap 0.35
 set track_pitch 0.6
 set track_width 0.26
 set channel_margin 0.4
-set spine_pitch 0.5
+set spine_pitch 1.2
 set bus_pitch 0.8
 set bus_width 0.3
 set leaf_gap 2.0
 set finger_max 3.5
-set segment_max 30.0
-set unit_track_pitch 0.7
+set segment_max 31.0
+set unit_track_pitch 1.4
 set leaf_width 40.0
 
 proc fail {message} {
@@ -1230,32 +1230,25 @@ proc signal_order {devices} {
 proc generic_rows {devices width} {
     lassign [split_kinds $devices] p n res caps
     set rows {}
-    set chunk_n {}
-    set chunk_p {}
-    set used_n 0.0
-    set used_p 0.0
-    foreach device [signal_order [concat $n $p]] {
-        set w [item_width [dict create device $device gate down sd up]]
-        if {[is_pmos $device]} {
-            if {$used_p + $w > $width && [llength $chunk_p]} {
-                if {[llength $chunk_n]} {lappend rows [dict merge [mos_row $chunk_n down up] [dict create kind n]]}
-                if {[llength $chunk_p]} {lappend rows [dict merge [mos_row $chunk_p down up] [dict create kind p]]}
-                set chunk_n {}; set chunk_p {}; set used_n 0.0; set used_p 0.0
+    array set chunks {n {} p {}}
+    array set filled {n 0.0 p 0.0}
+    foreach device [concat [signal_order [concat $n $p]] {{}}] {
+        if {$device ne ""} {
+            set w [item_width [dict create device $device gate down sd up]]
+            set kind [expr {[is_pmos $device] ? "p" : "n"}]
+        }
+        if {$device eq "" || ($filled($kind) + $w > $width && [llength $chunks($kind)])} {
+            foreach k {n p} {
+                if {[llength $chunks($k)]} {lappend rows [dict merge [mos_row $chunks($k) down up] [dict create kind $k]]}
             }
-            lappend chunk_p $device
-            set used_p [expr {$used_p + $w}]
-        } else {
-            if {$used_n + $w > $width && [llength $chunk_n]} {
-                if {[llength $chunk_n]} {lappend rows [dict merge [mos_row $chunk_n down up] [dict create kind n]]}
-                if {[llength $chunk_p]} {lappend rows [dict merge [mos_row $chunk_p down up] [dict create kind p]]}
-                set chunk_n {}; set chunk_p {}; set used_n 0.0; set used_p 0.0
-            }
-            lappend chunk_n $device
-            set used_n [expr {$used_n + $w}]
+            array set chunks {n {} p {}}
+            array set filled {n 0.0 p 0.0}
+        }
+        if {$device ne ""} {
+            lappend chunks($kind) $device
+            set filled($kind) [expr {$filled($kind) + $w}]
         }
     }
-    if {[llength $chunk_n]} {lappend rows [dict merge [mos_row $chunk_n down up] [dict create kind n]]}
-    if {[llength $chunk_p]} {lappend rows [dict merge [mos_row $chunk_p down up] [dict create kind p]]}
     set passives {}
     foreach chain [resistor_chains $res] {
         lappend passives [dict create block [make_block {chain_block $chain}]]
@@ -1387,12 +1380,12 @@ proc trim_rows {devices} {
     set lines_channel [expr {2 * ([llength $rows] + 1)}]
     set lower_items [lmap item $lower_items {dict merge $item [dict create lines_to [list channel $lines_channel]]}]
     set upper_items [lmap item $upper_items {dict merge $item [dict create lines_to [list channel $lines_channel]]}]
-    # the drivers of the switches right over the switch row, so that their nets stay short;
-    # the upper half's lines pass down through them on metal3
+    # the upper half right over the switch row, because every group line rides the ramp
+    # and its length adds to the hold-off; the drivers of the switches stand above it
     lappend rows [dict create type passive items $lower_items]
     lappend rows [dict merge [mos_row $sequence up down $wanted] [dict create kind n forbidden $forbidden]]
-    lappend rows {*}[generic_rows $rest $width]
     lappend rows [dict create type passive items $upper_items]
+    lappend rows {*}[generic_rows $rest $width]
     return $rows
 }
 
