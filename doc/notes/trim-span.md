@@ -54,8 +54,6 @@ A fit of the tt sweep gives F = 4.4 ns (3.6 ns at ff_hot, 4.6 ns at ss_cold), ag
 
 The tt row comes from `signoff sim signoff/snipad.toml trim_sweep --corner tt --samples 0`, the others from `--corner ss_cold` and `--corner ff_hot` (schematic). The ss_cold and ff_hot sweeps and the tt law fit were run with the final netlist except for the tt sweep's 14 x 14 um capacitor in the fit. The untrimmed dead time at tt is the dead_time_ns of `signoff sim signoff/snipad.toml reset --corner tt`.
 
-At ss_cold, code 24 alone came out 1.6 ns short. Its operating point is a false one (sweep-operating-point.md): the pixel starts clamped with GATEB at 0.79 V, and as it resolves it pulls PBIAS down by 45 mV, which then takes microseconds to recover. Without that code the largest step at ss_cold is 3.51% and the smallest 1.48%. Codes 23 and 25 lie 3.69% apart.
-
-Of 10 mismatch samples at tt (`signoff sim signoff/snipad.toml trim_sweep --corner tt --samples 10 -j 2`), 7 gave a largest step of 2.89 to 3.26%, a smallest of 1.46 to 1.51% and a span of 31.98 to 33.32%. Samples 1, 6 and 7 stopped in the bench at one code each (22, 24 and 16), where the re-arm measure found nothing inside its window, because a false operating point fired a recharge before the photon (seen in sample 1).
+At ss_cold, code 24 alone first came out 1.6 ns short, and 3 of 10 mismatch samples at tt stopped in the bench, because the operating point of a few codes was a false one (sweep-operating-point.md). With the operating point taken from a transient settling instead, the last whole sign-off run (`signoff run signoff/snipad.toml`, schematic) gives a largest step of 3.51% at ss_cold, 2.96% at tt and 2.95% at ff_hot, a smallest step of at least 1.49%, a span of at least 32.1%, and over 10 mismatch samples at tt a largest step of 2.89 to 3.16% and a smallest of 1.48 to 1.53%. The step and span rows are met at every corner and sample.
 
 The ramp_start row stays met at 0.03 to 0.94% (`signoff sim signoff/snipad.toml ramp_start --corner CORNER --at vdd=1.62,1.98`), and the idle current at tt is 28.7 uA (`signoff sim signoff/snipad.toml idle --corner tt`), since the reference and the base now draw 182 units.
