@@ -1,6 +1,6 @@
 snipad core dead time bench
 * one photon at the untrimmed code; dead time from the photon to the end of the recharge pulse,
-* recorded to 35 ns past the photon, beyond the row's upper limit
+* recorded to 60 ns past the photon, well beyond the row's upper limit
 
 .include build/xschem/bias.spice
 .include benches/spad.spice
@@ -16,7 +16,7 @@ vph photon 0 pwl(0 0 100n 0 100.05n 1 100.15n 1 100.2n 0)
 
 .control
 save v(vdd) v(sense) v(out) v(xcore.xsense.rchb)
-tran 50p 135n 60n
+tran 50p 160n 60n
 meas tran recharge_off when v(xcore.xsense.rchb)={vdd/2} rise=1 td=101n
 let dead_time_ns = (recharge_off - 100n)*1e9
 echo "dead_time_ns = $&dead_time_ns"

@@ -56,7 +56,7 @@ def late_photon(run, name, photons, extra=""):
 
 
 def injected(run, name, photons, stop, inject_stop_ns):
-    """Time, SENSE, OUT, INJ and RCHB of a run with injection from 2 ns to inject_stop_ns."""
+    """Time, SENSE, OUT, INJ, RCHB and the quench gate of a run with injection from 2 ns to inject_stop_ns."""
     probes = "v(sense) v(out) v(inj) v(xpix.xcore.xsense.rchb) v(xpix.xcore.xsense.q)"
     body = f"""{benchlib.photon_source(photons) if photons else "vph photon 0 0"}
 .control
@@ -100,7 +100,7 @@ def loop_phases(run):
         "mid hold-off": (detect + release) / 2,
         "mid recharge": (recharge + next_rearm) / 2,
     }
-    return phases, measure.period(rearms, skip=0), next_rearm - rearm
+    return phases, measure.period(rearms, skip=0)
 
 
 def release_case(run, label, target, dead_time):
@@ -164,7 +164,7 @@ def main():
     failures += late_photon(run, "stuck", [FIRST_NS], extra=sink)
 
     # injection released at each phase of the free-running loop
-    phases, period, cycle = loop_phases(run)
+    phases, period = loop_phases(run)
     worst = 0.0
     for label, target in phases.items():
         found, delay = release_case(run, label, target, single["dead_time"])

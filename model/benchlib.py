@@ -176,9 +176,9 @@ def free_run(run, codes, vdd=None, temp=None, name="free", stop_ns=125.0, skip=1
         first, last = edges[skip], edges[-1]
         window = (t >= first) & (t <= last)
         level = measure.mean(t, reference, first, last)
-        low = [x for x in measure.crossings(t[window], ramp[window], 0.3 * level, "rising")]
-        high = [x for x in measure.crossings(t[window], ramp[window], 0.9 * level, "rising")]
-        if not low or len(low) != len(high) or any(b <= a for a, b in zip(low, high)):
+        low = measure.crossings(t[window], ramp[window], 0.3 * level, "rising")
+        high = measure.crossings(t[window], ramp[window], 0.9 * level, "rising")
+        if not low.size or low.size != high.size or any(b <= a for a, b in zip(low, high)):
             raise BenchError(f"code {code}: {len(low)} ramp starts and {len(high)} ramp ends do not pair")
         slope = 0.6 * level / float(np.mean(np.subtract(high, low)))
         results.append({"period": measure.period(edges, skip=skip), "slope": slope, "level": level})

@@ -110,7 +110,7 @@ The search then runs in Icarus on that table, and the single-photon dead time wi
 
 layout/core.tcl draws the core in Magic with the kit's device generators. It reads the devices, sizes and nets of each leaf from the netlisted schematic, draws each leaf as its own cell in rows that share wells and tap strips, and joins them with straight wires. The trim units form common-centroid arrays with a dummy at each end of every row. `make layout` writes build/layout/core.gds, and `make layout-png` renews doc/core_layout.png.
 
-signoff/core.toml judges the drawn core alone (kind analog, same three corners). Its last run (`signoff run signoff/core.toml`) gives zero DRC errors in both decks, an LVS match, an area of 50,655 um2 (204 x 248 um, far above the 3,600 um2 planned) and the planted layout fault caught. Its row on the extracted core, the single-photon dead time at the untrimmed code (15.4 to 28.6 ns, where a 30% span still reaches 20 ns), is missed: 32.56 ns at tt and 26.55 ns at ff_hot against 20.13 and 16.35 ns on the schematic, and no value at ss_cold. The hold delay chain, the ramp and its group lines, the reset ramp and the logic nets carry too much wiring (doc/notes/layout-third-cut.md). Note also that the benches of signoff/snipad.toml probe inner nets through the macro (xpix.xcore.xsense.rchb), which found no vector when the core was given its layout key in a trial, so those probes must change before the rows can run on the extraction. Until the extraction comes close to the schematic, signoff/snipad.toml simulates the schematic, and the drawn core stands in signoff/pending.
+signoff/core.toml judges the drawn core alone (kind analog, same three corners). Its last run (`signoff run signoff/core.toml`) gives zero DRC errors in both decks, an LVS match, an area of 50,655 um2 (204 x 248 um, far above the 3,600 um2 planned) and the planted layout fault caught. Its row on the extracted core, the single-photon dead time at the untrimmed code (15.4 to 28.6 ns, where a 30% span still reaches 20 ns), is missed: 32.56 ns at tt and 42.90 ns at ss_cold against 20.13 and 24.81 ns on the schematic, and 26.55 ns at ff_hot against 16.35 ns, which is inside the row. The hold delay chain, the ramp and its group lines, the reset ramp and the logic nets carry too much wiring (doc/notes/layout-third-cut.md). Note also that the benches of signoff/snipad.toml probe inner nets through the macro (xpix.xcore.xsense.rchb), which found no vector when the core was given its layout key in a trial, so those probes must change before the rows can run on the extraction. Until the extraction comes close to the schematic, signoff/snipad.toml simulates the schematic, and the drawn core stands in signoff/pending.
 
 ## Sign-off and tests
 

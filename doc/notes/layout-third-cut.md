@@ -60,6 +60,6 @@ Three parts of the excess are left. The hold delay chain still takes 4 ns instea
 
 The script now places the upper half of the ramp array directly over the switch row and the trim logic over it, so the group lines of both halves are equally short. The drain tracks of a unit block stand 1.4 um apart (from 0.7 um), which halves the coupling between neighbouring group lines, and the leaf spines 1.2 um apart (from 0.5 um), which took 10 to 15 fF off DET, PHASE, PHASEB and GATEB at the cost of area. A resistor is cut into segments of at most 31 um (from 30 um). The reference resistor, two 31 um segments, had been cut into four, and every extra segment adds the head resistance of res_high_po, so VREF stood at 0.551 V against 0.534 V on the schematic at tt and lengthened the hold-off by 3%.
 
-With the circuits unchanged, `signoff run signoff/core.toml` gives zero DRC errors, an LVS match, the fault caught, an area of 50,655 um2, and a dead time at the untrimmed code of 32.56 ns at tt and 26.55 ns at ff_hot, with still no value at ss_cold.
+With the circuits unchanged, `signoff run signoff/core.toml` gives zero DRC errors, an LVS match, the fault caught, an area of 50,655 um2, and a dead time at the untrimmed code of 32.56 ns at tt, 42.90 ns at ss_cold and 26.55 ns at ff_hot (benches/core_dead_time.sp now records 60 ns past the photon, so that ss_cold gives a figure).
 
 A trial on a copy of the tree also made the circuits less sensitive to wiring: a 4.4 um reset ramp capacitor with four times the current, a hold release set by a MIM capacitor on HC, and wider drivers on every net that carries 20 to 95 fF. It brought the extraction to 28.32 ns at tt and 23.27 ns at ff_hot against 20.28 and 16.44 ns on its schematic, still 40% slow and still without a value at ss_cold, and its first form (the hold capacitor on HOLD itself) pushed the ramp start step to 3.38% at ss_cold. It was not taken into the design, because the rows had not been rerun on it at every corner. The ramp itself is about 14% slower on the extraction, with some 80 fF of wiring riding it against about 450 fF of ramp capacitance, so a drawn core that times like the schematic needs both those circuit changes and a larger ramp capacitor with the unit currents scaled to it.
