@@ -47,20 +47,13 @@ plots: count
 
 # the drawn core, and the leaves for LVS without their estimated wire loads
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LEAVES := sense_quench trim_dac holdoff reset_pulse schmitt
-LVS_NETLISTS := $(patsubst %,$(BUILD)/layout/lvs/%.spice,$(LEAVES))
-
-layout: netlist $(LVS_NETLISTS)
+layout: netlist
 	@mkdir -p $(BUILD)/layout
 	rm -f $(BUILD)/layout/*.mag $(BUILD)/layout/core.gds
 	NETLIST_DIR=$(BUILD)/xschem CORE_NETLIST=design/core.spice LAYOUT_DIR=$(BUILD)/layout \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > $(BUILD)/layout/magic.log 2>&1
 	@grep '^core.tcl:' $(BUILD)/layout/magic.log
 	@test -s $(BUILD)/layout/core.gds || { echo "no core.gds, see $(BUILD)/layout/magic.log"; exit 1; }
-
-$(BUILD)/layout/lvs/%.spice: $(BUILD)/xschem/%.spice
-	@mkdir -p $(dir $@)
-	grep -v -E '^CW[0-9]+ ' $< > $@
 
 # datasheet picture of the drawn core, committed under doc/ with this target as its generator
 layout-png: layout
@@ -71,10 +64,10 @@ clean:
 
 # step checks: each timing bench at tt at its largest step and at half of it; the
 # figures are recorded in doc/notes/timestep.md
-TIMESTEP_RUNS := reset:20p:10p quench:20p:10p ramp_start:5p:2.5p count:100p:50p \
+TIMESTEP_RUNS := reset:20p:10p quench:20p:10p ramp_start:20p:10p count:100p:50p \
   hazards:100p:50p trim_sweep:100p:50p trim:100p:50p
 
-timestep: netlist
+timestep: layout
 	@mkdir -p $(BUILD)/timestep
 	@for run in $(TIMESTEP_RUNS); do \
 	  bench=$${run%%:*}; steps=$${run#*:}; \
@@ -87,7 +80,7 @@ timestep: netlist
 	done
 
 # the search target: free-run offset of the untrimmed code at tt, at 27 C and 1.8 V
-target: netlist
+target: layout
 	signoff sim signoff/snipad.toml trim --corner tt --samples 0 --out $(BUILD)/target | tee $(BUILD)/target.txt
 	@grep -o 'free_run_offset_ns=[-0-9.]*' $(BUILD)/target.txt | head -n 1
 
@@ -100,7 +93,7 @@ CROSSING_BENCHES := bias quench reset ramp_start startup hazards
 CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),$(bench).$(corner))) \
   trim.ss_passives_low trim.ff_passives_high
 
-crossings: netlist
+crossings: layout
 	@mkdir -p $(BUILD)/crossings
 	@printf '%s\n' $(CROSSING_RUNS) | xargs -P 6 -I RUN sh -c 'run=RUN; \
 	  signoff sim benches/crossings.toml $${run%%.*} --corner $${run#*.} --samples 0 \

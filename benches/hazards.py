@@ -21,9 +21,9 @@ def pulses(run, name, photons, stop, extra=""):
     body = f"""{benchlib.photon_source(photons)}
 {extra}
 .control
-save v(out) v(xpix.xcore.xsense.rchb)
+save v(out) v(xpix.xcore.xsense_rchb)
 tran {STEP} {stop:.1f}n
-wrdata {name}.txt v(out) v(xpix.xcore.xsense.rchb)
+wrdata {name}.txt v(out) v(xpix.xcore.xsense_rchb)
 .endc
 """
     deck = run.deck(name, body)
@@ -57,7 +57,7 @@ def late_photon(run, name, photons, extra=""):
 
 def injected(run, name, photons, stop, inject_stop_ns):
     """Time, SENSE, OUT, INJ, RCHB and the quench gate of a run with injection from 2 ns to inject_stop_ns."""
-    probes = "v(sense) v(out) v(inj) v(xpix.xcore.xsense.rchb) v(xpix.xcore.xsense.q)"
+    probes = "v(sense) v(out) v(inj) v(xpix.xcore.xsense_rchb) v(xpix.xcore.xsense_q)"
     body = f"""{benchlib.photon_source(photons) if photons else "vph photon 0 0"}
 .control
 save {probes}

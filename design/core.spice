@@ -6,7 +6,7 @@
 xsense VDD VSS SENSE INJ PHASE PHASEB DET OUT sense_quench
 
 * hold-off ramp, its trim current and trip
-xtrim VDD VSS PBIAS GATEB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 RAMP VREF trim_dac
+xtrim VDD VSS PBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 RAMP VREF trim_dac
 xhold VDD VSS PBIAS NBIAS DET PHASEB GATEB RAMP VREF CMPB holdoff
 xhold_trigger VDD VSS CMPB TRIP schmitt
 

@@ -139,7 +139,7 @@ The first cut was reviewed by reading its netlists, running single benches and r
    * - V1
      - The hold-off ramp jumped by 166 mV (25% of the trip level) at tt when the discharge let go, because the charge of the 13.86 um steering switch stayed on the ramp. The step grew with VDD and made most of the supply term.
      - serious
-     - A hold switch keeps the ramp at VSS until every steering switch is on, and lets go slowly, so the switch charge drains to VSS. The base switches are 0.84 um and every group switch 0.42 um (doc/notes/ramp-start-charge.md).
+     - A hold switch keeps the ramp at VSS until every steering switch is on, and lets go slowly, so the switch charge drains to VSS. The base switches are 0.84 um and every group switch 0.42 um (doc/notes/ramp-start-charge.md). In the drawn core the steering is static, set by the code alone, so no steering switch moves when the ramp starts, and the hold switch, now beside the discharge switch in the hold-off block, lets that switch's charge drain to VSS (doc/notes/layout-fifth-cut.md).
      - ramp_start bench, row ramp_start (at most 2% of the trip level at every corner and supply end)
    * - V2
      - Free-run periods spread by 0.26 ns at a 50 ps step and by 0.004 ns at 10 ps, so the search target came out one code off.
@@ -149,12 +149,12 @@ The first cut was reviewed by reading its netlists, running single benches and r
    * - V3
      - The search target was taken from a single-photon run on the same die, which a tester can not make.
      - serious
-     - The target is an input port of snipad_trim and a constant of the trim bench (260 ticks, a free-run offset of 0.30 ns derived at tt by make target). The trimmed rows judge the spread that the constant leaves.
+     - The target is an input port of snipad_trim and a constant of the trim bench. It was 260 ticks (a free-run offset of 0.30 ns derived at tt by make target on the schematic); on the extracted core it is 265 ticks (an offset of 0.70 ns, make target at tt). The trimmed rows judge the spread that the constant leaves.
      - trim bench at every corner, supply and temperature end and mismatch sample; tests/test_trim_search.py
    * - V4
      - The trim law had about 3% joint margin on step and span, and once the ramp started clean (V1) the span fell to 19.8% at tt, because about 10 ns of the dead time did not scale with the ramp current.
      - serious
-     - Group switches of one size, so the selected drains no longer add capacitance in proportion to the current. A PMOS-input comparator whose delay does not grow as the trip level falls. A base of 80 units and a trip reference that loses one of its 71 units a code, untrimmed code 13 (doc/notes/trim-span.md, Attempt 4).
+     - Group switches of one size, so the selected drains no longer add capacitance in proportion to the current. A PMOS-input comparator whose delay does not grow as the trip level falls. A base of 80 units and a trip reference that loses one of its 71 units a code, untrimmed code 13 (doc/notes/trim-span.md, Attempt 4). In the drawn core the group switches stand on the source side of two shared cascodes, so no selected group adds the wiring of its line to the ramp (doc/notes/layout-fifth-cut.md).
      - trim_sweep bench at every corner and over 10 samples at tt
    * - V5
      - Monotonicity passed at ff_hot on a 3.5 ps step while steps moved by 7 ps with the simulation step.

@@ -22,6 +22,21 @@ set segment_max 31.0
 set unit_track_pitch 1.4
 set leaf_width 40.0
 
+# nets that must not be kicked by logic: the ramp, the trip reference and the bias lines;
+# their spines and bus tracks stand together between the VDD and VSS ones
+set quiet_nets {RAMP PBIAS VREF NBIAS}
+
+proc shielded_order {nets} {
+    global quiet_nets
+    set quiet [lmap net $quiet_nets {expr {$net in $nets ? $net : [continue]}}]
+    set rest [lmap net $nets {expr {$net in $quiet || $net in {VDD VSS} ? [continue] : $net}}]
+    set head {}
+    if {"VDD" in $nets} {lappend head VDD}
+    lappend head {*}$quiet
+    if {"VSS" in $nets} {lappend head VSS}
+    return [concat $head $rest]
+}
+
 proc fail {message} {
     puts stderr "core.tcl: $message"
     quit -noprompt
@@ -326,6 +341,9 @@ proc device_geometry {device {gate_side down} {sd_side up}} {
             set terminals [list [list 0 $x [expr {$py2 + 1.75}] up plate] [list 1 $x [expr {$py1 - 0.8}] down plate]]
             lset extent 3 [expr {$py2 + 2.6}]
             lset extent 1 [expr {$py1 - 1.1}]
+            # side margins, so that a neighbour's metal3 keeps 1.34 um from the plate (capm.11)
+            lset extent 0 [expr {[lindex $extent 0] - 1.4}]
+            lset extent 2 [expr {[lindex $extent 2] + 1.4}]
             dict set info plate [list $px1 $py1 $px2 $py2 $cy2]
         }
     }
@@ -346,7 +364,7 @@ proc place_device {device geometry ox oy} {
 }
 
 # current units: PMOS with gate PBIAS and source VDD; a unit whose drain feeds the
-# source of another such PMOS is the upper half of a stacked unit
+# source of another such PMOS of its size is the upper half of a stacked unit
 proc current_units {devices} {
     set units {}
     foreach device $devices {
@@ -360,7 +378,7 @@ proc current_units {devices} {
         if {[net_of $device 2] ne "VDD"} continue
         set lower ""
         foreach other $units {
-            if {[net_of $other 2] eq [net_of $device 0]} {set lower $other}
+            if {[net_of $other 2] eq [net_of $device 0] && [generator_args $other] eq [generator_args $device]} {set lower $other}
         }
         if {$lower eq ""} {
             dict lappend singles [net_of $device 0] [list $device]
@@ -1062,7 +1080,7 @@ proc build_leaf {leaf ports rows edge_nets no_spine} {
     dict for {key xs} $reach {dict lappend uses [lindex $key 1] [lindex $key 0]}
     set spines [dict create]
     set k 0
-    foreach net $ports {
+    foreach net [shielded_order $ports] {
         if {[dict exists $spines $net] || ![dict exists $uses $net] || $net in $no_spine} continue
         dict set spines $net [expr {$xmax + 1.0 + $k * $spine_pitch}]
         incr k
@@ -1270,16 +1288,27 @@ proc generic_rows {devices width} {
     return $rows
 }
 
-# the trim DAC: ramp units split in two halves about their steering switches, so that every
-# drain line runs from its rows straight to its switch pair at the centre; units of another
-# size get halves of their own beside them, and the reference units a block below
-proc switch_target {devices net} {
-    foreach device $devices {
-        if {[device_kind $device] eq "mos" && ![is_pmos $device] && [net_of $device 2] eq $net && [net_of $device 0] ne "VSS"} {
-            return [net_of $device 0]
+# the nets a group's current reaches through MOS channels within a few devices, never
+# through a supply
+proc reached_nets {devices net {depth 3}} {
+    set seen [list $net]
+    set front [list $net]
+    for {set i 0} {$i < $depth} {incr i} {
+        set next {}
+        foreach device $devices {
+            if {[device_kind $device] ne "mos"} continue
+            set d [net_of $device 0]
+            set s [net_of $device 2]
+            foreach {a b} [list $d $s $s $d] {
+                if {$a in $front && $b ni $seen && $b ni {VDD VSS}} {
+                    lappend seen $b
+                    lappend next $b
+                }
+            }
         }
+        set front $next
     }
-    return ""
+    return $seen
 }
 
 proc unit_rows_of {groups} {
@@ -1291,6 +1320,9 @@ proc unit_rows_of {groups} {
     return [list [llength $lower] $rows]
 }
 
+# the trim DAC: ramp units split in two halves about their steering switches, so that every
+# drain line runs from its rows straight to its switch pair at the centre; units of another
+# size get halves of their own beside them, and the reference units a block below
 proc trim_rows {devices} {
     global leaf_width
     lassign [current_units $devices] singles stacks
@@ -1303,22 +1335,24 @@ proc trim_rows {devices} {
     # ramp groups by unit size, other groups to the reference block
     set classes [dict create]
     set others [dict create]
+    set ramp_nets {}
     dict for {net members} $singles {
-        if {[switch_target $devices $net] eq "RAMP"} {
+        set reached [reached_nets $rest $net]
+        if {"RAMP" in $reached} {
             dict set classes [generator_args [lindex [lindex $members 0] 0]] $net $members
+            foreach other $reached {if {$other ni $ramp_nets} {lappend ramp_nets $other}}
         } else {
             dict set others $net $members
         }
     }
-    if {![dict size $classes]} {fail "trim_dac: no unit group is steered to RAMP"}
+    if {![dict size $classes]} {fail "trim_dac: no unit group reaches RAMP"}
 
-    # the switch row: every NMOS on RAMP or on a ramp group's drain
-    set ramp_nets {RAMP}
-    dict for {args groups} $classes {lappend ramp_nets {*}[dict keys $groups]}
+    # the switch rows: every transistor between the group lines and the ramp, the
+    # steering switches and the cascodes, NMOS and PMOS in rows of their own
     set switches {}
     foreach device $rest {
-        if {[device_kind $device] eq "mos" && ![is_pmos $device]} {
-            if {[net_of $device 0] in $ramp_nets || [net_of $device 2] in $ramp_nets} {lappend switches $device}
+        if {[device_kind $device] eq "mos" && ([net_of $device 0] in $ramp_nets || [net_of $device 2] in $ramp_nets)} {
+            lappend switches $device
         }
     }
     set rest [without $rest $switches]
@@ -1350,19 +1384,26 @@ proc trim_rows {devices} {
     }
 
     # each switch under its group's line, the others after them
-    set keyed {}
-    foreach device $switches {
-        set net [net_of $device 2]
-        if {![dict exists $lines $net]} {set net [net_of $device 0]}
-        set key [expr {[dict exists $lines $net] ? [dict get $lines $net] : 1e6}]
-        lappend keyed [list $key $device]
-    }
-    set sequence {}
-    set wanted [dict create]
-    foreach entry [lsort -real -index 0 $keyed] {
-        lassign $entry key device
-        lappend sequence $device
-        if {$key < 1e6} {dict set wanted [dict get $device name] [expr {$key - 1.0}]}
+    set switch_rows {}
+    foreach kind {p n} {
+        set keyed {}
+        foreach device $switches {
+            if {[is_pmos $device] != ($kind eq "p")} continue
+            set key 1e6
+            foreach net [list [net_of $device 2] [net_of $device 0]] {
+                if {[dict exists $lines $net]} {set key [dict get $lines $net]; break}
+            }
+            lappend keyed [list $key $device]
+        }
+        if {![llength $keyed]} continue
+        set sequence {}
+        set wanted [dict create]
+        foreach entry [lsort -real -index 0 $keyed] {
+            lassign $entry key device
+            lappend sequence $device
+            if {$key < 1e6} {dict set wanted [dict get $device name] [expr {$key - 1.0}]}
+        }
+        lappend switch_rows [dict merge [mos_row $sequence up down $wanted] [dict create kind $kind forbidden $forbidden]]
     }
 
     set rows {}
@@ -1380,10 +1421,10 @@ proc trim_rows {devices} {
     set lines_channel [expr {2 * ([llength $rows] + 1)}]
     set lower_items [lmap item $lower_items {dict merge $item [dict create lines_to [list channel $lines_channel]]}]
     set upper_items [lmap item $upper_items {dict merge $item [dict create lines_to [list channel $lines_channel]]}]
-    # the upper half right over the switch row, because every group line rides the ramp
-    # and its length adds to the hold-off; the drivers of the switches stand above it
+    # the upper half right over the switch rows, so the group lines of both halves are
+    # equally short; the code buffers stand above it
     lappend rows [dict create type passive items $lower_items]
-    lappend rows [dict merge [mos_row $sequence up down $wanted] [dict create kind n forbidden $forbidden]]
+    lappend rows {*}$switch_rows
     lappend rows [dict create type passive items $upper_items]
     lappend rows {*}[generic_rows $rest $width]
     return $rows
@@ -1602,7 +1643,7 @@ foreach instance $order {
 set bus_y0 [expr {$height + 2.0}]
 set bus [dict create]
 set k 0
-foreach net $bus_nets {
+foreach net [shielded_order $bus_nets] {
     dict set bus $net [expr {$bus_y0 + $k * $bus_pitch}]
     incr k
 }

@@ -93,6 +93,13 @@ xfix vdd sense out t4 t3 t2 t1 t0 inj photon fixture inject_stop={inject_stop_ns
         return text
 
 
+def code_lines(code):
+    """ngspice commands that set the fixture's code bits, without loading the circuit again."""
+    if not 0 <= code < 32:
+        raise ValueError(f"code {code} is outside 0 to 31")
+    return [f"alter @v.xfix.vb{bit}[dc] = {code >> bit & 1}" for bit in range(5)]
+
+
 def photon_source(times_ns, width=0.1):
     points = ["0 0"]
     for t in times_ns:
@@ -105,14 +112,18 @@ def tran_step():
     return os.environ.get("SIGNOFF_TSTEP", "100p")
 
 
-def single_photon(run, vdd=None, temp=None, code=UNTRIMMED_CODE, name="single", photon_ns=30.0):
-    """Onset, detection and re-arm of one photon on the armed pixel, in ns."""
+def single_photon(run, vdd=None, temp=None, code=UNTRIMMED_CODE, name="single", photon_ns=10.0, record_ns=55.0):
+    """Onset, detection and re-arm of one photon on the armed pixel, in ns.
+
+    The run starts from the transient operating point, so the pixel is armed from the
+    start, and it records record_ns past the photon, beyond the longest dead time.
+    """
     vdd_value = run.vdd if vdd is None else vdd
     body = f"""{photon_source([photon_ns])}
 .control
-save v(sense) v(out) i(v.xfix.vdiode) v(xpix.xcore.phase) v(xpix.xcore.xsense.q) v(xpix.xcore.xsense.rchb)
-tran {tran_step()} {photon_ns + 80.0}n
-wrdata {name}.txt v(sense) v(out) i(v.xfix.vdiode) v(xpix.xcore.phase) v(xpix.xcore.xsense.q) v(xpix.xcore.xsense.rchb)
+save v(sense) v(out) i(v.xfix.vdiode) v(xpix.xcore.phase) v(xpix.xcore.xsense_q) v(xpix.xcore.xsense_rchb)
+tran {tran_step()} {photon_ns + record_ns}n
+wrdata {name}.txt v(sense) v(out) i(v.xfix.vdiode) v(xpix.xcore.phase) v(xpix.xcore.xsense_q) v(xpix.xcore.xsense_rchb)
 .endc
 """
     deck = run.deck(name, body, vdd=vdd, temp=temp, code=code)
@@ -151,18 +162,22 @@ wrdata {name}.txt v(sense) v(out) i(v.xfix.vdiode) v(xpix.xcore.phase) v(xpix.xc
     }
 
 
-def free_run(run, codes, vdd=None, temp=None, name="free", stop_ns=125.0, skip=1):
+def free_run(run, codes, vdd=None, temp=None, name="free", stop_ns=125.0, skip=1, margin_ns=4.0):
     """Free-run period, hold-off ramp slope and trip level at each code, in ns, V/ns and V.
 
     The slope is taken between 30% and 90% of the trip level, so a step at the start
-    of the ramp does not enter it.
+    of the ramp does not enter it. The first code runs for stop_ns; each later one stops
+    margin_ns after the last output edge that the code before it needed, so codes must
+    come in order of falling period, and a code whose loop runs slower fails.
     """
     vdd_value = run.vdd if vdd is None else vdd
     probes = "v(out) v(xpix.xcore.ramp) v(xpix.xcore.vref)"
-    lines = ["vph photon 0 0", ".control", f"save {probes}"]
+    lines = ["vph photon 0 0", ".control", f"save {probes}", f"set stop = {stop_ns}e-9"]
     for code in codes:
-        lines += [f"alterparam code={code}", "reset", f"tran {tran_step()} {stop_ns}n",
-                  f"wrdata {name}_{code}.txt {probes}", "destroy all"]
+        lines += [*code_lines(code), f"tran {tran_step()} $stop",
+                  f"wrdata {name}_{code}.txt {probes}",
+                  f"meas tran needed_{code} when v(out)={vdd_value / 2} rise={skip + 3}",
+                  f"let next = needed_{code} + {margin_ns}e-9", 'set stop = "$&next"', "destroy all"]
     lines.append(".endc")
     deck = run.deck(name, "\n".join(lines), vdd=vdd, temp=temp, code=codes[0], inject=1)
     run.simulate(deck, [f"{name}_{code}.txt" for code in codes])
@@ -172,7 +187,7 @@ def free_run(run, codes, vdd=None, temp=None, name="free", stop_ns=125.0, skip=1
         t, out, ramp, reference = data[:, 0] * 1e9, data[:, 1], data[:, 3], data[:, 5]
         edges = measure.crossings(t, out, vdd_value / 2, "rising")
         if len(edges) < skip + 3:
-            raise BenchError(f"code {code}: {len(edges)} output edges in {stop_ns} ns, the loop does not free-run")
+            raise BenchError(f"code {code}: {len(edges)} output edges in its run, the loop does not free-run or runs slower than the code before it")
         first, last = edges[skip], edges[-1]
         window = (t >= first) & (t <= last)
         level = measure.mean(t, reference, first, last)
@@ -185,19 +200,19 @@ def free_run(run, codes, vdd=None, temp=None, name="free", stop_ns=125.0, skip=1
     return results
 
 
-def dead_times(run, codes, vdd=None, temp=None, name="dead", photon_ns=20.0, first_stop_ns=80.0, margin_ns=4.0):
+def dead_times(run, codes, vdd=None, temp=None, name="dead", photon_ns=5.0, first_stop_ns=65.0, margin_ns=4.0):
     """Single-photon dead time, avalanche onset to the end of the recharge, at each code.
 
     The codes run in one ngspice session, and each run stops margin_ns after the
     re-arm of the code before it, so codes must come in order of falling dead time.
     """
     vdd_value = run.vdd if vdd is None else vdd
-    probes = "i(v.xfix.vdiode) v(xpix.xcore.xsense.rchb)"
+    probes = "i(v.xfix.vdiode) v(xpix.xcore.xsense_rchb)"
     lines = [photon_source([photon_ns]), ".control", f"save {probes}", f"set stop = {first_stop_ns}e-9"]
     for code in codes:
-        lines += [f"alterparam code={code}", "reset", f"tran {tran_step()} $stop",
+        lines += [*code_lines(code), f"tran {tran_step()} $stop",
                   f"wrdata {name}_{code}.txt {probes}",
-                  f"meas tran rearm_{code} when v(xpix.xcore.xsense.rchb)={vdd_value / 2} rise=1 td={photon_ns}n",
+                  f"meas tran rearm_{code} when v(xpix.xcore.xsense_rchb)={vdd_value / 2} rise=1 td={photon_ns}n",
                   f"let next = rearm_{code} + {margin_ns}e-9", 'set stop = "$&next"', "destroy all"]
     lines.append(".endc")
     deck = run.deck(name, "\n".join(lines), vdd=vdd, temp=temp, code=codes[0])

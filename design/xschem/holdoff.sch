@@ -14,31 +14,31 @@ C {devices/opin.sym} -400 240 0 0 {name=p7 lab=GATEB}
 C {devices/iopin.sym} -400 280 0 0 {name=p8 lab=RAMP}
 C {devices/iopin.sym} -400 320 0 0 {name=p9 lab=VREF}
 C {devices/opin.sym} -400 360 0 0 {name=p10 lab=CMPB}
-T {run gate, ramp runs while DET is high outside the recharge phase} 0 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MGP1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((1+1)/2) * 0.84/1 * 0.29'" pd="'2*int((1+1)/2) * (0.84/1 + 0.29)'" as="'int((1+2)/2) * 0.84/1 * 0.29'" ps="'2*int((1+2)/2) * (0.84/1 + 0.29)'" nrd="'0.29 / 0.84'" nrs="'0.29 / 0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {run gate, ramp runs while DET is high outside the recharge phase, wide for the GATEB wiring} 0 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MGP1 L=0.15 W=5 nf=1 mult=1 ad="'int((1+1)/2) * 5/1 * 0.29'" pd="'2*int((1+1)/2) * (5/1 + 0.29)'" as="'int((1+2)/2) * 5/1 * 0.29'" ps="'2*int((1+2)/2) * (5/1 + 0.29)'" nrd="'0.29 / 5'" nrs="'0.29 / 5'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 20 0 20 -30 {}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=GATEB}
 C {devices/lab_pin.sym} -20 0 0 1 {name=l2 sig_type=std_logic lab=DET}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MGP2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((1+1)/2) * 0.84/1 * 0.29'" pd="'2*int((1+1)/2) * (0.84/1 + 0.29)'" as="'int((1+2)/2) * 0.84/1 * 0.29'" ps="'2*int((1+2)/2) * (0.84/1 + 0.29)'" nrd="'0.29 / 0.84'" nrs="'0.29 / 0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MGP2 L=0.15 W=5 nf=1 mult=1 ad="'int((1+1)/2) * 5/1 * 0.29'" pd="'2*int((1+1)/2) * (5/1 + 0.29)'" as="'int((1+2)/2) * 5/1 * 0.29'" ps="'2*int((1+2)/2) * (5/1 + 0.29)'" nrd="'0.29 / 5'" nrs="'0.29 / 5'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 220 0 220 -30 {}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l4 sig_type=std_logic lab=GATEB}
 C {devices/lab_pin.sym} 180 0 0 1 {name=l5 sig_type=std_logic lab=PHASEB}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l6 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MGN1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((1+1)/2) * 0.84/1 * 0.29'" pd="'2*int((1+1)/2) * (0.84/1 + 0.29)'" as="'int((1+2)/2) * 0.84/1 * 0.29'" ps="'2*int((1+2)/2) * (0.84/1 + 0.29)'" nrd="'0.29 / 0.84'" nrs="'0.29 / 0.84'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MGN1 L=0.15 W=7.5 nf=1 mult=1 ad="'int((1+1)/2) * 7.5/1 * 0.29'" pd="'2*int((1+1)/2) * (7.5/1 + 0.29)'" as="'int((1+2)/2) * 7.5/1 * 0.29'" ps="'2*int((1+2)/2) * (7.5/1 + 0.29)'" nrd="'0.29 / 7.5'" nrs="'0.29 / 7.5'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l7 sig_type=std_logic lab=GATEB}
 C {devices/lab_pin.sym} -20 200 0 1 {name=l8 sig_type=std_logic lab=DET}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l9 sig_type=std_logic lab=GA}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l10 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MGN2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((1+1)/2) * 0.84/1 * 0.29'" pd="'2*int((1+1)/2) * (0.84/1 + 0.29)'" as="'int((1+2)/2) * 0.84/1 * 0.29'" ps="'2*int((1+2)/2) * (0.84/1 + 0.29)'" nrd="'0.29 / 0.84'" nrs="'0.29 / 0.84'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MGN2 L=0.15 W=7.5 nf=1 mult=1 ad="'int((1+1)/2) * 7.5/1 * 0.29'" pd="'2*int((1+1)/2) * (7.5/1 + 0.29)'" as="'int((1+2)/2) * 7.5/1 * 0.29'" ps="'2*int((1+2)/2) * (7.5/1 + 0.29)'" nrd="'0.29 / 7.5'" nrs="'0.29 / 7.5'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 20 400 20 430 {}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l11 sig_type=std_logic lab=GA}
 C {devices/lab_pin.sym} -20 400 0 1 {name=l12 sig_type=std_logic lab=PHASEB}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l13 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 700 0 0 {name=MRUNP L=0.15 W=0.84 nf=1 mult=1 ad="'int((1+1)/2) * 0.84/1 * 0.29'" pd="'2*int((1+1)/2) * (0.84/1 + 0.29)'" as="'int((1+2)/2) * 0.84/1 * 0.29'" ps="'2*int((1+2)/2) * (0.84/1 + 0.29)'" nrd="'0.29 / 0.84'" nrs="'0.29 / 0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 700 0 0 {name=MRUNP L=0.15 W=2.52 nf=1 mult=1 ad="'int((1+1)/2) * 2.52/1 * 0.29'" pd="'2*int((1+1)/2) * (2.52/1 + 0.29)'" as="'int((1+2)/2) * 2.52/1 * 0.29'" ps="'2*int((1+2)/2) * (2.52/1 + 0.29)'" nrd="'0.29 / 2.52'" nrs="'0.29 / 2.52'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 20 700 20 670 {}
 C {devices/lab_pin.sym} 20 670 0 0 {name=l14 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 820 0 0 {name=MRUNN L=0.15 W=0.42 nf=1 mult=1 ad="'int((1+1)/2) * 0.42/1 * 0.29'" pd="'2*int((1+1)/2) * (0.42/1 + 0.29)'" as="'int((1+2)/2) * 0.42/1 * 0.29'" ps="'2*int((1+2)/2) * (0.42/1 + 0.29)'" nrd="'0.29 / 0.42'" nrs="'0.29 / 0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 820 0 0 {name=MRUNN L=0.15 W=1.26 nf=1 mult=1 ad="'int((1+1)/2) * 1.26/1 * 0.29'" pd="'2*int((1+1)/2) * (1.26/1 + 0.29)'" as="'int((1+2)/2) * 1.26/1 * 0.29'" ps="'2*int((1+2)/2) * (1.26/1 + 0.29)'" nrd="'0.29 / 1.26'" nrs="'0.29 / 1.26'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 20 820 20 850 {}
 C {devices/lab_pin.sym} 20 850 0 0 {name=l15 sig_type=std_logic lab=VSS}
 N 20 730 20 790 {}
@@ -47,7 +47,7 @@ N 20 760 80 760 {}
 C {devices/lab_pin.sym} -20 700 0 1 {name=l16 sig_type=std_logic lab=GATEB}
 C {devices/lab_pin.sym} 80 760 0 0 {name=l17 sig_type=std_logic lab=RUN}
 T {ramp} 600 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=CH W=13.5 L=13.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=CH W=13.6 L=13.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l18 sig_type=std_logic lab=RAMP}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l19 sig_type=std_logic lab=VSS}
 T {ramp capacitor, sets the hold-off with the reference resistor} 640 -50 0 0 0.2 0.2 {}
@@ -78,13 +78,13 @@ C {devices/lab_pin.sym} 1200 570 0 0 {name=l32 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} 1200 630 0 0 {name=l33 sig_type=std_logic lab=VSS}
 T {holds the reference against comparator kick-back} 1240 550 0 0 0.2 0.2 {}
 T {trip comparator} 1800 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MTP L=1 W=16 nf=1 mult=1 ad="4.64" pd="32.58" as="4.64" ps="32.58" nrd="0.01812" nrs="0.01812" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MTP L=0.5 W=32 nf=1 mult=1 ad="9.28" pd="64.58" as="9.28" ps="64.58" nrd="0.00906" nrs="0.00906" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -30 0 0 {name=l101 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1780 0 0 1 {name=l102 sig_type=std_logic lab=PBIAS}
 C {devices/lab_pin.sym} 1820 30 0 0 {name=l103 sig_type=std_logic lab=TS}
 C {devices/lab_pin.sym} 1820 0 0 0 {name=l104 sig_type=std_logic lab=VDD}
-T {tail source, about 19 uA at tt, so the output slews in well under 1 ns} 1860 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 200 0 0 {name=MTS L=0.15 W=0.84 nf=1 mult=1 ad="0.2436" pd="2.26" as="0.2436" ps="2.26" nrd="0.3452" nrs="0.3452" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {tail source, about 75 uA at tt while the ramp runs, so the first stage decides within about 1 ns of the crossing with the drawn wiring on its nodes; L=0.5 keeps its gate area, and so the start-up of PBIAS, as it was at 19 uA} 1860 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 200 0 0 {name=MTS L=0.15 W=3.36 nf=1 mult=1 ad="0.9744" pd="7.3" as="0.9744" ps="7.3" nrd="0.08631" nrs="0.08631" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 170 0 0 {name=l105 sig_type=std_logic lab=TS}
 C {devices/lab_pin.sym} 1780 200 0 1 {name=l106 sig_type=std_logic lab=GATEB}
 C {devices/lab_pin.sym} 1820 230 0 0 {name=l107 sig_type=std_logic lab=TAIL}
@@ -118,12 +118,12 @@ C {devices/lab_pin.sym} 2180 800 0 1 {name=l126 sig_type=std_logic lab=GATEB}
 C {devices/lab_pin.sym} 2220 830 0 0 {name=l127 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2220 800 0 0 {name=l128 sig_type=std_logic lab=VSS}
 T {holds the output low while idle, the side of a ramp below the trip} 2260 750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 0 0 0 {name=MK1 L=0.5 W=1 nf=1 mult=1 ad="0.29" pd="2.58" as="0.29" ps="2.58" nrd="0.29" nrs="0.29" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 0 0 0 {name=MK1 L=0.5 W=4 nf=1 mult=1 ad="1.16" pd="8.58" as="1.16" ps="8.58" nrd="0.0725" nrs="0.0725" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2620 -30 0 0 {name=l129 sig_type=std_logic lab=CMPB}
 C {devices/lab_pin.sym} 2580 0 0 1 {name=l130 sig_type=std_logic lab=CMP}
 C {devices/lab_pin.sym} 2620 30 0 0 {name=l131 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2620 0 0 0 {name=l132 sig_type=std_logic lab=VSS}
-T {low-threshold second stage against a 2 uA load, so the first stage swings only to about 0.6 V} 2660 -50 0 0 0.2 0.2 {}
+T {low-threshold second stage against a 2 uA load, wide so the first stage swings only to about 0.5 V} 2660 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 200 0 0 {name=MK2 L=1 W=1 nf=1 mult=1 ad="0.29" pd="2.58" as="0.29" ps="2.58" nrd="0.29" nrs="0.29" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2620 170 0 0 {name=l133 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2580 200 0 1 {name=l134 sig_type=std_logic lab=PBIAS}
@@ -136,19 +136,47 @@ C {devices/lab_pin.sym} 2580 400 0 1 {name=l138 sig_type=std_logic lab=RUN}
 C {devices/lab_pin.sym} 2620 430 0 0 {name=l139 sig_type=std_logic lab=CMPB}
 C {devices/lab_pin.sym} 2620 400 0 0 {name=l140 sig_type=std_logic lab=VDD}
 T {pulls the output high while idle} 2660 350 0 0 0.2 0.2 {}
-T {wire loads} 3000 -250 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3000 0 0 0 {name=CW1 m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 3000 -30 0 0 {name=l64 sig_type=std_logic lab=RAMP}
-C {devices/lab_pin.sym} 3000 30 0 0 {name=l65 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 3000 200 0 0 {name=CW2 m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 3000 170 0 0 {name=l66 sig_type=std_logic lab=VREF}
-C {devices/lab_pin.sym} 3000 230 0 0 {name=l67 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 3000 400 0 0 {name=CW3 m=1 value=1f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 3000 370 0 0 {name=l68 sig_type=std_logic lab=CMP}
-C {devices/lab_pin.sym} 3000 430 0 0 {name=l69 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 3000 600 0 0 {name=CW4 m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 3000 570 0 0 {name=l70 sig_type=std_logic lab=GATEB}
-C {devices/lab_pin.sym} 3000 630 0 0 {name=l71 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 3000 800 0 0 {name=CW5 m=1 value=1f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 3000 770 0 0 {name=l72 sig_type=std_logic lab=CMPB}
-C {devices/lab_pin.sym} 3000 830 0 0 {name=l73 sig_type=std_logic lab=VSS}
+T {ramp hold} 3400 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3400 0 0 0 {name=MHD1P L=0.15 W=2.52 nf=1 mult=1 ad="'int((1+1)/2) * 2.52/1 * 0.29'" pd="'2*int((1+1)/2) * (2.52/1 + 0.29)'" as="'int((1+2)/2) * 2.52/1 * 0.29'" ps="'2*int((1+2)/2) * (2.52/1 + 0.29)'" nrd="'0.29 / 2.52'" nrs="'0.29 / 2.52'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3420 30 0 0 {name=l141 sig_type=std_logic lab=HA}
+C {devices/lab_pin.sym} 3380 0 0 1 {name=l142 sig_type=std_logic lab=RUN}
+C {devices/lab_pin.sym} 3420 -30 0 0 {name=l143 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3420 0 0 0 {name=l144 sig_type=std_logic lab=VDD}
+T {hold delay from the run phase} 3460 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 120 0 0 {name=MHD1N L=0.15 W=1.26 nf=1 mult=1 ad="'int((1+1)/2) * 1.26/1 * 0.29'" pd="'2*int((1+1)/2) * (1.26/1 + 0.29)'" as="'int((1+2)/2) * 1.26/1 * 0.29'" ps="'2*int((1+2)/2) * (1.26/1 + 0.29)'" nrd="'0.29 / 1.26'" nrs="'0.29 / 1.26'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3420 90 0 0 {name=l145 sig_type=std_logic lab=HA}
+C {devices/lab_pin.sym} 3380 120 0 1 {name=l146 sig_type=std_logic lab=RUN}
+C {devices/lab_pin.sym} 3420 150 0 0 {name=l147 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3420 120 0 0 {name=l148 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3400 300 0 0 {name=MHD2P L=0.15 W=1.68 nf=1 mult=1 ad="'int((1+1)/2) * 1.68/1 * 0.29'" pd="'2*int((1+1)/2) * (1.68/1 + 0.29)'" as="'int((1+2)/2) * 1.68/1 * 0.29'" ps="'2*int((1+2)/2) * (1.68/1 + 0.29)'" nrd="'0.29 / 1.68'" nrs="'0.29 / 1.68'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3420 330 0 0 {name=l149 sig_type=std_logic lab=HC}
+C {devices/lab_pin.sym} 3380 300 0 1 {name=l150 sig_type=std_logic lab=HA}
+C {devices/lab_pin.sym} 3420 270 0 0 {name=l151 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3420 300 0 0 {name=l152 sig_type=std_logic lab=VDD}
+T {charges CHD: the hold release lags GATEB by a few hundred ps} 3460 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 420 0 0 {name=MHD2N L=0.15 W=1.26 nf=1 mult=1 ad="'int((1+1)/2) * 1.26/1 * 0.29'" pd="'2*int((1+1)/2) * (1.26/1 + 0.29)'" as="'int((1+2)/2) * 1.26/1 * 0.29'" ps="'2*int((1+2)/2) * (1.26/1 + 0.29)'" nrd="'0.29 / 1.26'" nrs="'0.29 / 1.26'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3420 390 0 0 {name=l153 sig_type=std_logic lab=HC}
+C {devices/lab_pin.sym} 3380 420 0 1 {name=l154 sig_type=std_logic lab=HA}
+C {devices/lab_pin.sym} 3420 450 0 0 {name=l155 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3420 420 0 0 {name=l156 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3650 360 0 0 {name=CHD W=3.5 L=3.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 3650 330 0 0 {name=l157 sig_type=std_logic lab=HC}
+C {devices/lab_pin.sym} 3650 390 0 0 {name=l158 sig_type=std_logic lab=VSS}
+T {sets the hold release with MHD2P, beside the hold switch so its wiring stays short} 3710 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3400 600 0 0 {name=MHD3P L=0.15 W=0.84 nf=1 mult=1 ad="'int((1+1)/2) * 0.84/1 * 0.29'" pd="'2*int((1+1)/2) * (0.84/1 + 0.29)'" as="'int((1+2)/2) * 0.84/1 * 0.29'" ps="'2*int((1+2)/2) * (0.84/1 + 0.29)'" nrd="'0.29 / 0.84'" nrs="'0.29 / 0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3420 630 0 0 {name=l159 sig_type=std_logic lab=HOLD}
+C {devices/lab_pin.sym} 3380 600 0 1 {name=l160 sig_type=std_logic lab=HC}
+C {devices/lab_pin.sym} 3420 570 0 0 {name=l161 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3420 600 0 0 {name=l162 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 720 0 0 {name=MHD3N L=0.6 W=1.68 nf=1 mult=1 ad="'int((1+1)/2) * 1.68/1 * 0.29'" pd="'2*int((1+1)/2) * (1.68/1 + 0.29)'" as="'int((1+2)/2) * 1.68/1 * 0.29'" ps="'2*int((1+2)/2) * (1.68/1 + 0.29)'" nrd="'0.29 / 1.68'" nrs="'0.29 / 1.68'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3420 690 0 0 {name=l163 sig_type=std_logic lab=HOLD}
+C {devices/lab_pin.sym} 3380 720 0 1 {name=l164 sig_type=std_logic lab=HC}
+C {devices/lab_pin.sym} 3420 750 0 0 {name=l165 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3420 720 0 0 {name=l166 sig_type=std_logic lab=VSS}
+T {slow fall, so the hold switch charge drains to VSS} 3460 670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 1000 0 0 {name=MHOLD L=0.15 W=2 nf=1 mult=1 ad="'int((1+1)/2) * 2/1 * 0.29'" pd="'2*int((1+1)/2) * (2/1 + 0.29)'" as="'int((1+2)/2) * 2/1 * 0.29'" ps="'2*int((1+2)/2) * (2/1 + 0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3420 970 0 0 {name=l167 sig_type=std_logic lab=RAMP}
+C {devices/lab_pin.sym} 3380 1000 0 1 {name=l168 sig_type=std_logic lab=HOLD}
+C {devices/lab_pin.sym} 3420 1030 0 0 {name=l169 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3420 1000 0 0 {name=l170 sig_type=std_logic lab=VSS}
+T {holds the ramp at VSS until the discharge switch is off, then lets go slowly, so switch charge drains to VSS} 3460 950 0 0 0.2 0.2 {}

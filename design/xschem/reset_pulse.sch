@@ -4,137 +4,125 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=ML1P1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((1+1)/2) * 0.84/1 * 0.29'" pd="'2*int((1+1)/2) * (0.84/1 + 0.29)'" as="'int((1+2)/2) * 0.84/1 * 0.29'" ps="'2*int((1+2)/2) * (0.84/1 + 0.29)'" nrd="'0.29 / 0.84'" nrs="'0.29 / 0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=ML1P1 L=0.15 W=8 nf=1 mult=1 ad="'int((1+1)/2) * 8/1 * 0.29'" pd="'2*int((1+1)/2) * (8/1 + 0.29)'" as="'int((1+2)/2) * 8/1 * 0.29'" ps="'2*int((1+2)/2) * (8/1 + 0.29)'" nrd="'0.29 / 8'" nrs="'0.29 / 8'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=PHASE}
 C {devices/lab_pin.sym} -20 0 0 1 {name=l2 sig_type=std_logic lab=RDONE}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=LP1}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VDD}
-T {phase latch, nor of rdone and phaseb} 50 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=ML1P2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((1+1)/2) * 0.84/1 * 0.29'" pd="'2*int((1+1)/2) * (0.84/1 + 0.29)'" as="'int((1+2)/2) * 0.84/1 * 0.29'" ps="'2*int((1+2)/2) * (0.84/1 + 0.29)'" nrd="'0.29 / 0.84'" nrs="'0.29 / 0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {phase latch, nor of rdone and phaseb, wide for the PHASE and PHASEB wiring} 50 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=ML1P2 L=0.15 W=8 nf=1 mult=1 ad="'int((1+1)/2) * 8/1 * 0.29'" pd="'2*int((1+1)/2) * (8/1 + 0.29)'" as="'int((1+2)/2) * 8/1 * 0.29'" ps="'2*int((1+2)/2) * (8/1 + 0.29)'" nrd="'0.29 / 8'" nrs="'0.29 / 8'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l5 sig_type=std_logic lab=LP1}
 C {devices/lab_pin.sym} -20 200 0 1 {name=l6 sig_type=std_logic lab=PHASEB}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l7 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l8 sig_type=std_logic lab=VDD}
 T {phase latch} 50 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=ML1N1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((1+1)/2) * 0.42/1 * 0.29'" pd="'2*int((1+1)/2) * (0.42/1 + 0.29)'" as="'int((1+2)/2) * 0.42/1 * 0.29'" ps="'2*int((1+2)/2) * (0.42/1 + 0.29)'" nrd="'0.29 / 0.42'" nrs="'0.29 / 0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=ML1N1 L=0.15 W=2.52 nf=1 mult=1 ad="'int((1+1)/2) * 2.52/1 * 0.29'" pd="'2*int((1+1)/2) * (2.52/1 + 0.29)'" as="'int((1+2)/2) * 2.52/1 * 0.29'" ps="'2*int((1+2)/2) * (2.52/1 + 0.29)'" nrd="'0.29 / 2.52'" nrs="'0.29 / 2.52'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l9 sig_type=std_logic lab=PHASE}
 C {devices/lab_pin.sym} -20 400 0 1 {name=l10 sig_type=std_logic lab=RDONE}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l12 sig_type=std_logic lab=VSS}
 T {phase latch} 50 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=ML1N2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((1+1)/2) * 0.42/1 * 0.29'" pd="'2*int((1+1)/2) * (0.42/1 + 0.29)'" as="'int((1+2)/2) * 0.42/1 * 0.29'" ps="'2*int((1+2)/2) * (0.42/1 + 0.29)'" nrd="'0.29 / 0.42'" nrs="'0.29 / 0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=ML1N2 L=0.15 W=2.52 nf=1 mult=1 ad="'int((1+1)/2) * 2.52/1 * 0.29'" pd="'2*int((1+1)/2) * (2.52/1 + 0.29)'" as="'int((1+2)/2) * 2.52/1 * 0.29'" ps="'2*int((1+2)/2) * (2.52/1 + 0.29)'" nrd="'0.29 / 2.52'" nrs="'0.29 / 2.52'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 0 {name=l13 sig_type=std_logic lab=PHASE}
 C {devices/lab_pin.sym} -20 600 0 1 {name=l14 sig_type=std_logic lab=PHASEB}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l16 sig_type=std_logic lab=VSS}
 T {phase latch} 50 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=ML2P1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((1+1)/2) * 0.84/1 * 0.29'" pd="'2*int((1+1)/2) * (0.84/1 + 0.29)'" as="'int((1+2)/2) * 0.84/1 * 0.29'" ps="'2*int((1+2)/2) * (0.84/1 + 0.29)'" nrd="'0.29 / 0.84'" nrs="'0.29 / 0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=ML2P1 L=0.15 W=3.36 nf=1 mult=1 ad="'int((1+1)/2) * 3.36/1 * 0.29'" pd="'2*int((1+1)/2) * (3.36/1 + 0.29)'" as="'int((1+2)/2) * 3.36/1 * 0.29'" ps="'2*int((1+2)/2) * (3.36/1 + 0.29)'" nrd="'0.29 / 3.36'" nrs="'0.29 / 3.36'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 830 0 0 {name=l17 sig_type=std_logic lab=PHASEB}
 C {devices/lab_pin.sym} -20 800 0 1 {name=l18 sig_type=std_logic lab=TRIP}
 C {devices/lab_pin.sym} 20 770 0 0 {name=l19 sig_type=std_logic lab=LP2}
 C {devices/lab_pin.sym} 20 800 0 0 {name=l20 sig_type=std_logic lab=VDD}
 T {phase latch, nor of trip and phase, held clear while bok is low} 50 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=ML2P2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((1+1)/2) * 0.84/1 * 0.29'" pd="'2*int((1+1)/2) * (0.84/1 + 0.29)'" as="'int((1+2)/2) * 0.84/1 * 0.29'" ps="'2*int((1+2)/2) * (0.84/1 + 0.29)'" nrd="'0.29 / 0.84'" nrs="'0.29 / 0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=ML2P2 L=0.15 W=3.36 nf=1 mult=1 ad="'int((1+1)/2) * 3.36/1 * 0.29'" pd="'2*int((1+1)/2) * (3.36/1 + 0.29)'" as="'int((1+2)/2) * 3.36/1 * 0.29'" ps="'2*int((1+2)/2) * (3.36/1 + 0.29)'" nrd="'0.29 / 3.36'" nrs="'0.29 / 3.36'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1030 0 0 {name=l21 sig_type=std_logic lab=LP2}
 C {devices/lab_pin.sym} -20 1000 0 1 {name=l22 sig_type=std_logic lab=PHASE}
 C {devices/lab_pin.sym} 20 970 0 0 {name=l23 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 1000 0 0 {name=l24 sig_type=std_logic lab=VDD}
 T {phase latch} 50 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=ML2N1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((1+1)/2) * 0.84/1 * 0.29'" pd="'2*int((1+1)/2) * (0.84/1 + 0.29)'" as="'int((1+2)/2) * 0.84/1 * 0.29'" ps="'2*int((1+2)/2) * (0.84/1 + 0.29)'" nrd="'0.29 / 0.84'" nrs="'0.29 / 0.84'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=ML2N1 L=0.15 W=3.36 nf=1 mult=1 ad="'int((1+1)/2) * 3.36/1 * 0.29'" pd="'2*int((1+1)/2) * (3.36/1 + 0.29)'" as="'int((1+2)/2) * 3.36/1 * 0.29'" ps="'2*int((1+2)/2) * (3.36/1 + 0.29)'" nrd="'0.29 / 3.36'" nrs="'0.29 / 3.36'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1170 0 0 {name=l25 sig_type=std_logic lab=PHASEB}
 C {devices/lab_pin.sym} -20 1200 0 1 {name=l26 sig_type=std_logic lab=TRIP}
 C {devices/lab_pin.sym} 20 1230 0 0 {name=l27 sig_type=std_logic lab=LN2}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l28 sig_type=std_logic lab=VSS}
 T {phase latch} 50 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=ML2N2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((1+1)/2) * 0.84/1 * 0.29'" pd="'2*int((1+1)/2) * (0.84/1 + 0.29)'" as="'int((1+2)/2) * 0.84/1 * 0.29'" ps="'2*int((1+2)/2) * (0.84/1 + 0.29)'" nrd="'0.29 / 0.84'" nrs="'0.29 / 0.84'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=ML2N2 L=0.15 W=3.36 nf=1 mult=1 ad="'int((1+1)/2) * 3.36/1 * 0.29'" pd="'2*int((1+1)/2) * (3.36/1 + 0.29)'" as="'int((1+2)/2) * 3.36/1 * 0.29'" ps="'2*int((1+2)/2) * (3.36/1 + 0.29)'" nrd="'0.29 / 3.36'" nrs="'0.29 / 3.36'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1370 0 0 {name=l29 sig_type=std_logic lab=PHASEB}
 C {devices/lab_pin.sym} -20 1400 0 1 {name=l30 sig_type=std_logic lab=PHASE}
 C {devices/lab_pin.sym} 20 1430 0 0 {name=l31 sig_type=std_logic lab=LN2}
 C {devices/lab_pin.sym} 20 1400 0 0 {name=l32 sig_type=std_logic lab=VSS}
 T {phase latch} 50 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MRS1 L=1 W=2 nf=1 mult=1 ad="'int((1+1)/2) * 2/1 * 0.29'" pd="'2*int((1+1)/2) * (2/1 + 0.29)'" as="'int((1+2)/2) * 2/1 * 0.29'" ps="'2*int((1+2)/2) * (2/1 + 0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MRS1 L=0.5 W=4 nf=1 mult=1 ad="'int((1+1)/2) * 4/1 * 0.29'" pd="'2*int((1+1)/2) * (4/1 + 0.29)'" as="'int((1+2)/2) * 4/1 * 0.29'" ps="'2*int((1+2)/2) * (4/1 + 0.29)'" nrd="'0.29 / 4'" nrs="'0.29 / 4'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l33 sig_type=std_logic lab=RA}
 C {devices/lab_pin.sym} 380 0 0 1 {name=l34 sig_type=std_logic lab=PBIAS}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l35 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l36 sig_type=std_logic lab=VDD}
-T {reset ramp current, several uA, source on VDD so the gate line sees no swing} 450 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=MRS2 L=1 W=2 nf=1 mult=1 ad="'int((1+1)/2) * 2/1 * 0.29'" pd="'2*int((1+1)/2) * (2/1 + 0.29)'" as="'int((1+2)/2) * 2/1 * 0.29'" ps="'2*int((1+2)/2) * (2/1 + 0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {reset ramp current, scaled with CR, source on VDD so the gate line sees no swing; L=0.5 keeps the gate area on PBIAS small for its start-up} 450 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=MRS2 L=0.5 W=4 nf=1 mult=1 ad="'int((1+1)/2) * 4/1 * 0.29'" pd="'2*int((1+1)/2) * (4/1 + 0.29)'" as="'int((1+2)/2) * 4/1 * 0.29'" ps="'2*int((1+2)/2) * (4/1 + 0.29)'" nrd="'0.29 / 4'" nrs="'0.29 / 4'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 230 0 0 {name=l37 sig_type=std_logic lab=RA}
 C {devices/lab_pin.sym} 380 200 0 1 {name=l38 sig_type=std_logic lab=PBIAS}
 C {devices/lab_pin.sym} 420 170 0 0 {name=l39 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 420 200 0 0 {name=l40 sig_type=std_logic lab=VDD}
 T {reset ramp current} 450 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=MRS3 L=1 W=2 nf=1 mult=1 ad="'int((1+1)/2) * 2/1 * 0.29'" pd="'2*int((1+1)/2) * (2/1 + 0.29)'" as="'int((1+2)/2) * 2/1 * 0.29'" ps="'2*int((1+2)/2) * (2/1 + 0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=MRS3 L=0.5 W=4 nf=1 mult=1 ad="'int((1+1)/2) * 4/1 * 0.29'" pd="'2*int((1+1)/2) * (4/1 + 0.29)'" as="'int((1+2)/2) * 4/1 * 0.29'" ps="'2*int((1+2)/2) * (4/1 + 0.29)'" nrd="'0.29 / 4'" nrs="'0.29 / 4'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 430 0 0 {name=l41 sig_type=std_logic lab=RA}
 C {devices/lab_pin.sym} 380 400 0 1 {name=l42 sig_type=std_logic lab=PBIAS}
 C {devices/lab_pin.sym} 420 370 0 0 {name=l43 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 420 400 0 0 {name=l44 sig_type=std_logic lab=VDD}
 T {reset ramp current} 450 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MRS4 L=1 W=2 nf=1 mult=1 ad="'int((1+1)/2) * 2/1 * 0.29'" pd="'2*int((1+1)/2) * (2/1 + 0.29)'" as="'int((1+2)/2) * 2/1 * 0.29'" ps="'2*int((1+2)/2) * (2/1 + 0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MRS4 L=0.5 W=4 nf=1 mult=1 ad="'int((1+1)/2) * 4/1 * 0.29'" pd="'2*int((1+1)/2) * (4/1 + 0.29)'" as="'int((1+2)/2) * 4/1 * 0.29'" ps="'2*int((1+2)/2) * (4/1 + 0.29)'" nrd="'0.29 / 4'" nrs="'0.29 / 4'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 630 0 0 {name=l45 sig_type=std_logic lab=RA}
 C {devices/lab_pin.sym} 380 600 0 1 {name=l46 sig_type=std_logic lab=PBIAS}
 C {devices/lab_pin.sym} 420 570 0 0 {name=l47 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 420 600 0 0 {name=l48 sig_type=std_logic lab=VDD}
 T {reset ramp current} 450 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 800 0 0 {name=MRS5 L=1 W=2 nf=1 mult=1 ad="'int((1+1)/2) * 2/1 * 0.29'" pd="'2*int((1+1)/2) * (2/1 + 0.29)'" as="'int((1+2)/2) * 2/1 * 0.29'" ps="'2*int((1+2)/2) * (2/1 + 0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 800 0 0 {name=MRS5 L=0.5 W=4 nf=1 mult=1 ad="'int((1+1)/2) * 4/1 * 0.29'" pd="'2*int((1+1)/2) * (4/1 + 0.29)'" as="'int((1+2)/2) * 4/1 * 0.29'" ps="'2*int((1+2)/2) * (4/1 + 0.29)'" nrd="'0.29 / 4'" nrs="'0.29 / 4'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 830 0 0 {name=l49 sig_type=std_logic lab=RA}
 C {devices/lab_pin.sym} 380 800 0 1 {name=l50 sig_type=std_logic lab=PBIAS}
 C {devices/lab_pin.sym} 420 770 0 0 {name=l51 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 420 800 0 0 {name=l52 sig_type=std_logic lab=VDD}
 T {reset ramp current} 450 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1000 0 0 {name=MRS6 L=1 W=2 nf=1 mult=1 ad="'int((1+1)/2) * 2/1 * 0.29'" pd="'2*int((1+1)/2) * (2/1 + 0.29)'" as="'int((1+2)/2) * 2/1 * 0.29'" ps="'2*int((1+2)/2) * (2/1 + 0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1000 0 0 {name=MRS6 L=0.5 W=4 nf=1 mult=1 ad="'int((1+1)/2) * 4/1 * 0.29'" pd="'2*int((1+1)/2) * (4/1 + 0.29)'" as="'int((1+2)/2) * 4/1 * 0.29'" ps="'2*int((1+2)/2) * (4/1 + 0.29)'" nrd="'0.29 / 4'" nrs="'0.29 / 4'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1030 0 0 {name=l53 sig_type=std_logic lab=RA}
 C {devices/lab_pin.sym} 380 1000 0 1 {name=l54 sig_type=std_logic lab=PBIAS}
 C {devices/lab_pin.sym} 420 970 0 0 {name=l55 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 420 1000 0 0 {name=l56 sig_type=std_logic lab=VDD}
 T {reset ramp current} 450 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=MRSW L=0.15 W=1 nf=1 mult=1 ad="'int((1+1)/2) * 1/1 * 0.29'" pd="'2*int((1+1)/2) * (1/1 + 0.29)'" as="'int((1+2)/2) * 1/1 * 0.29'" ps="'2*int((1+2)/2) * (1/1 + 0.29)'" nrd="'0.29 / 1'" nrs="'0.29 / 1'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=MRSW L=0.15 W=2 nf=1 mult=1 ad="'int((1+1)/2) * 2/1 * 0.29'" pd="'2*int((1+1)/2) * (2/1 + 0.29)'" as="'int((1+2)/2) * 2/1 * 0.29'" ps="'2*int((1+2)/2) * (2/1 + 0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1230 0 0 {name=l57 sig_type=std_logic lab=RR}
 C {devices/lab_pin.sym} 380 1200 0 1 {name=l58 sig_type=std_logic lab=PHASEB}
 C {devices/lab_pin.sym} 420 1170 0 0 {name=l59 sig_type=std_logic lab=RA}
 C {devices/lab_pin.sym} 420 1200 0 0 {name=l60 sig_type=std_logic lab=VDD}
 T {reset ramp switch} 450 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1400 0 0 {name=CR W=2.2 L=2.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1400 0 0 {name=CR W=3.4 L=3.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 1370 0 0 {name=l61 sig_type=std_logic lab=RR}
 C {devices/lab_pin.sym} 400 1430 0 0 {name=l62 sig_type=std_logic lab=VSS}
-T {reset ramp capacitor, sets about 1 ns with the trigger} 450 1380 0 0 0.2 0.2 {}
+T {reset ramp capacitor; with the drawn wiring on RR, about 1 ns with the trigger} 450 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MRDIS L=0.15 W=0.84 nf=1 mult=1 ad="'int((1+1)/2) * 0.84/1 * 0.29'" pd="'2*int((1+1)/2) * (0.84/1 + 0.29)'" as="'int((1+2)/2) * 0.84/1 * 0.29'" ps="'2*int((1+2)/2) * (0.84/1 + 0.29)'" nrd="'0.29 / 0.84'" nrs="'0.29 / 0.84'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l63 sig_type=std_logic lab=RR}
 C {devices/lab_pin.sym} 780 0 0 1 {name=l64 sig_type=std_logic lab=PHASEB}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l65 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l66 sig_type=std_logic lab=VSS}
 T {discharge, back at zero well within 1 ns of re-arm} 850 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 200 0 0 {name=MRIP L=0.15 W=0.84 nf=1 mult=1 ad="'int((1+1)/2) * 0.84/1 * 0.29'" pd="'2*int((1+1)/2) * (0.84/1 + 0.29)'" as="'int((1+2)/2) * 0.84/1 * 0.29'" ps="'2*int((1+2)/2) * (0.84/1 + 0.29)'" nrd="'0.29 / 0.84'" nrs="'0.29 / 0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 200 0 0 {name=MRIP L=0.15 W=3.36 nf=1 mult=1 ad="'int((1+1)/2) * 3.36/1 * 0.29'" pd="'2*int((1+1)/2) * (3.36/1 + 0.29)'" as="'int((1+2)/2) * 3.36/1 * 0.29'" ps="'2*int((1+2)/2) * (3.36/1 + 0.29)'" nrd="'0.29 / 3.36'" nrs="'0.29 / 3.36'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 230 0 0 {name=l67 sig_type=std_logic lab=RDONE}
 C {devices/lab_pin.sym} 780 200 0 1 {name=l68 sig_type=std_logic lab=RDB}
 C {devices/lab_pin.sym} 820 170 0 0 {name=l69 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 820 200 0 0 {name=l70 sig_type=std_logic lab=VDD}
 T {restores the sense of the shared inverting trigger} 850 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=MRIN L=0.15 W=0.42 nf=1 mult=1 ad="'int((1+1)/2) * 0.42/1 * 0.29'" pd="'2*int((1+1)/2) * (0.42/1 + 0.29)'" as="'int((1+2)/2) * 0.42/1 * 0.29'" ps="'2*int((1+2)/2) * (0.42/1 + 0.29)'" nrd="'0.29 / 0.42'" nrs="'0.29 / 0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=MRIN L=0.15 W=1.68 nf=1 mult=1 ad="'int((1+1)/2) * 1.68/1 * 0.29'" pd="'2*int((1+1)/2) * (1.68/1 + 0.29)'" as="'int((1+2)/2) * 1.68/1 * 0.29'" ps="'2*int((1+2)/2) * (1.68/1 + 0.29)'" nrd="'0.29 / 1.68'" nrs="'0.29 / 1.68'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 370 0 0 {name=l71 sig_type=std_logic lab=RDONE}
 C {devices/lab_pin.sym} 780 400 0 1 {name=l72 sig_type=std_logic lab=RDB}
 C {devices/lab_pin.sym} 820 430 0 0 {name=l73 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 400 0 0 {name=l74 sig_type=std_logic lab=VSS}
 T {restores the sense} 850 380 0 0 0.2 0.2 {}
-C {devices/capa.sym} 800 600 0 0 {name=CW1 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 800 570 0 0 {name=l75 sig_type=std_logic lab=PHASE}
-C {devices/lab_pin.sym} 800 630 0 0 {name=l76 sig_type=std_logic lab=VSS}
-T {wire load estimate} 850 580 0 0 0.2 0.2 {}
-C {devices/capa.sym} 800 800 0 0 {name=CW2 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 800 770 0 0 {name=l77 sig_type=std_logic lab=PHASEB}
-C {devices/lab_pin.sym} 800 830 0 0 {name=l78 sig_type=std_logic lab=VSS}
-T {wire load estimate} 850 780 0 0 0.2 0.2 {}
-C {devices/capa.sym} 800 1000 0 0 {name=CW3 m=1 value=1f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 800 970 0 0 {name=l79 sig_type=std_logic lab=RR}
-C {devices/lab_pin.sym} 800 1030 0 0 {name=l80 sig_type=std_logic lab=VSS}
-T {wire load estimate} 850 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MBKP L=0.15 W=0.84 nf=1 mult=1 ad="'int((1+1)/2) * 0.84/1 * 0.29'" pd="'2*int((1+1)/2) * (0.84/1 + 0.29)'" as="'int((1+2)/2) * 0.84/1 * 0.29'" ps="'2*int((1+2)/2) * (0.84/1 + 0.29)'" nrd="'0.29 / 0.84'" nrs="'0.29 / 0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l500 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1180 0 0 1 {name=l501 sig_type=std_logic lab=BOK}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l502 sig_type=std_logic lab=PHASEB}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l503 sig_type=std_logic lab=VDD}
 T {holds phaseb high until the bias runs} 1250 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=MBKN L=0.15 W=1 nf=1 mult=1 ad="'int((1+1)/2) * 1/1 * 0.29'" pd="'2*int((1+1)/2) * (1/1 + 0.29)'" as="'int((1+2)/2) * 1/1 * 0.29'" ps="'2*int((1+2)/2) * (1/1 + 0.29)'" nrd="'0.29 / 1'" nrs="'0.29 / 1'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=MBKN L=0.15 W=2 nf=1 mult=1 ad="'int((1+1)/2) * 2/1 * 0.29'" pd="'2*int((1+1)/2) * (2/1 + 0.29)'" as="'int((1+2)/2) * 2/1 * 0.29'" ps="'2*int((1+2)/2) * (2/1 + 0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 170 0 0 {name=l504 sig_type=std_logic lab=LN2}
 C {devices/lab_pin.sym} 1180 200 0 1 {name=l505 sig_type=std_logic lab=BOK}
 C {devices/lab_pin.sym} 1220 230 0 0 {name=l506 sig_type=std_logic lab=VSS}

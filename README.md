@@ -67,9 +67,9 @@ Every timing bench resolves its edges: the configuration sets reltol=1e-4, and `
 | Block | Source | Contents |
 |---|---|---|
 | bias | design/xschem/bias.sch | beta multiplier, K = 4, resistor of res_high_po and n+ diffusion, start-up, gate lines PBIAS and NBIAS |
-| sense_quench | design/xschem/sense_quench.sch | Rq, MQ, MR, MINJ and its injection latch, sense inverter, quench and recharge gates, OUT buffer |
-| trim_dac | design/xschem/trim_dac.sch | 80 base units and 31 trim units steered to the ramp or VSS, 31 reference units steered to the trip reference or VSS, the hold switch that keeps the ramp at VSS until the steering has settled |
-| holdoff | design/xschem/holdoff.sch | run gate, ramp capacitor and discharge, 40-unit trip reference into res_high_po, comparator with a low-threshold PMOS pair and a tail that flows only while the ramp runs |
+| sense_quench | design/xschem/sense_quench.sch | Rq, MQ, MR, MINJ and its injection latch, sense inverter, quench and recharge gates, OUT buffer, DET buffer to the hold-off |
+| trim_dac | design/xschem/trim_dac.sch | 80 base units on the line UB, 31 trim units whose group lines the code steers to UB or to a dump line UD, two low-threshold cascodes (UB into the ramp, UD into VSS) that hold every unit line still, 31 reference units steered to the trip reference or VSS |
+| holdoff | design/xschem/holdoff.sch | run gate, ramp capacitor, discharge and hold switches with the hold delay, 40-unit trip reference into res_high_po, comparator with a low-threshold PMOS pair and a tail that flows only while the ramp runs |
 | reset_pulse | design/xschem/reset_pulse.sch | recharge phase latch, held clear by a bias detector until PBIAS runs, reset ramp |
 | schmitt | design/xschem/schmitt.sch | six-transistor Schmitt trigger, used by both monostables |
 | core | design/core.spice | sense_quench, trim_dac, holdoff, reset_pulse and two Schmitt triggers, drawn by layout/core.tcl |
@@ -90,7 +90,7 @@ Every timing bench resolves its edges: the configuration sets reltol=1e-4, and `
 
 ## Operation
 
-Armed, SENSE sits at VDD through Rq. A photon starts an avalanche of about 1 mA, SENSE falls and DET rises, and the quench gate turns MQ on. DET also starts the hold-off. The trim DAC steers the base units and the selected trim units to the ramp, and a hold switch keeps the ramp at VSS until every steering switch is on, so the switches' charge drains to VSS and the ramp starts clean. When the ramp reaches the trip reference, the comparator and its Schmitt trigger raise TRIP, which sets the recharge phase latch. The phase discharges the hold-off ramp, releases MQ, then turns MR on, and starts the reset ramp. When the reset ramp trips, the latch clears, MR turns off and the pixel is armed again. If DET is still high at that point, MQ clamps the node again and the hold-off starts again, so the pixel can never stay clamped.
+Armed, SENSE sits at VDD through Rq. A photon starts an avalanche of about 1 mA, SENSE falls and DET rises, and the quench gate turns MQ on. DET also starts the hold-off. The trim DAC's steering follows the code alone, so the base units and the selected trim units feed the ramp through one cascode all the time, and no steering switch moves when the ramp starts. While the pixel is armed the discharge switch and a hold switch keep the ramp at VSS; when DET rises the discharge switch lets go first and the hold switch a few hundred picoseconds later and slowly, so the switch charge drains to VSS and the ramp starts clean. When the ramp reaches the trip reference, the comparator and its Schmitt trigger raise TRIP, which sets the recharge phase latch. The phase discharges the hold-off ramp, releases MQ, then turns MR on, and starts the reset ramp. When the reset ramp trips, the latch clears, MR turns off and the pixel is armed again. If DET is still high at that point, MQ clamps the node again and the hold-off starts again, so the pixel can never stay clamped.
 
 With INJ high, an injection latch is set on each re-arm and drives MINJ, which pulls SENSE down, so the loop free-runs. The latch is set only on an armed pixel (MR off and DET low) and is cleared by the detection, so a release of INJ at any phase leaves the pixel armed within one more cycle and never strands SENSE half way. At power-up a bias detector holds the phase latch clear until PBIAS has moved away from VDD, so MR stays off while the bias starts.
 
@@ -98,7 +98,7 @@ With INJ high, an injection latch is set on each re-arm and drives MINJ, which p
 
 The search (rtl/snipad_trim.sv) runs with INJ high at 27 C and 1.8 V. An 8-bit prescaler clocked by OUT divides the loop by 256, its MSB is synchronised into the 50 MHz clock domain, and a 10-bit counter counts ticks between two of its rising edges. The code is set MSB first, keeping a bit while the count is at or above the target, and a sixth trial compares the result with the next code up and keeps the nearer. A watchdog raises fault when the loop stops.
 
-The target is an input of the logic, so one netlist serves every die. It is 260 ticks, that is 256 loop cycles of 20 ns plus the free-run offset (free-run period less single-photon dead time) of 0.30 ns, a constant of the design derived at tt by `make target` (0.304 ns on the schematic). The offset varies from die to die (0.16 to 0.45 ns over the corners and samples of the last run), and the trimmed rows judge the spread that it leaves.
+The target is an input of the logic, so one netlist serves every die. It is 265 ticks, that is 256 loop cycles of 20 ns plus the free-run offset (free-run period less single-photon dead time) of 0.70 ns, a constant of the design derived at tt on the extracted core by `make target` (0.697 ns). The offset varies from die to die, and the trimmed rows judge the spread that it leaves. On the schematic, before the core was drawn, the offset was 0.30 ns and the target 260 ticks; the extraction adds 0.40 ns to it.
 
 The trim bench builds the search's table of 32 free-run periods from the DAC law in model/trim_law.py. It simulates the free-running loop at code 0 and at each single bit (codes 1, 2, 4, 8 and 16) on the same netlist and mismatch sample, and measures the period, the ramp slope and the trip level at each. Slopes and trip levels add up over the bits, and the rest of the period does not depend on the code:
 
@@ -110,7 +110,9 @@ The search then runs in Icarus on that table, and the single-photon dead time wi
 
 layout/core.tcl draws the core in Magic with the kit's device generators. It reads the devices, sizes and nets of each leaf from the netlisted schematic, draws each leaf as its own cell in rows that share wells and tap strips, and joins them with straight wires. The trim units form common-centroid arrays with a dummy at each end of every row. `make layout` writes build/layout/core.gds, and `make layout-png` renews doc/core_layout.png.
 
-signoff/core.toml judges the drawn core alone (kind analog, same three corners). Its last run (`signoff run signoff/core.toml`) gives zero DRC errors in both decks, an LVS match, an area of 50,655 um2 (204 x 248 um, far above the 3,600 um2 planned) and the planted layout fault caught. Its row on the extracted core, the single-photon dead time at the untrimmed code (15.4 to 28.6 ns, where a 30% span still reaches 20 ns), is missed: 32.56 ns at tt and 42.90 ns at ss_cold against 20.13 and 24.81 ns on the schematic, and 26.55 ns at ff_hot against 16.35 ns, which is inside the row. The hold delay chain, the ramp and its group lines, the reset ramp and the logic nets carry too much wiring (doc/notes/layout-third-cut.md). Note also that the benches of signoff/snipad.toml probe inner nets through the macro (xpix.xcore.xsense.rchb), which found no vector when the core was given its layout key in a trial, so those probes must change before the rows can run on the extraction. Until the extraction comes close to the schematic, signoff/snipad.toml simulates the schematic, and the drawn core stands in signoff/pending.
+signoff/core.toml judges the drawn core alone (kind analog, same three corners). Its last run (`signoff run signoff/core.toml`, SIGNOFF PASS) gives zero DRC errors in both decks, an LVS match, an area of 46,609 um2 (208.9 x 223.1 um, far above the 3,600 um2 planned), 2,567 fF of wiring and the planted layout fault caught. Its row on the extracted core, the single-photon dead time at the untrimmed code (15.4 to 28.6 ns, where a 30% span still reaches 20 ns), is met: 21.40 ns at tt, 27.68 ns at ss_cold and 16.00 ns at ff_hot.
+
+signoff/snipad.toml gives the core its layout key, so every bench simulates the extracted core (wiring capacitance, parasitics "c") with the bias as a schematic. The leaves carry no wire-load estimates, and the schematic alone is faster than the extraction (about 14 ns against 21.4 ns at tt). The benches probe the core's inner nets by their extracted names (xpix.xcore.xsense_rchb, xpix.xcore.xhold_hold), so they run on the extraction only. How the drawn core was brought to time like its design, net by net, is in doc/notes/layout-fifth-cut.md: the quiet nets stand between supply spines, the trim DAC steers at the source side of two shared cascodes so no group line rides the ramp, and the drivers are sized for their drawn wiring.
 
 ## Sign-off and tests
 
