@@ -22,7 +22,7 @@ $(BUILD)/xschem/%.spice: design/xschem/%.sch
 	@grep -q '^\.subckt' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
 
 # main job: the count bench at typical and a plot of its sense node and OUT
-count: netlist
+count: layout
 	signoff sim signoff/snipad.toml count --corner tt | tee $(BUILD)/count_tt.txt
 	grep -q '^count tt: .*count_errors=0' $(BUILD)/count_tt.txt
 	$(PYTHON) model/plot_count.py $(BUILD)/signoff/snipad.sim.count/spec/count/tt/train.txt $(BUILD)/count_tt.png
@@ -45,7 +45,7 @@ signoff: netlist layout
 plots: count
 	cp $(BUILD)/count_tt.png doc/count_tt.png
 
-# the drawn core, and the leaves for LVS without their estimated wire loads
+# the drawn core
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: netlist
 	@mkdir -p $(BUILD)/layout

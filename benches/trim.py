@@ -13,7 +13,7 @@ LOOP_CYCLES = 256
 # the free-run offset (free-run period less single-photon dead time) is a constant of
 # the design, so the tester's target is one number for every die; derived at tt by
 # `make target` on the extracted core
-FREE_RUN_OFFSET_NS = 0.70
+FREE_RUN_OFFSET_NS = 0.71
 TARGET_TICKS = round(LOOP_CYCLES * (TARGET_NS + FREE_RUN_OFFSET_NS) / CLOCK_NS)
 
 

@@ -149,7 +149,7 @@ The first cut was reviewed by reading its netlists, running single benches and r
    * - V3
      - The search target was taken from a single-photon run on the same die, which a tester can not make.
      - serious
-     - The target is an input port of snipad_trim and a constant of the trim bench. It was 260 ticks (a free-run offset of 0.30 ns derived at tt by make target on the schematic); on the extracted core it is 265 ticks (an offset of 0.70 ns, make target at tt). The trimmed rows judge the spread that the constant leaves.
+     - The target is an input port of snipad_trim and a constant of the trim bench. It was 260 ticks (a free-run offset of 0.30 ns derived at tt by make target on the schematic); on the extracted core it is 265 ticks (an offset of 0.71 ns, make target at tt). The trimmed rows judge the spread that the constant leaves.
      - trim bench at every corner, supply and temperature end and mismatch sample; tests/test_trim_search.py
    * - V4
      - The trim law had about 3% joint margin on step and span, and once the ramp started clean (V1) the span fell to 19.8% at tt, because about 10 ns of the dead time did not scale with the ramp current.

@@ -24,41 +24,43 @@ The distinctive part is the compensated hold-off. The ramp current is a number o
 
 ## Results
 
-Every figure below comes from the schematic. The core is drawn (see Layout), but its extraction is not yet close enough to the schematic for the rows to be judged on it, so signoff/snipad.toml still simulates the schematic. The run is `signoff run signoff/snipad.toml` (report in build/signoff/snipad/report.json), the last whole run of this tree, unless another command is named.
+Every figure below comes from the extracted core (Magic's extraction of the drawn core, wiring capacitance only) with the bias as a schematic, simulated by `signoff run signoff/snipad.toml` (report in build/signoff/snipad/report.json), the last whole run of this tree, unless another command is named. signoff marks these rows "met on the schematic" because the bias in the same netlist is a schematic; the core in every run is the extraction.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | count, 40-photon train | 0 errors | 0 | every corner | met |
-| quench delay | at most 3 ns (stretch 1 ns at tt) | 0.667 ns (0.488 ns at tt) | ss_cold | met, stretch met |
-| reset, 0 to 90% of VDD | at most 3 ns | 0.416 ns | ss_cold | met |
-| dead time after trim, supply and temperature ends | 15 to 25 ns (stretch 17.6 to 22.4 ns) | 19.11 to 20.97 ns | ff_hot, 70 C, 1.62 V | met, stretch met |
-| dead time after trim, 10 samples a corner | 15 to 25 ns | 19.89 to 20.71 ns | ff_hot sample 8 | met |
-| trim step | at most 4% | 3.51% | ss_cold | met |
-| trim step, 10 samples at tt | at most 4% | 3.16% | tt sample 8 | met |
-| trim monotonic | step at least 0 | 1.49% | ss_cold | met |
-| trim monotonic, 10 samples at tt | step at least 0 | 1.48% | tt sample 10 | met |
-| trim span | at least 30% on each side | 32.1% | ff_hot | met |
-| idle supply current | at most 40 uA at tt | 28.7 uA | tt | met |
-| start-up | at most 2 us | 1.16 us | ss_cold | met |
+| quench delay | at most 3 ns (stretch 1 ns at tt) | 0.890 ns (0.650 ns at tt) | ss_cold | met, stretch met |
+| reset, 0 to 90% of VDD | at most 3 ns | 0.527 ns | ss_cold | met |
+| dead time after trim, supply and temperature ends | 15 to 25 ns (stretch 17.6 to 22.4 ns) | 18.31 to 21.00 ns | ss_cold, 70 C, 1.98 V | met, stretch met |
+| dead time after trim, 10 samples a corner | 15 to 25 ns | 19.54 to 21.18 ns | ss_cold sample 7 | met |
+| trim step | at most 4% | 3.28% | ff_hot | met |
+| trim step, 10 samples at tt | at most 4% | 3.14% | tt sample 7 | met |
+| trim monotonic | step at least 0 | 1.59% | ss_cold | met |
+| trim monotonic, 10 samples at tt | step at least 0 | 1.68% | tt sample 2 | met |
+| trim span | at least 30% on each side | 33.8% | ss_cold | met |
+| idle supply current | at most 40 uA at tt | 28.5 uA | tt | met |
+| start-up | at most 2 us | 1.81 us | ss_cold | met |
 | hazards (project row) | 0 errors | 0 | every corner | met |
-| quench release to re-arm (project row) | at most 1.6 ns | 1.435 ns | ss_cold | met |
-| recharge pulse (project row) | 0.6 to 1.5 ns | 0.755 to 1.185 ns | ff_hot, ss_cold | met |
-| quench clamp (project row) | at most 5 mV | 3.07 mV | ff_hot | met |
-| ramp start step (project row) | at most 2% of the trip level | 0.94% | ss_cold, 1.62 V | met |
+| quench release to re-arm (project row) | at most 1.6 ns | 1.378 ns | ss_cold | met |
+| recharge pulse (project row) | 0.6 to 1.5 ns | 0.731 to 1.182 ns | ff_hot, ss_cold | met |
+| quench clamp (project row) | at most 5 mV | 2.51 mV | ff_hot | met |
+| ramp start step (project row) | at most 2% of the trip level | 1.12% | ff_hot, 1.62 V | met |
 | model, logic and flow rows | | | | not built yet |
 
-The untrimmed dead time (code 13, single photon, trim_sweep bench of the same run) is 20.83 ns at tt, 25.63 ns at ss_cold (1.23 times tt) and 16.97 ns at ff_hot (0.82 times tt). Codes 0 and 31 reach 34.87 and 17.02 ns at ss_cold and 22.42 and 11.24 ns at ff_hot, so 20 ns lies inside the reach at both ends. At code 13 and tt the dead time moves by -1.3% at 0 C and +2.3% at 70 C against 27 C, and by +1.8% at 1.62 V and -1.0% at 1.98 V against 1.8 V (`signoff sim signoff/snipad.toml reset --corner tt`, with `--at temp=0,70` and `--at vdd=1.62,1.98`, dead_time_ns 20.855, 20.578, 21.338, 21.230 and 20.641 ns). The found codes range from 2 to 25 over the corners and samples, and the free-run offset of the trim runs from 0.16 to 0.45 ns.
+The untrimmed dead time (code 13, single photon, trim_sweep bench of the same run) is 21.37 ns at tt, 27.66 ns at ss_cold (1.29 times tt) and 15.97 ns at ff_hot (0.75 times tt). Codes 0 and 31 reach 37.02 and 18.32 ns at ss_cold and 22.18 and 8.62 ns at ff_hot, so 20 ns lies inside the reach at both ends. At code 13 and tt the dead time moves by +0.2% at 0 C and -2.0% at 70 C against 27 C, and by +4.2% at 1.62 V and -1.6% at 1.98 V against 1.8 V (`signoff sim signoff/snipad.toml reset --corner tt`, with `--at temp=0,70` and `--at vdd=1.62,1.98`, dead_time_ns 21.441, 20.961, 22.303 and 21.047 ns against 21.396 ns in the whole run). The found codes range from 3 to 28 over the corners and samples, and the free-run offset of the trim runs from 0.57 to 1.01 ns.
 
-The CPU time of each bench comes from the same run, which took 88 CPU-minutes and 12 minutes on 8 cores.
+The schematic without the drawn wiring is faster: about 14 ns at tt for the same photon (a single-photon run of the schematic and the extraction side by side, outside the project's benches). Start-up keeps 0.19 us of margin here and misses by 1 ns at the crossing ff_passives_high outside CI (`make crossings`, doc/notes/crossings.md, listed in signoff/pending); the 448 fF of wiring on PBIAS slows the bias's settling (doc/notes/layout-fifth-cut.md).
+
+The CPU time of each bench comes from the same run. `make signoff` (core and pixel configurations) took 134 CPU-minutes and 19.4 minutes on 8 cores.
 
 | Bench | Runs in a whole run | Time a run |
 |---|---|---|
-| trim | 42 | about 65 s |
-| trim_sweep | 13 | about 110 s |
-| count | 3 | about 105 s |
-| hazards | 3 | about 125 s |
-| ramp_start | 6 | about 60 s |
-| quench, reset, idle, startup | 1 to 3 each | 7 to 25 s |
+| trim | 42 | about 95 s |
+| trim_sweep | 13 | about 190 s |
+| count | 3 | about 150 s |
+| hazards | 3 | about 205 s |
+| ramp_start | 6 | about 26 s |
+| quench, reset, idle, startup | 1 to 3 each | 13 to 32 s |
 
 Every timing bench resolves its edges: the configuration sets reltol=1e-4, and `make timestep` repeats each at half its largest step (doc/notes/timestep.md).
 
@@ -98,7 +100,7 @@ With INJ high, an injection latch is set on each re-arm and drives MINJ, which p
 
 The search (rtl/snipad_trim.sv) runs with INJ high at 27 C and 1.8 V. An 8-bit prescaler clocked by OUT divides the loop by 256, its MSB is synchronised into the 50 MHz clock domain, and a 10-bit counter counts ticks between two of its rising edges. The code is set MSB first, keeping a bit while the count is at or above the target, and a sixth trial compares the result with the next code up and keeps the nearer. A watchdog raises fault when the loop stops.
 
-The target is an input of the logic, so one netlist serves every die. It is 265 ticks, that is 256 loop cycles of 20 ns plus the free-run offset (free-run period less single-photon dead time) of 0.70 ns, a constant of the design derived at tt on the extracted core by `make target` (0.697 ns). The offset varies from die to die, and the trimmed rows judge the spread that it leaves. On the schematic, before the core was drawn, the offset was 0.30 ns and the target 260 ticks; the extraction adds 0.40 ns to it.
+The target is an input of the logic, so one netlist serves every die. It is 265 ticks, that is 256 loop cycles of 20 ns plus the free-run offset (free-run period less single-photon dead time) of 0.71 ns, a constant of the design derived at tt on the extracted core by `make target` (0.715 ns). The offset varies from die to die, and the trimmed rows judge the spread that it leaves. On the schematic, before the core was drawn, the offset was 0.30 ns and the target 260 ticks; the extraction adds 0.41 ns to it.
 
 The trim bench builds the search's table of 32 free-run periods from the DAC law in model/trim_law.py. It simulates the free-running loop at code 0 and at each single bit (codes 1, 2, 4, 8 and 16) on the same netlist and mismatch sample, and measures the period, the ramp slope and the trip level at each. Slopes and trip levels add up over the bits, and the rest of the period does not depend on the code:
 
@@ -120,7 +122,7 @@ signoff/snipad.toml gives the core its layout key, so every bench simulates the 
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the schematics, runs the count bench at tt and writes build/count_tt.png |
+| `make` | netlists the schematics, draws the core, runs the count bench at tt on its extraction and writes build/count_tt.png |
 | `make test` | runs the pytest tests, draws the core and runs `signoff run` on every configuration in signoff/ |
 | `make layout`, `make layout-png` | draws the core, renews doc/core_layout.png |
 | `make target` | runs the trim bench at tt and prints the free-run offset behind the search target |
@@ -129,11 +131,11 @@ signoff/snipad.toml gives the core its layout key, so every bench simulates the 
 
 `.ci/run` installs the Python packages in requirements.txt (numpy, pytest, matplotlib) and calls `make test`. The EDA tools (ngspice, xschem, Icarus Verilog, Yosys, Magic, Netgen, KLayout, signoff) come with the machine image, and the script fails when one is missing.
 
-The planted fault tests/faults/long_quench.patch draws MQ at ten times its length. It is entered twice, once on quench_delay (not caught, see doc/notes/quench-fault.md) and once on quench_clamp. tests/faults/missing_contact.patch leaves the via under the MIM top plates out of the layout script and is caught by LVS in signoff/core.toml.
+The planted fault tests/faults/long_quench.patch draws MQ at ten times its length; its build draws the core again from the patched schematic, so the extraction carries it. It is entered twice, on quench_delay and on quench_clamp, and both catch it on the extracted core (doc/notes/quench-fault.md). tests/faults/missing_contact.patch leaves the via under the MIM top plates out of the layout script and is caught by LVS in signoff/core.toml.
 
 ## Documents
 
 - doc/design_review.rst: the findings of the design reviews, with their fixes and the runs that cover them
 - doc/notes/: design failures met on the way, with their causes and fixes
-- doc/count_tt.png: SENSE and OUT in the count bench at tt, schematic (generated by `make plots`)
+- doc/count_tt.png: SENSE and OUT in the count bench at tt, extracted core (generated by `make plots`)
 - doc/core_layout.png: the drawn core (generated by `make layout-png`)

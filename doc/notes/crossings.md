@@ -28,3 +28,21 @@ The benches were bias, quench, reset, ramp_start, startup and hazards at every c
 The passives decide the untrimmed dead time more than the transistors do. With the passives low the slow process gives only 21.5 ns of free-run period at code 0, so the search stops at code 3, close to the long end of the reach. With them high the fast process gives 35.4 ns at code 0 and the search ends at code 25. The recharge pulse and the re-arm window follow the resistors and capacitors too, and ff_passives_high comes within 0.14 ns of the 1.6 ns window limit. The bias current runs from 0.76 uA (ff_passives_high) to 1.41 uA (ss_passives_low).
 
 No block stopped working, so no crossing was added as a row. The figures come from the run of `make crossings` on the tree of the last whole sign-off run (build/crossings/).
+
+## On the drawn core
+
+After the fifth cut (doc/notes/layout-fifth-cut.md) `make crossings` was run again, now on the extracted core, outside CI (build/crossings/). Two runs at ff_hot_low (hazards and startup) first gave no value, because a second build of the layout ran at the same time and the GDS was missing when they started; they were run again alone with the same command line. One row is missed:
+
+| Row | Limit | Worst at the crossings | Where |
+|---|---|---|---|
+| quench delay | at most 3 ns (stretch 1 ns) | 0.890 ns | ss_passives_low |
+| quench clamp | at most 5 mV | 2.69 mV | ss_passives_low |
+| reset, 0 to 90% of VDD | at most 3 ns | 0.525 ns | ss_passives_low |
+| ramp start step | at most 2% | 1.55% | ss_passives_low, 1.62 V |
+| start-up | at most 2 us | 2.001 us, missed | ff_passives_high |
+| hazards | 0 errors | 0 | every crossing |
+| quench release to re-arm | at most 1.6 ns | 1.315 ns | ss_hot |
+| recharge pulse | 0.6 to 1.5 ns | 0.787 to 1.128 ns | ff_hot_low, ss_hot |
+| dead time after trim | 15 to 25 ns (stretch 17.6 to 22.4 ns) | 18.04 to 21.59 ns | ff_passives_high 70 C 1.62 V, ss_passives_low 0 C 1.62 V |
+
+Start-up misses by 1 ns at ff_passives_high, where the bias current is lowest (0.757 uA, bias bench). The slow end of the bias settling comes from the 448 fF of wiring on PBIAS (doc/notes/layout-fifth-cut.md, item 8), and the bias's own settling is slowest at the lowest current. It is not mended yet and stands in signoff/pending under the key crossings with its figure. The re-arm window, which came within 0.14 ns of its limit at ff_passives_high on the schematic, is 1.094 ns there on the extraction.

@@ -26,3 +26,26 @@ The sign-off configuration now sets reltol=1e-4. A single-photon dead time at tt
 | trim, 70 C, 1.62 V | dead_time_ns | 20.729 ns | 20.732 ns | 4.27 ns | 3 ps |
 
 The steps were 20 and 10 ps for reset and quench, 5 and 2.5 ps for ramp_start, and 100 and 50 ps for count, hazards, trim_sweep and trim. The trim found code 15 at both steps. The hazards bench was also run by hand at ss_cold at 10 and 5 ps on a frozen netlist (window_ns 1.4279 and 1.4277 ns, reset_pulse_ns 1.1810 and 1.1811 ns), and its 100 ps figure in the whole run (1.435 ns) lies 7 ps from the 10 ps one.
+
+## On the extracted core
+
+After the fifth cut (doc/notes/layout-fifth-cut.md) every bench simulates the extracted core, and `make timestep` was run again (build/timestep/). ramp_start now runs at a 20 ps step (from 5 ps), since its figure moved by 0.003% between 20 and 10 ps at ff_hot in a run by hand (1.117% and 1.114% at 1.62 V). Every figure moved by less than a tenth of its margin. Figures from the extracted core at tt:
+
+| Bench | Figure | Step | Half step | Margin | Moved |
+|---|---|---|---|---|---|
+| reset | reset_ns | 0.3744 ns | 0.3739 ns | 2.63 ns | 0.5 ps |
+| reset | dead_time_ns | 21.395 ns | 21.394 ns | | 1 ps |
+| quench | quench_delay_ns | 0.6498 ns | 0.6508 ns | 2.35 ns (stretch 0.35 ns) | 1 ps |
+| ramp_start, 1.62 V | ramp_step_pct | 1.0650% | 1.0633% | 0.94% | 0.002% |
+| ramp_start, 1.98 V | ramp_step_pct | 0.4319% | 0.4295% | 1.57% | 0.002% |
+| count | count_errors | 0 | 0 | | 0 |
+| hazards | window_ns | 1.0365 ns | 1.0365 ns | 0.56 ns | 0 |
+| hazards | reset_pulse_ns | 0.9018 ns | 0.9019 ns | 0.30 ns | 0.1 ps |
+| hazards | hazard_errors | 0 | 0 | | 0 |
+| trim_sweep | step_max_pct | 2.9752% | 2.9740% | 1.02% | 0.001% |
+| trim_sweep | step_min_pct | 1.7561% | 1.7547% | 1.76% | 0.001% |
+| trim_sweep | span_pct | 34.449% | 34.460% | 4.45% | 0.011% |
+| trim, 0 C, 1.62 V | dead_time_ns | 20.919 ns | 20.918 ns | 1.48 ns (stretch) | 1 ps |
+| trim, 70 C, 1.62 V | dead_time_ns | 20.116 ns | 20.118 ns | 2.28 ns (stretch) | 2 ps |
+
+The steps were 20 and 10 ps for reset, quench and ramp_start, and 100 and 50 ps for count, hazards, trim_sweep and trim. The trim found code 16 at both steps.
