@@ -51,7 +51,7 @@ The untrimmed dead time (code 13, single photon, trim_sweep bench of the same ru
 
 The schematic without the drawn wiring is faster: about 14 ns at tt for the same photon (a single-photon run of the schematic and the extraction side by side, outside the project's benches). Start-up keeps 0.19 us of margin here and misses by 1 ns at the crossing ff_passives_high outside CI (`make crossings`, doc/notes/crossings.md, listed in signoff/pending); the 448 fF of wiring on PBIAS slows the bias's settling (doc/notes/layout-fifth-cut.md).
 
-The CPU time of each bench comes from the same run. `make signoff` (core and pixel configurations) took 134 CPU-minutes and 19.4 minutes on 8 cores.
+The CPU time of each bench comes from the same run. `make signoff` (core and pixel configurations) took 134 CPU-minutes and 19.4 minutes on 8 cores. The next whole run, `.ci/run` on a fresh clone of the same benches, gave the same figures but took 154.7 CPU-minutes and 22.3 minutes, over the 150 CPU-minutes that a whole run may cost, so the budget does not hold with margin yet.
 
 | Bench | Runs in a whole run | Time a run |
 |---|---|---|

@@ -26,6 +26,8 @@ Two scratch runs, not kept in the project, found each cause. One was a single-ph
 
 8. **Start-up of the bias.** PBIAS carries 448 fF of wiring, 311 fF of it to VDD along the gate lines of the unit rows. That tripled the slow end of the bias settling: 10.5 us into the start-up bench at tt, VREF stood at 0.549 V on the extraction against 0.540 V with PBIAS's wiring deleted (final 0.535 V), and the start-up figure went from 0.52 us on the schematic to 1.49 us on the extraction at tt. The tail and reset ramp sources keep their old gate area on PBIAS (L = 0.5 um), which took the figure back from 1.95 us. The figure stays inside its row at every corner (1.79 us at ss_cold), and the wiring on PBIAS is not reduced yet.
 
+9. **MIM spacing in a shared row.** When the hold capacitor CHD moved into the hold-off block, it stood in one passive row with the reference capacitor, 0.35 um from it. Magic reported 77 met3.3d and 20 capm.11 errors there, and KLayout one m3.3cd, because a capacitor's extent in the layout script ended at its plate. A capacitor's extent now carries 1.4 um of margin on each side, and DRC is clean again in both decks.
+
 The leaves no longer carry wire-load estimates. The schematic is now faster than the extraction (about 14 ns at tt against 21.4 ns), and every row is judged on the extraction.
 
 ## Figures of this cut
