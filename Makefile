@@ -64,8 +64,8 @@ clean:
 
 # step checks: each timing bench at tt at its largest step and at half of it; the
 # figures are recorded in doc/notes/timestep.md
-TIMESTEP_RUNS := reset:20p:10p quench:20p:10p ramp_start:20p:10p count:100p:50p \
-  hazards:100p:50p trim_sweep:100p:50p trim:100p:50p
+TIMESTEP_RUNS := reset:20p:10p quench:20p:10p ramp_start:20p:10p count:200p:100p \
+  hazards:200p:100p trim_sweep:200p:100p trim:200p:100p
 
 timestep: layout
 	@mkdir -p $(BUILD)/timestep

@@ -144,7 +144,7 @@ The first cut was reviewed by reading its netlists, running single benches and r
    * - V2
      - Free-run periods spread by 0.26 ns at a 50 ps step and by 0.004 ns at 10 ps, so the search target came out one code off.
      - serious
-     - The sign-off configuration sets reltol=1e-4, which puts the edges at the same place at any step up to 100 ps. At tt and code 11 a single-photon dead time moved by 10 ps between a 5 ps and a 200 ps step, against 80 ps at the default tolerance. Python benches take their step from benchlib.tran_step and decks from the parameter tstep, so a run can be repeated at half the step.
+     - The sign-off configuration sets reltol=1e-4, which puts the edges at the same place at any step up to 200 ps, the largest step of the Python benches (doc/notes/timestep.md). At tt and code 11 a single-photon dead time moved by 10 ps between a 5 ps and a 200 ps step, against 80 ps at the default tolerance. Python benches take their step from benchlib.tran_step and decks from the parameter tstep, so a run can be repeated at half the step.
      - make timestep (doc/notes/timestep.md)
    * - V3
      - The search target was taken from a single-photon run on the same die, which a tester can not make.

@@ -109,7 +109,7 @@ def photon_source(times_ns, width=0.1):
 
 def tran_step():
     """Largest transient step; SIGNOFF_TSTEP (set by --at tstep=...) halves it for the step checks."""
-    return os.environ.get("SIGNOFF_TSTEP", "100p")
+    return os.environ.get("SIGNOFF_TSTEP", "200p")
 
 
 def single_photon(run, vdd=None, temp=None, code=UNTRIMMED_CODE, name="single", photon_ns=10.0, record_ns=55.0):

@@ -2,7 +2,7 @@
 
 At a 50 ps step and ngspice's default tolerance the free-run period of the first cut spread by 0.26 ns from cycle to cycle, and by 0.004 ns at 10 ps. The edges of the loop were placed differently in each cycle, because the step controller accepted a point anywhere within a step of a fast edge. The gate-line kick first blamed for the spread does not exist.
 
-The sign-off configuration now sets reltol=1e-4. A single-photon dead time at tt and code 11 then moved by 10 ps between a 5 ps and a 200 ps largest step (20.719 to 20.714 ns), where the default tolerance moved it by 80 ps between 2 ps and 20 ps. Over 17 free-run cycles at tt the period spread by 0.020 ns at a 100 ps step and 0.010 ns at 20 ps, with the mean within 6 ps. The Python benches take their largest step from benchlib.tran_step (100 ps) and the decks from the parameter tstep, so `--at tstep=...` repeats any bench at another step.
+The sign-off configuration now sets reltol=1e-4. A single-photon dead time at tt and code 11 then moved by 10 ps between a 5 ps and a 200 ps largest step (20.719 to 20.714 ns), where the default tolerance moved it by 80 ps between 2 ps and 20 ps. Over 17 free-run cycles at tt the period spread by 0.020 ns at a 100 ps step and 0.010 ns at 20 ps, with the mean within 6 ps. The Python benches take their largest step from benchlib.tran_step (100 ps then, 200 ps since; see the last section) and the decks from the parameter tstep, so `--at tstep=...` repeats any bench at another step.
 
 ## Halving check
 
@@ -49,3 +49,26 @@ After the fifth cut (doc/notes/layout-fifth-cut.md) every bench simulates the ex
 | trim, 70 C, 1.62 V | dead_time_ns | 20.116 ns | 20.118 ns | 2.28 ns (stretch) | 2 ps |
 
 The steps were 20 and 10 ps for reset, quench and ramp_start, and 100 and 50 ps for count, hazards, trim_sweep and trim. The trim found code 16 at both steps.
+
+## 200 ps for the Python benches
+
+The Python benches (count, hazards, trim_sweep, trim) now take a 200 ps largest step from benchlib.tran_step, to cut the CPU time of a whole run: the free-run loops of the trim bench cost in proportion to the largest step, since the step controller at reltol=1e-4 would take longer steps than 100 ps there. `make timestep` now runs these four at 200 and 100 ps. The 200 ps runs below were made one by one with `signoff sim signoff/snipad.toml BENCH --corner tt --samples 0 --at tstep=200p` (build/scratch/), on the same extracted core as the 100 ps runs of the table above, and compared with them. Every figure moved by less than a tenth of its margin. Figures from the extracted core at tt:
+
+| Bench | Figure | 200 ps | 100 ps | Margin | Moved |
+|---|---|---|---|---|---|
+| count | count_errors | 0 | 0 | | 0 |
+| count | dead_time_ns | 21.391 ns | 21.395 ns | | 4 ps |
+| hazards | window_ns | 1.0367 ns | 1.0365 ns | 0.56 ns | 0.2 ps |
+| hazards | reset_pulse_ns | 0.9024 ns | 0.9018 ns | 0.30 ns | 0.6 ps |
+| hazards | hazard_errors | 0 | 0 | | 0 |
+| trim_sweep | step_max_pct | 2.9917% | 2.9752% | 1.02% | 0.017% |
+| trim_sweep | step_min_pct | 1.7566% | 1.7561% | 1.76% | 0.0005% |
+| trim_sweep | span_pct | 34.471% | 34.449% | 4.45% | 0.022% |
+| trim, 0 C, 1.62 V | dead_time_ns | 20.913 ns | 20.919 ns | 1.49 ns (stretch) | 6 ps |
+| trim, 0 C, 1.98 V | dead_time_ns | 19.608 ns | 19.610 ns | 2.01 ns (stretch) | 2 ps |
+| trim, 70 C, 1.62 V | dead_time_ns | 20.110 ns | 20.116 ns | 2.28 ns (stretch) | 6 ps |
+| trim, 70 C, 1.98 V | dead_time_ns | 19.181 ns | 19.182 ns | 1.58 ns (stretch) | 1 ps |
+
+The trim found code 16 at both steps, with the same target of 265 ticks; its free-run periods moved by at most 4 ps. A trim_sweep run at 400 ps (outside `make timestep`) gave step_max_pct 2.9739%, step_min_pct 1.7558% and span_pct 34.474%.
+
+The single-photon benches gain less than the free-run ones: most of their time is ngspice's transient operating point, which each code's run computes again. A run that steps the code inside one transient (one operating point for all codes) was tried at tt and dropped: the trip reference settles with a time constant of about 25 ns and glitches by up to 15% when the code's bits change together, so the dead times after a code change missed the ones from a fresh operating point by up to 0.9 ns at 15 ns of settling, and a settling long enough costs about as much as the operating point it saves.
