@@ -24,43 +24,45 @@ The distinctive part is the compensated hold-off. The ramp current is a number o
 
 ## Results
 
-Every figure below comes from the extracted core (Magic's extraction of the drawn core, wiring capacitance only) with the bias as a schematic, simulated by `signoff run signoff/snipad.toml` (report in build/signoff/snipad/report.json), the last whole run of this tree, unless another command is named. signoff marks these rows "met on the schematic" because the bias in the same netlist is a schematic; the core in every run is the extraction.
+Every figure below comes from the extracted core (Magic's extraction of the drawn core, wiring capacitance only) with the bias as a schematic, simulated by `signoff run signoff/snipad.toml` inside `.ci/run` on a fresh clone of the commit that set the Python benches' largest step to 200 ps (report in build/signoff/snipad/report.json), the last whole run of this tree, unless another command is named. signoff marks these rows "met on the schematic" because the bias in the same netlist is a schematic; the core in every run is the extraction.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | count, 40-photon train | 0 errors | 0 | every corner | met |
 | quench delay | at most 3 ns (stretch 1 ns at tt) | 0.890 ns (0.650 ns at tt) | ss_cold | met, stretch met |
 | reset, 0 to 90% of VDD | at most 3 ns | 0.527 ns | ss_cold | met |
-| dead time after trim, supply and temperature ends | 15 to 25 ns (stretch 17.6 to 22.4 ns) | 18.31 to 21.00 ns | ss_cold, 70 C, 1.98 V | met, stretch met |
-| dead time after trim, 10 samples a corner | 15 to 25 ns | 19.54 to 21.18 ns | ss_cold sample 7 | met |
-| trim step | at most 4% | 3.28% | ff_hot | met |
-| trim step, 10 samples at tt | at most 4% | 3.14% | tt sample 7 | met |
-| trim monotonic | step at least 0 | 1.59% | ss_cold | met |
+| dead time after trim, supply and temperature ends | 15 to 25 ns (stretch 17.6 to 22.4 ns) | 18.30 to 21.00 ns | ss_cold, 70 C, 1.98 V | met, stretch met |
+| dead time after trim, 10 samples a corner | 15 to 25 ns | 19.57 to 21.18 ns | ss_cold sample 7 | met |
+| trim step | at most 4% | 3.29% | ff_hot | met |
+| trim step, 10 samples at tt | at most 4% | 3.16% | tt sample 4 | met |
+| trim monotonic | step at least 0 | 1.60% | ss_cold | met |
 | trim monotonic, 10 samples at tt | step at least 0 | 1.68% | tt sample 2 | met |
 | trim span | at least 30% on each side | 33.8% | ss_cold | met |
 | idle supply current | at most 40 uA at tt | 28.5 uA | tt | met |
 | start-up | at most 2 us | 1.81 us | ss_cold | met |
 | hazards (project row) | 0 errors | 0 | every corner | met |
-| quench release to re-arm (project row) | at most 1.6 ns | 1.378 ns | ss_cold | met |
+| quench release to re-arm (project row) | at most 1.6 ns | 1.377 ns | ss_cold | met |
 | recharge pulse (project row) | 0.6 to 1.5 ns | 0.731 to 1.182 ns | ff_hot, ss_cold | met |
 | quench clamp (project row) | at most 5 mV | 2.51 mV | ff_hot | met |
 | ramp start step (project row) | at most 2% of the trip level | 1.12% | ff_hot, 1.62 V | met |
 | model, logic and flow rows | | | | not built yet |
 
-The untrimmed dead time (code 13, single photon, trim_sweep bench of the same run) is 21.37 ns at tt, 27.66 ns at ss_cold (1.29 times tt) and 15.97 ns at ff_hot (0.75 times tt). Codes 0 and 31 reach 37.02 and 18.32 ns at ss_cold and 22.18 and 8.62 ns at ff_hot, so 20 ns lies inside the reach at both ends. At code 13 and tt the dead time moves by +0.2% at 0 C and -2.0% at 70 C against 27 C, and by +4.2% at 1.62 V and -1.6% at 1.98 V against 1.8 V (`signoff sim signoff/snipad.toml reset --corner tt`, with `--at temp=0,70` and `--at vdd=1.62,1.98`, dead_time_ns 21.441, 20.961, 22.303 and 21.047 ns against 21.396 ns in the whole run). The found codes range from 3 to 28 over the corners and samples, and the free-run offset of the trim runs from 0.57 to 1.01 ns.
+The untrimmed dead time (code 13, single photon, trim_sweep bench of the same run) is 21.37 ns at tt, 27.65 ns at ss_cold (1.29 times tt) and 15.97 ns at ff_hot (0.75 times tt). Codes 0 and 31 reach 37.01 and 18.31 ns at ss_cold and 22.18 and 8.61 ns at ff_hot, so 20 ns lies inside the reach at both ends. At code 13 and tt the dead time moves by +0.2% at 0 C and -2.0% at 70 C against 27 C, and by +4.2% at 1.62 V and -1.6% at 1.98 V against 1.8 V (`signoff sim signoff/snipad.toml reset --corner tt`, with `--at temp=0,70` and `--at vdd=1.62,1.98`, dead_time_ns 21.441, 20.961, 22.303 and 21.047 ns against 21.396 ns in the whole run). The found codes range from 3 to 28 over the corners and samples, and the free-run offset of the trim runs from 0.57 to 1.02 ns.
 
 The schematic without the drawn wiring is faster: about 14 ns at tt for the same photon (a single-photon run of the schematic and the extraction side by side, outside the project's benches). Start-up keeps 0.19 us of margin here and misses by 1 ns at the crossing ff_passives_high outside CI (`make crossings`, doc/notes/crossings.md, listed in signoff/pending); the 448 fF of wiring on PBIAS slows the bias's settling (doc/notes/layout-fifth-cut.md).
 
-The CPU time of each bench comes from the same run. `make signoff` (core and pixel configurations) took 134 CPU-minutes and 19.4 minutes on 8 cores. The next whole run, `.ci/run` on a fresh clone of the same benches, gave the same figures but took 154.7 CPU-minutes and 22.3 minutes, over the 150 CPU-minutes that a whole run may cost, so the budget does not hold with margin yet.
+A whole run does not yet hold within the 150 CPU-minutes that it may cost. `.ci/run` on a fresh clone of this tree took 168.6 CPU-minutes (user time) and 24.1 minutes on 8 cores. Earlier whole runs of the same benches at a 100 ps step took 134 CPU-minutes (`make signoff`), 154.7 and 201.8 CPU-minutes (`.ci/run`). The 200 ps step roughly halves the cost of a free-run loop in a run by hand at tt, but the CPU time of the same work moves by up to half between runs on this machine, so the whole runs do not show the cut: the deck benches, which the change did not touch, took about 1.8 times as long a run in the last `.ci/run` as in the 134-minute run (ramp_start about 47 s against 26 s). doc/notes/cpu-time.md keeps what was tried. Times a run below are wall times of each bench's run folder in the last `.ci/run`, with up to 8 runs at once.
 
 | Bench | Runs in a whole run | Time a run |
 |---|---|---|
-| trim | 42 | about 95 s |
-| trim_sweep | 13 | about 190 s |
+| trim | 42 | about 100 s |
+| trim_sweep | 13 | about 280 s |
 | count | 3 | about 150 s |
-| hazards | 3 | about 205 s |
-| ramp_start | 6 | about 26 s |
-| quench, reset, idle, startup | 1 to 3 each | 13 to 32 s |
+| hazards | 3 | about 300 s |
+| ramp_start | 6 | about 47 s |
+| quench, reset, idle, startup | 1 to 3 each | 20 to 63 s |
+
+Most of the single-photon benches' time is ngspice's transient operating point, which every code's run computes again (doc/notes/timestep.md).
 
 Every timing bench resolves its edges: the configuration sets reltol=1e-4, and `make timestep` repeats each at half its largest step (doc/notes/timestep.md).
 

@@ -1,0 +1,31 @@
+# CPU time of a whole run
+
+A whole run may cost at most 150 CPU-minutes. It does not hold yet.
+
+| Run | Tree | CPU-minutes (user) | Wall on 8 cores |
+|---|---|---|---|
+| `make signoff` | b6d01ba, Python benches at 100 ps | 134.1 | 19.4 min |
+| `.ci/run`, fresh clone | 97e8dc9, same benches | 154.7 | 22.3 min |
+| `.ci/run`, fresh clone | 08b8b80, same benches | 201.8 | 28.9 min |
+| `.ci/run`, fresh clone | 73d97f2, Python benches at 200 ps | 168.6 | 24.1 min |
+
+The same work costs up to half as much again from one run to the next on this machine. In the last run the deck benches, which no change touched, took about 1.8 times as long a run as in the first (ramp_start about 47 s against 26 s, wall time of its run folders), so CPU-minutes of one run do not show a cut of a few tens of percent.
+
+Where the time goes, from runs by hand of one trim run's decks at tt on the extracted core (user time, one ngspice at a time):
+
+- loading the deck: about 2 s;
+- ngspice's transient operating point (10 us from rest, which the bias's start-up needs; a 3 us one leaves PBIAS 9 mV and VREF 32 mV off): about 2 to 5 s, once for every code, since each code's run starts from rest;
+- a free-running loop: about 80 ms a simulated ns at a 100 ps largest step and about 40 ms at 200 ps; an idle armed pixel about 36 ms a ns at 100 ps and 12 ms at 400 ps;
+- the 222 dummy devices of the unit blocks (of 637 devices in the extraction): a 100 ns free run took 24% less time with them taken out of a copy of the extracted netlist.
+
+## Tried
+
+1. Largest step 200 ps for the Python benches (count, hazards, trim_sweep, trim): kept. Its halving record is in timestep.md. The free-run part of each trim run costs about half; the whole run did not show it against the machine's spread.
+2. All codes of a sweep in one transient, the code bits stepped by piecewise-linear sources between photons, so that one operating point serves every code: dropped. The trip reference settles with a time constant of about 25 ns and glitches by up to 15% when the code's bits change together; at 15 ns of settling the dead times missed the fresh-start ones by up to 0.9 ns, and the 31-code transient alone took 156 s at tt.
+3. Newton's operating point from the state that the run before left (`optran 1 0 0 ...`): converged for one code and fell back to the transient operating point for the next, so it gave no steady gain.
+
+## Not tried yet
+
+- Fewer dummies: rows of more than two units between dummies in layout/core.tcl would cut the 222 dummies, about a quarter of the device time of every run.
+- A measure of cost that does not move with the machine, such as ngspice's time points and iterations per bench, to judge each cut.
+- The trim bench's free run at 27 C and 1.8 V repeats for the four supply and temperature runs of each corner.
