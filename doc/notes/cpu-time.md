@@ -15,7 +15,7 @@ Where the time goes, from runs by hand of one trim run's decks at tt on the extr
 
 - loading the deck: about 2 s;
 - ngspice's transient operating point (10 us from rest, which the bias's start-up needs; a 3 us one leaves PBIAS 9 mV and VREF 32 mV off): about 2 to 5 s, once for every code, since each code's run starts from rest;
-- a free-running loop: about 80 ms a simulated ns at a 100 ps largest step and about 40 ms at 200 ps; an idle armed pixel about 36 ms a ns at 100 ps and 12 ms at 400 ps;
+- a free-running loop: about 80 ms a simulated ns at a 100 ps largest step and about 40 ms at 200 ps; an idle armed pixel about 36 ms a ns at 100 ps;
 - the 222 dummy devices of the unit blocks (of 637 devices in the extraction): a 100 ns free run took 24% less time with them taken out of a copy of the extracted netlist.
 
 ## Tried
