@@ -62,7 +62,7 @@ A whole run does not yet hold within the 150 CPU-minutes that it may cost. `.ci/
 | ramp_start | 6 | about 47 s |
 | quench, reset, idle, startup | 1 to 3 each | 20 to 63 s |
 
-Most of the single-photon benches' time is ngspice's transient operating point, which every code's run computes again (doc/notes/timestep.md).
+A large part of the single-photon benches' time is ngspice's transient operating point, which every code's run computes again: about 2 to 5 s a code against a few seconds for its transient, in single runs by hand whose times are as noisy as the whole runs' (doc/notes/cpu-time.md).
 
 Every timing bench resolves its edges: the configuration sets reltol=1e-4, and `make timestep` repeats each at half its largest step (doc/notes/timestep.md).
 

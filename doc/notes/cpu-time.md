@@ -11,7 +11,7 @@ A whole run may cost at most 150 CPU-minutes. It does not hold yet.
 
 The same work costs up to half as much again from one run to the next on this machine. In the last run the deck benches, which no change touched, took about 1.8 times as long a run as in the first (ramp_start about 47 s against 26 s, wall time of its run folders), so CPU-minutes of one run do not show a cut of a few tens of percent.
 
-Where the time goes, from runs by hand of one trim run's decks at tt on the extracted core (user time, one ngspice at a time):
+Where the time goes, from runs by hand of one trim run's decks at tt on the extracted core (user time, one ngspice at a time, mostly a single run each, so with the same spread as above):
 
 - loading the deck: about 2 s;
 - ngspice's transient operating point (10 us from rest, which the bias's start-up needs; a 3 us one leaves PBIAS 9 mV and VREF 32 mV off): about 2 to 5 s, once for every code, since each code's run starts from rest;

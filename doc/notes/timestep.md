@@ -71,4 +71,4 @@ The Python benches (count, hazards, trim_sweep, trim) now take a 200 ps largest 
 
 The trim found code 16 at both steps, with the same target of 265 ticks; its free-run periods moved by at most 4 ps. A trim_sweep run at 400 ps (outside `make timestep`) gave step_max_pct 2.9739%, step_min_pct 1.7558% and span_pct 34.474%.
 
-The single-photon benches gain less than the free-run ones: most of their time is ngspice's transient operating point, which each code's run computes again. A run that steps the code inside one transient (one operating point for all codes) was tried at tt and dropped: the trip reference settles with a time constant of about 25 ns and glitches by up to 15% when the code's bits change together, so the dead times after a code change missed the ones from a fresh operating point by up to 0.9 ns at 15 ns of settling, and a settling long enough costs about as much as the operating point it saves.
+The single-photon benches gain less than the free-run ones: a large part of their time is ngspice's transient operating point, which each code's run computes again (a trim_sweep run at tt took 204 s of wall time at 200 ps against 196 s at 100 ps, both with other runs beside them). A run that steps the code inside one transient (one operating point for all codes) was tried at tt and dropped: the trip reference settles with a time constant of about 25 ns and glitches by up to 15% when the code's bits change together, so the dead times after a code change missed the ones from a fresh operating point by up to 0.9 ns at 15 ns of settling, and a settling long enough costs about as much as the operating point it saves.
