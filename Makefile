@@ -7,7 +7,7 @@ NETLISTS := $(patsubst design/xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist count test pytest signoff plots clean layout layout-png timestep target crossings
+.PHONY: all netlist count test pytest signoff cost plots clean layout layout-png timestep target crossings flow
 
 all: count
 
@@ -40,6 +40,15 @@ signoff: netlist layout
 	  [ $$status -eq 0 ] || exit $$status; \
 	  tail -n 1 $(BUILD)/$$(basename $$config .toml).signoff.log | grep -q -E '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
+	@$(MAKE) --no-print-directory cost
+
+# ngspice's own count of its work in the last whole run, bench by bench
+cost:
+	@for config in $(SIGNOFF_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "cost of signoff run $$config"; \
+	  $(PYTHON) benches/cost.py $(BUILD)/signoff/$$name/spec || exit 1; \
+	done
 
 # datasheet plots, committed under doc/ with this target as their generator
 plots: count
@@ -62,8 +71,9 @@ layout-png: layout
 clean:
 	rm -rf $(BUILD)
 
-# step checks: each timing bench at tt at its largest step and at half of it; the
-# figures are recorded in doc/notes/timestep.md
+# step checks: each timing bench at tt at its largest step and at half of it, and
+# the trim sweep where its steps are largest (ff_hot, and the mismatch samples at
+# tt up to the worst one); the figures are recorded in doc/notes/timestep.md
 TIMESTEP_RUNS := reset:20p:10p quench:20p:10p ramp_start:20p:10p count:200p:100p \
   hazards:200p:100p trim_sweep:200p:100p trim:200p:100p
 
@@ -78,11 +88,20 @@ timestep: layout
 	    grep -v '^row\|^Not a sign-off' $(BUILD)/timestep/$$bench.$$step.txt; \
 	  done; \
 	done
+	@for step in 200p 100p; do \
+	  echo "trim_sweep at ff_hot at $$step"; \
+	  signoff sim signoff/snipad.toml trim_sweep --corner ff_hot --samples 0 --at tstep=$$step \
+	    --out $(BUILD)/timestep/trim_sweep_ff_hot.$$step > $(BUILD)/timestep/trim_sweep_ff_hot.$$step.txt 2>&1 || exit 1; \
+	  echo "trim_sweep at tt, samples 1 to 4, at $$step"; \
+	  signoff sim signoff/snipad.toml trim_sweep --corner tt --samples 4 --at tstep=$$step \
+	    --out $(BUILD)/timestep/trim_sweep_samples.$$step > $(BUILD)/timestep/trim_sweep_samples.$$step.txt 2>&1 || exit 1; \
+	done
+	@grep -H 'step_max_pct\|step_min_pct' $(BUILD)/timestep/trim_sweep_*/spec/trim_sweep/*/command.log
 
-# the search target: free-run offset of the untrimmed code at tt, at 27 C and 1.8 V
+# the search target: free-run offset of the untrimmed code at tt (the other corners for the record)
 target: layout
-	signoff sim signoff/snipad.toml trim --corner tt --samples 0 --out $(BUILD)/target | tee $(BUILD)/target.txt
-	@grep -o 'free_run_offset_ns=[-0-9.]*' $(BUILD)/target.txt | head -n 1
+	signoff sim benches/target.toml offset --corner tt,ss_cold,ff_hot --samples 0 --out $(BUILD)/target | tee $(BUILD)/target.txt
+	@grep '^offset tt:' $(BUILD)/target.txt
 
 # each block's shortest bench at the crossings of benches/crossings.toml, and the
 # trim over supply and temperature with the passives against the transistors; the
@@ -99,3 +118,7 @@ crossings: layout
 	  signoff sim benches/crossings.toml $${run%%.*} --corner $${run#*.} --samples 0 \
 	    --out $(BUILD)/crossings/$$run > $(BUILD)/crossings/$$run.txt 2>&1'
 	@cat $(BUILD)/crossings/*.txt | grep '^row'
+
+# the trim logic through the stock OpenROAD flow (build/flow/orfs)
+flow:
+	flow/run_flow.sh

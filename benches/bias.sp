@@ -33,5 +33,6 @@ let bias_settle_us = settle * 1e6
 echo "bias_current_ua = $&bias_current_ua"
 echo "supply_current_ua = $&supply_current_ua"
 echo "bias_settle_us = $&bias_settle_us"
+rusage time totiter traniter tranpoints
 .endc
 .end

@@ -20,5 +20,6 @@ tran 50p 160n 60n
 meas tran recharge_off when v(xcore.xsense_rchb)={vdd/2} rise=1 td=101n
 let dead_time_ns = (recharge_off - 100n)*1e9
 echo "dead_time_ns = $&dead_time_ns"
+rusage time totiter traniter tranpoints
 .endc
 .end

@@ -21,5 +21,6 @@ meas tran sense_v avg v(sense) from=2u to=3u
 let idle_current_ua = -supply*1e6
 echo "idle_current_ua = $&idle_current_ua"
 echo "idle_sense_v = $&sense_v"
+rusage time totiter traniter tranpoints
 .endc
 .end

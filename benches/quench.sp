@@ -25,5 +25,6 @@ let hold_ua = hold_a*1e6
 echo "clamp_mv = $&clamp_mv"
 echo "hold_ua = $&hold_ua"
 wrdata quench.txt i(v.xfix.vdiode) v(xpix.xcore.xsense_q)
+rusage time totiter traniter tranpoints
 .endc
 .end

@@ -37,5 +37,6 @@ let trip_level_mv = trip_level*1e3
 echo "ramp_step_pct = $&ramp_step_pct"
 echo "ramp_delay_ns = $&ramp_delay_ns"
 echo "trip_level_mv = $&trip_level_mv"
+rusage time totiter traniter tranpoints
 .endc
 .end

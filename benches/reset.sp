@@ -32,5 +32,6 @@ echo "sense_at_recharge_mv = $&start_mv"
 echo "reset_pulse_ns = $&reset_pulse_ns"
 echo "window_ns = $&window_ns"
 echo "dead_time_ns = $&dead_time_ns"
+rusage time totiter traniter tranpoints
 .endc
 .end

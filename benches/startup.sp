@@ -17,5 +17,6 @@ vph photon 0 0
 save v(vdd) v(sense) v(out) v(xpix.xcore.vref) v(xpix.xcore.xsense_rchb) v(xpix.xcore.ramp) v(t0) v(inj)
 tran 5n 40u 0 5n uic
 wrdata startup.txt v(vdd) v(sense) v(out) v(xpix.xcore.vref) v(xpix.xcore.xsense_rchb) v(xpix.xcore.ramp) v(t0) v(inj)
+rusage time totiter traniter tranpoints
 .endc
 .end

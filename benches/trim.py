@@ -2,43 +2,68 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import benchlib, trim_law, trim_search
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from model import benchlib
+import search_target
+import trim_search
 
 SEARCH_VDD = 1.8
 SEARCH_TEMP = 27.0
-TARGET_NS = 20.0
-CLOCK_NS = 20.0
 LOOP_CYCLES = 256
+TARGET_TICKS = search_target.target_ticks(LOOP_CYCLES)
 
-# the free-run offset (free-run period less single-photon dead time) is a constant of
-# the design, so the tester's target is one number for every die; derived at tt by
-# `make target` on the extracted core
-FREE_RUN_OFFSET_NS = 0.71
-TARGET_TICKS = round(LOOP_CYCLES * (TARGET_NS + FREE_RUN_OFFSET_NS) / CLOCK_NS)
+# the first trial's run is long enough for four output edges at code 0 at ss_cold;
+# later runs are sized from the nearest code already simulated
+FIRST_STOP_NS = 125.0
+STOP_MARGIN = 1.3
+RETRIES = 2
+
+
+def nominal_ratio(code, other):
+    """Hold-off of code over that of other on the DAC's unit counts, (71 - k)/(80 + k)."""
+    return (71 - code) * (80 + other) / ((80 + code) * (71 - other))
+
+
+def stop_for(code, periods):
+    if not periods:
+        return FIRST_STOP_NS
+    nearest = min(periods, key=lambda other: abs(other - code))
+    return 5.0 + 3.0 * STOP_MARGIN * periods[nearest] * nominal_ratio(code, nearest)
 
 
 def main():
     run = benchlib.Run()
 
-    # period table at 27 C and 1.8 V from the single bits of this die
-    bits = benchlib.free_run(run, trim_law.bit_codes(), vdd=SEARCH_VDD, temp=SEARCH_TEMP)
-    table = trim_law.period_table(bits[0]["period"], [bit["slope"] for bit in bits],
-                                  [bit["level"] for bit in bits])
-    code = trim_search.run_search(table, TARGET_TICKS, run.dir / "search")
+    # search on the loop, each trial's code simulated at 27 C and 1.8 V
+    def loop_period(code, periods):
+        stop = stop_for(code, periods)
+        for attempt in range(RETRIES + 1):
+            try:
+                result = benchlib.free_run(run, [code], vdd=SEARCH_VDD, temp=SEARCH_TEMP,
+                                           name=f"loop{code}", stop_ns=stop)
+                return result[0]["period"]
+            except benchlib.BenchError:
+                if attempt == RETRIES:
+                    raise
+                stop *= 2.0
 
-    # offset on this die, for the record
-    untrimmed = benchlib.single_photon(run, vdd=SEARCH_VDD, temp=SEARCH_TEMP, name="untrimmed")
-    offset = table[benchlib.UNTRIMMED_CODE] - untrimmed["dead_time"]
+    code, trials, periods = trim_search.search(loop_period, TARGET_TICKS, run.dir / "search")
+    found_ticks, neighbour, neighbour_ticks, residual = trim_search.bracket(code, trials, TARGET_TICKS)
 
     # the found code held at this corner's supply and temperature
     final = benchlib.single_photon(run, code=code, name="trimmed")
-    for bit, values in zip(trim_law.bit_codes(), bits):
-        print(f"free_run_{bit}_ns = {values['period']:.4f}")
-        print(f"ramp_slope_{bit}_v_per_ns = {values['slope']:.6f}")
-        print(f"trip_level_{bit}_v = {values['level']:.5f}")
-    print(f"free_run_offset_ns = {offset:.4f}")
+
+    for index, (trial_code, ticks) in enumerate(trials):
+        print(f"trial_{index}_code = {trial_code}")
+        print(f"trial_{index}_ticks = {ticks}")
+    for trial_code in sorted(periods):
+        print(f"free_run_{trial_code}_ns = {periods[trial_code]:.4f}")
     print(f"target_ticks = {TARGET_TICKS}")
     print(f"trim_code = {code}")
+    print(f"found_ticks = {found_ticks}")
+    print(f"neighbour_code = {neighbour}")
+    print(f"neighbour_ticks = {neighbour_ticks}")
+    print(f"search_residual_steps = {residual:.4f}")
     print(f"dead_time_ns = {final['dead_time']:.4f}")
 
 

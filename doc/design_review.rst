@@ -182,3 +182,63 @@ The first cut was reviewed by reading its netlists, running single benches and r
      - benches/untrimmed.spice holds the untrimmed code once, and every deck and Python bench reads it.
      - tests/test_untrimmed.py; reset, quench, idle, startup and ramp_start benches
 
+
+Review of the drawn core
+------------------------
+
+The drawn core was reviewed by reading its netlists, layout script and notes, and by single-bench and probe runs on the extraction and on the schematic. Figures are from the extracted core unless they name the schematic. Findings that a later stage of the design mends stand as open, with the figures that the review measured.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The search ran on a table of periods built by the DAC law from the single-bit runs, and the table was not the loop. At ss_cold it chose code 26 (table 20.63 ns), where the loop runs 19.63 ns (251 ticks against 265). The law missed its own bit runs by +0.04 to +0.62 ns, because the comparator's delay after the crossing (about 3.7 ns at code 0 at ss_cold) follows the ramp's slope, and most of the 0.71 ns free-run offset was this error.
+     - serious
+     - The trim bench runs snipad_trim in Icarus against the transistor loop. The logic asks for a code, the pixel is simulated free-running at that code on the same netlist and sample at 27 C and 1.8 V, and the search runs again with the new period, so every trial's count comes from the loop itself (benches/trim_search.py). The target was derived again from the measured free run at tt and the untrimmed code (`make target`: 21.623 ns free-running against 21.365 ns for one photon, an offset of 0.26 ns, 259 ticks). At ss_cold the search now finds code 25 (258 ticks, code 24 gives 264).
+     - trim bench at every corner, supply and temperature end and mismatch sample: rows search_residual and search_residual_mismatch (the found code within half a step of the target, against the neighbour that the search measured across it), and every trimmed row rerun with the codes found this way
+   * - W2
+     - The timing rests on loads that the schematic does not show. One photon at tt takes 17.91 ns on the schematic against 21.40 ns extracted (22.84 against 27.65 ns at ss_cold, 13.51 against 15.97 ns at ff_hot), and the schematic's recharge pulse (0.54 ns at tt, 0.43 ns at ff_hot) misses its 0.6 ns minimum.
+     - serious
+     - Open. The intended loads are to be drawn as kit devices.
+     - single-photon runs of the schematic and the extraction side by side (README.md)
+   * - W3
+     - The layout covers 46,609 um2 (46% empty) against 3,600 um2 planned, with 2,567 fF of wiring and 218 dummies for 182 units, drawn by a netlist-driven placer and channel router.
+     - serious
+     - Open. The core is to be drawn again by a short hand-placed script.
+     - signoff/core.toml (area, DRC, LVS)
+   * - W4
+     - PBIAS carries about 5.6 pF of unit gate fed by about 1 uA. With a 0.2 us supply ramp at ss_cold the bias sits in its zero state until 0.6 us, the injector overshoots, and VREF settles to 1% 4.7 us after the ramp.
+     - serious
+     - Open. The bias is to start on any supply ramp.
+     - startup bench (10 us ramp only so far)
+   * - W5
+     - Each photon kicks VREF by +8.7 mV (1.6%) at the trip and -5.9 mV after re-arm, and the comparator tail floats while idle, so the dead time depends on the time since the last photon.
+     - moderate
+     - Open.
+     - none yet
+   * - W6
+     - The comparator trips 18 mV before the ramp reaches VREF at ff_hot, and its delay after the crossing follows the slope, an uncompensated part of the dead time.
+     - moderate
+     - Open. Because the search now runs on the loop, this delay no longer moves the found code away from the target.
+     - trim bench (W1)
+   * - W7
+     - The supply current while counting is stated nowhere: 142 uA during the ramp, 221 uA over a dead time and 258 uA free-running at tt, against 28.5 uA idle.
+     - moderate
+     - Open. The model is to give the mean current against photon rate.
+     - none yet
+   * - W8
+     - The ramp is at 6.4 mV at re-arm (1.2% of the trip level against 0.5% planned), because about 15 uA of base and trim current sinks through the discharge and hold switches while idle. NBIAS reaches no device in the core.
+     - minor
+     - Open.
+     - ramp_start bench
+   * - W9
+     - The step halving ran at tt only, while the largest trim steps are at ff_hot and in one mismatch sample at tt. The README put the schematic's single-photon dead time at about 14 ns.
+     - minor
+     - `make timestep` also halves the step of the trim sweep at ff_hot and over the mismatch samples at tt up to the worst one (doc/notes/timestep.md). The schematic figure was measured again: 17.91 ns at tt.
+     - make timestep

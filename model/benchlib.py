@@ -25,6 +25,10 @@ set ngbehavior=hsa
 """
 
 
+# ngspice's own count of its work, summed over a whole run by benches/cost.py
+RUSAGE = "rusage time totiter traniter tranpoints"
+
+
 class BenchError(RuntimeError):
     pass
 
@@ -71,7 +75,7 @@ xfix vdd sense out t4 t3 t2 t1 t0 inj photon fixture inject_stop={inject_stop_ns
 .end
 """
         path = self.dir / f"{name}.sp"
-        path.write_text(text)
+        path.write_text(text.replace(".endc", f"{RUSAGE}\n.endc"))
         return path
 
     def simulate(self, deck, outputs):

@@ -1,6 +1,9 @@
 `timescale 1ns/1ps
 
-module snipad_trim (
+module snipad_trim #(
+    // loop cycles a count = 2**PRESCALE_BITS; 8 for production, shorter in whole-loop simulation
+    parameter int PRESCALE_BITS = 8
+) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       start,
@@ -34,11 +37,11 @@ module snipad_trim (
     // loop prescaler
     // rst_n clears it directly because the loop may be stopped. The release is not
     // synchronised to loop, which is harmless since the first period is never counted.
-    logic [7:0] prescaler;
+    logic [PRESCALE_BITS-1:0] prescaler;
 
     always_ff @(posedge loop or negedge rst_n)
         if (!rst_n) prescaler <= '0;
-        else        prescaler <= prescaler + 8'd1;
+        else        prescaler <= prescaler + 1'b1;
 
     // prescaler msb into clk domain
     logic [2:0] msb_pipe;
@@ -46,7 +49,7 @@ module snipad_trim (
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) msb_pipe <= '0;
-        else          msb_pipe <= {msb_pipe[1:0], prescaler[7]};
+        else          msb_pipe <= {msb_pipe[1:0], prescaler[PRESCALE_BITS-1]};
 
     assign rise = msb_pipe[1] & ~msb_pipe[2];
 

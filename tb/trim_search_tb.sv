@@ -23,6 +23,7 @@ module trim_search_tb;
     real   value;
     string table_path;
     int    file;
+    int    trial = 0;
     logic [4:0] held_code;
 
     logic [9:0] target = 10'(TARGET);
@@ -34,18 +35,32 @@ module trim_search_tb;
     always #(CLOCK_NS / 2.0) clk = ~clk;
 
     // pixel loop
-    // It free-runs only while inj is high. The period is taken at each rising edge,
-    // so a new code acts from the next loop edge on.
+    // It free-runs only while inj is high, and a new code acts from the next loop
+    // edge. A code whose period the table does not hold yet ends the run, so that
+    // the pixel can be simulated at that code and the search run again.
     always begin
         wait (inj === 1'b1);
         period_ns = periods[trim];
+        if (period_ns <= 0.0) begin
+            $display("need_code = %0d", trim);
+            $finish(0);
+        end
         loop = 1'b1;
         #(PULSE_NS);
         loop = 1'b0;
         #(period_ns - PULSE_NS);
     end
 
+    // trial record
+    // A trial ends on the prescaler edge that closes its count.
+    always @(posedge clk)
+        if (dut.inj && dut.rise && dut.phase == 2'd2) begin
+            $display("trial %0d code %0d ticks %0d", trial, dut.trim, dut.ticks);
+            trial++;
+        end
+
     // period table
+    // One line a code, code 0 first; a period of zero or less is not simulated yet.
     initial begin
         if (TARGET < 1 || TARGET > 1023)
             $fatal(1, "TARGET %0d outside 1 to 1023", TARGET);
@@ -57,7 +72,7 @@ module trim_search_tb;
         for (int code = 0; code < 32; code++) begin
             if ($fscanf(file, "%f", value) != 1)
                 $fatal(1, "period table %0s has fewer than 32 entries", table_path);
-            if (value < 2.0 * PULSE_NS)
+            if (value > 0.0 && value < 2.0 * PULSE_NS)
                 $fatal(1, "period %0f ns at code %0d is too short", value, code);
             periods[code] = value;
         end

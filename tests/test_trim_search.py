@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import trim_search  # noqa: E402
 
 CLOCK_NS = 20.0
@@ -42,6 +42,14 @@ def assert_unambiguous(table, target):
     assert distances[1] - distances[0] > 2.0
 
 
+def on_demand(table, asked):
+    def period(code, known):
+        assert code not in known
+        asked.append(code)
+        return table[code]
+    return period
+
+
 # nearest code is the msb-first code
 @pytest.mark.parametrize("target", [274, 324])
 def test_nearest_code(tmp_path, target):
@@ -49,7 +57,12 @@ def test_nearest_code(tmp_path, target):
     assert_unambiguous(table, target)
     expected = nearest_code(table, target)
     assert msb_first_code(table, target) == expected
-    assert trim_search.run_search(table, target, tmp_path) == expected
+    asked = []
+    code, trials, periods = trim_search.search(on_demand(table, asked), target, tmp_path)
+    assert code == expected
+    assert len(trials) == 6
+    assert len(asked) == len(set(asked)) <= 7
+    assert set(periods) == set(asked)
 
 
 # msb-first rounds up, the neighbour trial must step one code up
@@ -59,7 +72,21 @@ def test_neighbour_code(tmp_path, target):
     assert_unambiguous(table, target)
     expected = nearest_code(table, target)
     assert expected == msb_first_code(table, target) + 1
-    assert trim_search.run_search(table, target, tmp_path) == expected
+    code, trials, _ = trim_search.search(on_demand(table, []), target, tmp_path)
+    assert code == expected
+    assert trials[-1][0] == expected
+
+
+# only the codes of the trials are simulated
+def test_trial_codes(tmp_path):
+    table = synthetic_table()
+    asked = []
+    code, trials, _ = trim_search.search(on_demand(table, asked), 274, tmp_path)
+    assert asked[0] == 16
+    assert sorted(asked) == sorted({trial for trial, _ in trials})
+    count = counts(table)
+    for trial, ticks in trials:
+        assert abs(ticks - count[trial]) <= 1.0
 
 
 # target outside the span
@@ -67,7 +94,8 @@ def test_neighbour_code(tmp_path, target):
 def test_beyond_reach(tmp_path, target, end_code):
     table = synthetic_table()
     assert nearest_code(table, target) == end_code
-    assert trim_search.run_search(table, target, tmp_path) == end_code
+    code, _, _ = trim_search.search(on_demand(table, []), target, tmp_path)
+    assert code == end_code
 
 
 # stopped loop
@@ -76,9 +104,74 @@ def test_stopped_loop(tmp_path, first_stopped):
     table = synthetic_table()
     table[first_stopped:] = [STOPPED_NS] * (32 - first_stopped)
     with pytest.raises(trim_search.SearchError, match="fault"):
-        trim_search.run_search(table, 200, tmp_path)
+        trim_search.search(on_demand(table, []), 200, tmp_path)
 
 
-def test_missing_table(tmp_path):
-    with pytest.raises(trim_search.SearchError, match="cannot open period table"):
-        trim_search.run_table(tmp_path / "missing.txt", 256, tmp_path)
+# the found code and its measured neighbour, above and below the target
+def test_bracket_below_target():
+    trials = [(16, 260), (8, 290), (12, 275), (14, 268), (15, 264), (16, 260)]
+    assert trim_search.bracket(15, trials, 265) == (264, 14, 268, pytest.approx(0.25))
+
+
+def test_bracket_above_target():
+    trials = [(16, 260), (8, 290), (12, 275), (14, 268), (15, 262), (15, 262)]
+    assert trim_search.bracket(14, trials, 265) == (268, 15, 262, pytest.approx(0.5))
+
+
+def test_bracket_prefers_neighbour_across_target():
+    trials = [(16, 250), (8, 280), (12, 266), (14, 258), (13, 262)]
+    found, neighbour, _, residual = trim_search.bracket(13, trials, 264)
+    assert (found, neighbour) == (262, 12)
+    assert residual == pytest.approx(0.5)
+
+
+def test_bracket_without_trial():
+    with pytest.raises(trim_search.SearchError, match="no trial"):
+        trim_search.bracket(20, [(16, 260), (24, 240)], 265)
+
+
+def test_bracket_without_neighbour():
+    with pytest.raises(trim_search.SearchError, match="neighbour"):
+        trim_search.bracket(16, [(16, 260), (24, 240)], 265)
+
+
+# outputs of the logic simulation
+def test_parse_need():
+    outcome = trim_search.parse("trial 0 code 16 ticks 260\nneed_code = 24\n")
+    assert (outcome.needed, outcome.code, outcome.trials) == (24, None, [(16, 260)])
+
+
+def test_parse_done():
+    outcome = trim_search.parse("trial 0 code 16 ticks 260\ntrial 1 code 8 ticks 290\ntrim_code = 9\nsearch_fault = 0\n")
+    assert (outcome.needed, outcome.code, outcome.trials) == (None, 9, [(16, 260), (8, 290)])
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "trim_code = 9\n",
+    "trim_code = 9\ntrim_code = 10\nsearch_fault = 0\n",
+    "trim_code = nine\nsearch_fault = 0\n",
+    "need_code = 4\ntrim_code = 9\nsearch_fault = 0\n",
+    "trial 1 code 16 ticks 260\ntrim_code = 9\nsearch_fault = 0\n",
+    "trial 0 code 40 ticks 260\ntrim_code = 9\nsearch_fault = 0\n",
+    "need_code = 32\n",
+])
+def test_parse_garbled(text):
+    with pytest.raises(trim_search.SearchError):
+        trim_search.parse(text)
+
+
+def test_parse_fault():
+    with pytest.raises(trim_search.SearchError, match="fault"):
+        trim_search.parse("trim_code = 9\nsearch_fault = 1\n")
+
+
+@pytest.mark.parametrize("periods", [{32: 20.0}, {3: 0.0}, {3: -1.0}, {3: float("nan")}])
+def test_garbled_table(tmp_path, periods):
+    with pytest.raises(ValueError):
+        trim_search.write_table(periods, tmp_path / "periods.txt")
+
+
+def test_target_range(tmp_path):
+    with pytest.raises(ValueError):
+        trim_search.Search(0, tmp_path)

@@ -1,0 +1,23 @@
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import benchlib
+
+
+def main():
+    run = benchlib.Run()
+    code = benchlib.UNTRIMMED_CODE
+    free = benchlib.free_run(run, [code], name="loop")[0]
+    single = benchlib.single_photon(run, code=code, name="single")
+    print(f"free_run_ns = {free['period']:.4f}")
+    print(f"dead_time_ns = {single['dead_time']:.4f}")
+    print(f"free_run_offset_ns = {free['period'] - single['dead_time']:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (benchlib.BenchError, ValueError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

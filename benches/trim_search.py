@@ -1,0 +1,136 @@
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCES = [ROOT / "tb" / "trim_search_tb.sv", ROOT / "rtl" / "snipad_trim.sv"]
+TOP = "trim_search_tb"
+CODES = 32
+
+
+class SearchError(RuntimeError):
+    pass
+
+
+@dataclass
+class Outcome:
+    """What one run of the search logic on a partial period table ended with."""
+
+    needed: int | None = None
+    code: int | None = None
+    trials: list = field(default_factory=list)
+
+
+def _tool(name):
+    path = shutil.which(name)
+    if path is None:
+        raise SearchError(f"{name} not found on PATH")
+    return path
+
+
+def write_table(periods, path):
+    """periods maps a code to its period in ns; codes not simulated yet are written as 0."""
+    for code, period in periods.items():
+        if code not in range(CODES):
+            raise ValueError(f"code {code} is outside 0 to {CODES - 1}")
+        if not float(period) > 0:
+            raise ValueError(f"code {code}: period {period} must be positive")
+    Path(path).write_text("".join(f"{float(periods.get(code, 0.0)):.6f}\n" for code in range(CODES)))
+
+
+def parse(text):
+    """The outcome of one simulation of the search, from its printed lines."""
+    needed = re.findall(r"^need_code = (\d+)$", text, re.MULTILINE)
+    codes = re.findall(r"^trim_code = (\d+)$", text, re.MULTILINE)
+    faults = re.findall(r"^search_fault = ([01])$", text, re.MULTILINE)
+    trials = [tuple(int(value) for value in match)
+              for match in re.findall(r"^trial (\d+) code (\d+) ticks (\d+)$", text, re.MULTILINE)]
+    if [index for index, _, _ in trials] != list(range(len(trials))):
+        raise SearchError(f"trials out of order:\n{text}")
+    trials = [(code, ticks) for _, code, ticks in trials]
+    if any(code not in range(CODES) for code, _ in trials):
+        raise SearchError(f"trial code outside 0 to {CODES - 1}:\n{text}")
+    if len(needed) == 1 and not codes and not faults:
+        code = int(needed[0])
+        if code not in range(CODES):
+            raise SearchError(f"needed code {code} outside 0 to {CODES - 1}")
+        return Outcome(needed=code, trials=trials)
+    if needed or len(codes) != 1 or len(faults) != 1:
+        raise SearchError(f"cannot parse simulation output:\n{text}")
+    if faults[0] == "1":
+        raise SearchError(f"search ended on a watchdog fault at code {codes[0]}")
+    code = int(codes[0])
+    if code not in range(CODES):
+        raise SearchError(f"found code {code} outside 0 to {CODES - 1}")
+    return Outcome(code=code, trials=trials)
+
+
+class Search:
+    """snipad_trim in Icarus against a table that grows by the codes that it asks for."""
+
+    def __init__(self, target_ticks, workdir):
+        self.target = int(target_ticks)
+        if not 1 <= self.target <= 1023:
+            raise ValueError(f"target {target_ticks} outside 1 to 1023 ticks")
+        self.workdir = Path(workdir)
+        self.workdir.mkdir(parents=True, exist_ok=True)
+        self.image = self.workdir / "trim_search.vvp"
+        command = [_tool("iverilog"), "-g2012", f"-P{TOP}.TARGET={self.target}",
+                   "-s", TOP, "-o", str(self.image)] + [str(source) for source in SOURCES]
+        result = subprocess.run(command, capture_output=True, text=True)
+        if result.returncode != 0:
+            raise SearchError(f"iverilog failed:\n{result.stdout}{result.stderr}")
+
+    def run(self, periods):
+        table = self.workdir / "periods.txt"
+        write_table(periods, table)
+        result = subprocess.run([_tool("vvp"), "-n", str(self.image), f"+periods={table.resolve()}"],
+                                capture_output=True, text=True, cwd=self.workdir)
+        output = result.stdout + result.stderr
+        if result.returncode != 0:
+            raise SearchError(f"simulation exited with {result.returncode}:\n{output}")
+        return parse(result.stdout)
+
+
+def search(periods_of, target_ticks, workdir, limit=CODES):
+    """Run the search, simulating each code it asks for with periods_of(code, periods).
+
+    Returns the found code, the trials as (code, ticks) pairs and the periods used.
+    """
+    logic = Search(target_ticks, workdir)
+    periods = {}
+    for _ in range(limit + 1):
+        outcome = logic.run(periods)
+        if outcome.needed is None:
+            return outcome.code, outcome.trials, periods
+        if outcome.needed in periods:
+            raise SearchError(f"code {outcome.needed} asked for again")
+        periods[outcome.needed] = periods_of(outcome.needed, dict(periods))
+    raise SearchError(f"search asked for more than {limit} codes")
+
+
+def bracket(code, trials, target):
+    """Ticks of the found code and of the measured neighbour that the search weighed against it.
+
+    The sixth trial compares the code of the bit trials with the next code up, so the
+    found code has a measured neighbour on the other side of the target, or at an end
+    of the range the one next to it. Returns (found ticks, neighbour code, neighbour
+    ticks, residual), the residual being the found code's distance to the target in
+    steps between the two.
+    """
+    ticks = {}
+    for trial_code, trial_ticks in trials:
+        ticks[trial_code] = trial_ticks
+    if code not in ticks:
+        raise SearchError(f"found code {code} has no trial")
+    neighbours = [other for other in (code + 1, code - 1) if other in ticks]
+    if not neighbours:
+        raise SearchError(f"found code {code} has no measured neighbour")
+    across = [other for other in neighbours if (ticks[other] - target) * (ticks[code] - target) <= 0]
+    neighbour = (across or neighbours)[0]
+    step = abs(ticks[code] - ticks[neighbour])
+    if step == 0:
+        raise SearchError(f"codes {code} and {neighbour} gave the same count")
+    return ticks[code], neighbour, ticks[neighbour], abs(ticks[code] - target) / step

@@ -1,0 +1,5 @@
+module snipad_trim (
+    input logic clk
+    output logic trim
+);
+endmodule

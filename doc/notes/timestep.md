@@ -72,3 +72,32 @@ The Python benches (count, hazards, trim_sweep, trim) now take a 200 ps largest 
 The trim found code 16 at both steps, with the same target of 265 ticks; its free-run periods moved by at most 4 ps. A trim_sweep run at 400 ps (outside `make timestep`) gave step_max_pct 2.9739%, step_min_pct 1.7558% and span_pct 34.474%.
 
 The single-photon benches gain less than the free-run ones: a large part of their time is ngspice's transient operating point, which each code's run computes again (a trim_sweep run at tt took 204 s of wall time at 200 ps against 196 s at 100 ps, both with other runs beside them). A run that steps the code inside one transient (one operating point for all codes) was tried at tt and dropped: the trip reference settles with a time constant of about 25 ns and glitches by up to 15% when the code's bits change together, so the dead times after a code change missed the ones from a fresh operating point by up to 0.9 ns at 15 ns of settling, and a settling long enough costs about as much as the operating point it saves.
+
+## Where the trim steps are largest
+
+The largest trim step of a whole run lies at ff_hot (row trim_step) and in a mismatch sample at tt (row trim_step_mismatch, sample 4), not at tt nominal, so `make timestep` also runs the trim sweep there at 200 and 100 ps: at ff_hot, and over samples 1 to 4 at tt (signoff's samples are drawn in order, so sample 4 can not run alone). These runs were made with the commands of that target on the extracted core (build/w9/). Every figure moved by less than a tenth of its margin. Figures from the extracted core:
+
+| Where | Figure | 200 ps | 100 ps | Margin | Moved |
+|---|---|---|---|---|---|
+| ff_hot | step_max_pct | 3.2889% | 3.2824% | 0.71% | 0.007% |
+| ff_hot | step_min_pct | 2.3731% | 2.3516% | 2.35% | 0.022% |
+| ff_hot | span_pct | 38.904% | 38.876% | 8.88% | 0.028% |
+| tt, sample 4 | step_max_pct | 3.1618% | 3.1175% | 0.84% | 0.044% |
+| tt, sample 4 | step_min_pct | 1.6934% | 1.6791% | 1.68% | 0.014% |
+| tt, sample 2 | step_max_pct | 2.8990% | 2.9355% | 1.06% | 0.037% |
+| tt, sample 1 | step_max_pct | 3.0239% | 3.0353% | 0.96% | 0.011% |
+
+The mismatch samples move about five times as far as the nominal sweep, at most 5% of their margin (sample 4).
+
+## The search on the loop
+
+The trim bench now searches the free-running loop itself, so its worst trimmed figure (ss_cold, 70 C, 1.98 V) was run again at half its step (`signoff sim signoff/snipad.toml trim --corner ss_cold --samples 0`, at 200 ps and with `--at tstep=100p`, build/me/trim_corners and build/w9/trim_ss_cold_100p). Figures from the extracted core:
+
+| Where | Figure | 200 ps | 100 ps | Margin | Moved |
+|---|---|---|---|---|---|
+| ss_cold | free-run period, code 25 | 20.1181 ns | 20.1213 ns | | 3.2 ps |
+| ss_cold, 70 C, 1.98 V | dead_time_ns | 18.814 ns | 18.820 ns | 3.81 ns (1.21 ns stretch) | 6 ps |
+| ss_cold, 0 C, 1.62 V | dead_time_ns | 21.088 ns | 21.090 ns | 3.91 ns (1.31 ns stretch) | 2 ps |
+| ss_cold | search_residual_steps | 0.1667 | 0.2857 | 0.33 | one tick |
+
+Both steps found code 25. The residual is a count of whole clock ticks, and code 25's period lies within a few picoseconds of half a tick (256 x 20.118 ns / 20 ns = 257.51 ticks), so the 3 ps move took its count from 258 to 257 ticks, a seventh of the step to code 24. This figure is quantised by the logic's tick counter, so the halving test can not hold it to a tenth of its margin; it stays within its limit at both steps.
