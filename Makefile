@@ -7,7 +7,7 @@ NETLISTS := $(patsubst design/xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist count test pytest signoff cost plots clean layout layout-png timestep target crossings flow
+.PHONY: all netlist count test pytest signoff cost plots clean layout layout-png timestep target crossings flow whole-loop-full
 
 all: count
 
@@ -122,3 +122,9 @@ crossings: layout
 # the trim logic through the stock OpenROAD flow (build/flow/orfs)
 flow:
 	flow/run_flow.sh
+
+# the whole loop with the production prescaler (256 loop cycles a count) at the three
+# process corners; its found codes are held against the trim bench's
+whole-loop-full: layout
+	signoff sim signoff/snipad.toml whole_loop --corner tt,ss_cold,ff_hot --at prescale_bits=8 \
+	  --out $(BUILD)/whole_loop_full -j 3 | tee $(BUILD)/whole_loop_full.txt

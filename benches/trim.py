@@ -12,9 +12,9 @@ SEARCH_TEMP = 27.0
 LOOP_CYCLES = 256
 TARGET_TICKS = search_target.target_ticks(LOOP_CYCLES)
 
-# the first trial's run is long enough for four output edges at code 0 at ss_cold;
+# the first trial (code 16) runs long enough for four output edges at periods up to 30 ns;
 # later runs are sized from the nearest code already simulated
-FIRST_STOP_NS = 125.0
+FIRST_STOP_NS = 100.0
 STOP_MARGIN = 1.3
 RETRIES = 2
 

@@ -1,0 +1,351 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches.search_target import target_ticks
+from model import benchlib, measure
+
+ROOT = benchlib.ROOT
+SEARCH_VDD = 1.8
+SEARCH_TEMP = 27.0
+CLOCK_NS = 20.0
+RESET_CYCLES = 4
+PHOTON_DELAY_NS = 105.0
+RECORD_NS = 100.0
+QUIET_AFTER_DONE_NS = 60.0
+# 16 loop cycles a count keeps the search within CI, at a tick of about 6% of the period
+DEFAULT_PRESCALE_BITS = 4
+
+# bound of the run when the photon never comes: align, settle and measure of the
+# first trial, settle and measure of five more, at a loop period of 60 ns
+LONGEST_PERIOD_NS = 60.0
+RISES = 13
+
+PROBES = ["v(out)", "v(inj)", "v(t4)", "v(t3)", "v(t2)", "v(t1)", "v(t0)", "v(photon)"]
+
+LINE = re.compile(r"loop: (\w+)(.*)")
+FORMATS = {
+    "start": re.compile(r" at (\d+\.\d+) ns target (\d+)"),
+    "trial": re.compile(r" (\d+) code (\d+) ticks (\d+) at (\d+\.\d+) ns"),
+    "done": re.compile(r" code (\d+) fault ([01]) inj ([01]) at (\d+\.\d+) ns"),
+    "photon": re.compile(r" at (\d+\.\d+) ns"),
+}
+
+
+@dataclass
+class Trial:
+    code: int
+    ticks: int
+    time_ns: float
+
+
+@dataclass
+class Log:
+    start_ns: float
+    target: int
+    trials: list
+    code: int
+    fault: int
+    inj: int
+    done_ns: float
+    photon_ns: float
+
+
+def read_log(text):
+    """Start, trials, end of search and photon from the logic's log lines."""
+    found = {"start": [], "trial": [], "done": [], "photon": []}
+    for number, line in enumerate(text.splitlines(), start=1):
+        line = line.strip()
+        if not line:
+            continue
+        head = LINE.fullmatch(line)
+        if not head or head.group(1) not in FORMATS:
+            raise ValueError(f"log line {number}: cannot read {line!r}")
+        fields = FORMATS[head.group(1)].fullmatch(head.group(2))
+        if not fields:
+            raise ValueError(f"log line {number}: cannot read {line!r}")
+        found[head.group(1)].append(fields.groups())
+
+    for kind in ("start", "done", "photon"):
+        if len(found[kind]) != 1:
+            raise ValueError(f"log: {len(found[kind])} {kind} lines, expected 1")
+    indices = [int(fields[0]) for fields in found["trial"]]
+    if indices != list(range(len(indices))):
+        raise ValueError(f"log: trials {indices} are not numbered from 0 in order")
+    if len(indices) not in (5, 6):
+        raise ValueError(f"log: {len(indices)} trials, expected 5 or 6")
+
+    trials = [Trial(int(code), int(ticks), float(time)) for _, code, ticks, time in found["trial"]]
+    for trial in trials:
+        if not 0 <= trial.code < 32:
+            raise ValueError(f"log: trial code {trial.code} outside 0 to 31")
+    start_ns, target = found["start"][0]
+    code, fault, inj, done_ns = found["done"][0]
+    if not 0 <= int(code) < 32:
+        raise ValueError(f"log: final code {code} outside 0 to 31")
+    return Log(float(start_ns), int(target), trials, int(code), int(fault), int(inj),
+               float(done_ns), float(found["photon"][0][0]))
+
+
+def select_code(ticks, target):
+    """Codes to measure and the code selected, from the counts of the trials in order.
+
+    The bits are set MSB first, a bit kept while its count is at or above the target.
+    A sixth trial measures the next code up, or code 0 when no bit was kept (code 1
+    has its count from the bit 0 trial), and the nearer of the two is kept, the lower
+    on a tie. Code 31 needs no sixth trial.
+    """
+    if len(ticks) < 5:
+        raise ValueError(f"{len(ticks)} trial counts, expected at least 5")
+    kept = 0
+    counts = {}
+    codes = []
+    for bit in range(5):
+        code = kept | 16 >> bit
+        codes.append(code)
+        counts[code] = ticks[bit]
+        if ticks[bit] >= target:
+            kept = code
+    if kept == 31:
+        return codes, kept
+
+    if len(ticks) < 6:
+        raise ValueError("no count of the sixth trial")
+    sixth = kept + 1 if kept else 0
+    codes.append(sixth)
+    counts[sixth] = ticks[5]
+    low, high = counts[kept], counts[kept + 1]
+    return codes, kept + 1 if abs(high - target) < abs(low - target) else kept
+
+
+def check_search(log, target):
+    """Failed checks of the logged search, with a line for each."""
+    codes, selected = select_code([trial.ticks for trial in log.trials], target)
+    failures = []
+    if log.target != target:
+        failures.append(f"logic target {log.target}, bench target {target}")
+    if len(log.trials) != len(codes):
+        failures.append(f"{len(log.trials)} trials, the rule needs {len(codes)}")
+    for number, (trial, code) in enumerate(zip(log.trials, codes), start=1):
+        if trial.code != code:
+            failures.append(f"trial {number} measured code {trial.code}, the rule gives {code}")
+    if log.code != selected:
+        failures.append(f"logic kept code {log.code}, its counts select {selected}")
+    if log.fault:
+        failures.append("fault raised")
+    if log.inj:
+        failures.append("inj still high at done")
+    if log.done_ns <= log.trials[-1].time_ns - 1e-3:
+        failures.append("done before the last trial")
+    return selected, failures
+
+
+def check_pixel(log, data, vdd):
+    """Failed checks of the pixel's pins: INJ released at done, the code held, one photon counted."""
+    t = data[:, 0] * 1e9
+    out, inj = data[:, 1], data[:, 3]
+    pins = [data[:, 5 + 2 * index] for index in range(5)]
+    half = vdd / 2
+    failures = []
+
+    if t[-1] < log.photon_ns + RECORD_NS - 1.0:
+        raise benchlib.BenchError(f"run ended at {t[-1]:.1f} ns, before {RECORD_NS:.0f} ns past the photon")
+
+    rises = measure.crossings(t, inj, half, "rising")
+    falls = measure.crossings(t, inj, half, "falling")
+    if len(rises) != 1 or len(falls) != 1:
+        failures.append(f"INJ rose {len(rises)} and fell {len(falls)} times, expected once each")
+    elif not log.done_ns - 0.01 <= falls[0] <= log.done_ns + 2.0:
+        failures.append(f"INJ fell at {falls[0]:.3f} ns, done at {log.done_ns:.3f} ns")
+    if rises.size and not rises[0] >= log.start_ns:
+        failures.append(f"INJ rose at {rises[0]:.3f} ns, before start")
+
+    for bit, pin in zip(range(4, -1, -1), pins):
+        level = pin[-1]
+        want = log.code >> bit & 1
+        if (want and level < 0.9 * vdd) or (not want and level > 0.1 * vdd):
+            failures.append(f"TRIM{bit} at {level:.3f} V at the end, code {log.code}")
+
+    edges = measure.crossings(t, out, half, "rising")
+    quiet = edges[(edges > log.done_ns + QUIET_AFTER_DONE_NS) & (edges < log.photon_ns)]
+    counted = edges[edges > log.photon_ns]
+    if quiet.size:
+        failures.append(f"{quiet.size} OUT pulses between the end of the search and the photon")
+    if counted.size != 1:
+        failures.append(f"{counted.size} OUT pulses after the photon, expected 1")
+    return failures
+
+
+def prescale_bits():
+    text = os.environ.get("SIGNOFF_PRESCALE_BITS", str(DEFAULT_PRESCALE_BITS))
+    try:
+        bits = int(float(text))
+    except ValueError:
+        raise ValueError(f"SIGNOFF_PRESCALE_BITS={text!r} is not a number") from None
+    if bits != float(text) or not 1 <= bits <= 8:
+        raise ValueError(f"SIGNOFF_PRESCALE_BITS={text!r} is not a whole number from 1 to 8")
+    return bits
+
+
+def compile_logic(run, bits, target):
+    tool = shutil.which("iverilog")
+    if tool is None:
+        raise benchlib.BenchError("iverilog not found on PATH")
+    image = run.dir / "whole_loop.vvp"
+    top = "snipad_trim_cosim"
+    command = [tool, "-g2012", "-s", top, "-o", str(image),
+               f"-P{top}.PRESCALE_BITS={bits}", f"-P{top}.TARGET={target}",
+               f"-P{top}.RESET_CYCLES={RESET_CYCLES}", f"-P{top}.PHOTON_DELAY_NS={PHOTON_DELAY_NS}",
+               str(ROOT / "tb" / "snipad_trim_cosim.sv"), str(ROOT / "rtl" / "snipad_trim.sv")]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0 or not image.is_file():
+        raise benchlib.BenchError(f"iverilog failed:\n{result.stdout}{result.stderr}")
+    return image
+
+
+def read_operating_point(path):
+    """Node voltages of a one-point ASCII raw file; nodes inside a device model (with #) are left out."""
+    lines = Path(path).read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        names_at = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise ValueError(f"{path}: not an ASCII raw file") from None
+    variables = [line.split() for line in lines[names_at:names_at + count]]
+    values = [line.split() for line in lines[values_at:values_at + count]]
+    if len(variables) != count or len(values) != count or any(len(fields) != 3 for fields in variables):
+        raise ValueError(f"{path}: expected {count} variables and one point")
+    try:
+        numbers = [float(fields[-1]) for fields in values]
+    except ValueError:
+        raise ValueError(f"{path}: unreadable value") from None
+    if len(values[0]) != 2 or any(len(fields) != 1 for fields in values[1:]):
+        raise ValueError(f"{path}: more than one point")
+    voltages = {}
+    for (_, name, kind), value in zip(variables, numbers):
+        if kind == "voltage" and "#" not in name:
+            if not re.fullmatch(r"v\([\w.]+\)", name):
+                raise ValueError(f"{path}: unexpected node name {name}")
+            voltages[name[2:-1]] = value
+    if "sense" not in voltages or "out" not in voltages:
+        raise ValueError(f"{path}: no pixel nodes")
+    return voltages
+
+
+def deck_text(run, title, circuit, control):
+    return f"""snipad {title}
+.include {run.header}
+.temp {SEARCH_TEMP}
+.param vdd={SEARCH_VDD}
+.include {run.netlist}
+.include {ROOT}/design/snipad.spice
+.include {ROOT}/benches/spad.spice
+.include {ROOT}/benches/whole_loop_fixture.spice
+
+vdd vdd 0 {{vdd}}
+xpix vdd 0 sense out t4 t3 t2 t1 t0 inj snipad
+xfix vdd sense out t4 t3 t2 t1 t0 inj c4 c3 c2 c1 c0 ci photon clockbuf outbuf loop_fixture
+{circuit}
+.control
+{control}
+{benchlib.RUSAGE}
+.endc
+.end
+"""
+
+
+def settle(run):
+    """Operating point of the armed pixel at code 0 with no injection, the state the logic starts from.
+
+    d_cosim stalls ngspice's transient operating point, so the point is found in a
+    run with the logic's drive held by sources, and the search run starts from it.
+    """
+    circuit = """vc4 c4 0 {vdd}
+vc3 c3 0 {vdd}
+vc2 c2 0 {vdd}
+vc1 c1 0 {vdd}
+vc0 c0 0 {vdd}
+vci ci 0 {vdd}
+vph photon 0 0
+
+* the hold-off loop also has a static solution with every node at mid level, so
+* the point comes from ngspice's transient settling from rest
+.options noopiter gminsteps=0 srcsteps=0"""
+    control = "op\nset filetype=ascii\nwrite settle.raw"
+    deck = run.dir / "settle.sp"
+    deck.write_text(deck_text(run, "whole loop operating point", circuit, control))
+    run.simulate(deck, ["settle.raw"])
+    return read_operating_point(run.dir / "settle.raw")
+
+
+def write_deck(run, image, bound_ns, start):
+    probes = " ".join(PROBES)
+    initial = "\n".join(f".ic v({name})={value:.6g}" for name, value in start.items())
+    circuit = f"""xlogic clockbuf outbuf c4 c3 c2 c1 c0 ci photon loop_logic
+.model trimlogic d_cosim simulation="ivlng" sim_args=["{image}"] delay=10p
+
+* the settled point, taken up with uic
+{initial}"""
+    # xtrtol keeps ngspice's usual trtol, which XSPICE devices would lower to 1
+    control = f"""save {probes}
+set xtrtol=7
+stop when v(photon) > 0.5
+tran {benchlib.tran_step()} {bound_ns:.0f}n uic
+let last = length(time) - 1
+let photon_end = time[last] + {RECORD_NS}e-9
+if time[last] < {bound_ns:.0f}e-9
+  delete all
+  stop when time > $&photon_end
+  resume
+end
+wrdata whole_loop.txt {probes}"""
+    deck = run.dir / "whole_loop.sp"
+    deck.write_text(deck_text(run, "whole loop", circuit, control))
+    return deck
+
+
+def main():
+    run = benchlib.Run()
+    bits = prescale_bits()
+    target = target_ticks(2 ** bits)
+    if not 1 <= target <= 1023:
+        raise ValueError(f"target {target} ticks outside 1 to 1023")
+
+    image = compile_logic(run, bits, target)
+    start_ns = (RESET_CYCLES + 8) * CLOCK_NS
+    bound_ns = start_ns + RISES * 2 ** bits * LONGEST_PERIOD_NS + PHOTON_DELAY_NS + 2 * RECORD_NS
+    start = settle(run)
+    (run.dir / "trials.log").unlink(missing_ok=True)
+    deck = write_deck(run, image, bound_ns, start)
+    run.simulate(deck, ["whole_loop.txt", "trials.log"])
+
+    log = read_log((run.dir / "trials.log").read_text())
+    data = measure.read_wrdata(run.dir / "whole_loop.txt", 2 * len(PROBES))
+    selected, failures = check_search(log, target)
+    failures += check_pixel(log, data, SEARCH_VDD)
+
+    for line in failures:
+        print(f"# {line}")
+    print(f"prescale_bits = {bits}")
+    print(f"target_ticks = {target}")
+    for number, trial in enumerate(log.trials, start=1):
+        print(f"trial_{number}_code = {trial.code}")
+        print(f"trial_{number}_ticks = {trial.ticks}")
+    print(f"selected_code = {selected}")
+    print(f"trim_code = {log.code}")
+    print(f"search_us = {(log.done_ns - log.start_ns) / 1000:.4f}")
+    print(f"loop_errors = {len(failures)}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (benchlib.BenchError, ValueError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,185 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches import whole_loop  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+TARGET = 265
+VDD = 1.8
+
+
+def load(name):
+    return whole_loop.read_log((CASES / f"whole_loop_{name}.log").read_text())
+
+
+def ticks(log):
+    return [trial.ticks for trial in log.trials]
+
+
+# selection from the logged counts
+
+def test_sixth_trial_steps_up():
+    log = load("step_up")
+    codes, selected = whole_loop.select_code(ticks(log), TARGET)
+    assert codes == [16, 24, 20, 18, 19, 19]
+    assert selected == 19
+    assert whole_loop.check_search(log, TARGET) == (19, [])
+
+
+def test_sixth_trial_stays():
+    log = load("stay")
+    codes, selected = whole_loop.select_code(ticks(log), TARGET)
+    assert codes == [16, 24, 20, 18, 19, 19]
+    assert selected == 18
+    assert whole_loop.check_search(log, TARGET) == (18, [])
+
+
+def test_tie_keeps_lower_code():
+    counts = ticks(load("stay"))
+    counts[3], counts[5] = 267, 263
+    assert whole_loop.select_code(counts, TARGET)[1] == 18
+
+
+def test_no_bit_kept_measures_code_zero_last():
+    log = load("low_end")
+    codes, selected = whole_loop.select_code(ticks(log), TARGET)
+    assert codes == [16, 8, 4, 2, 1, 0]
+    assert selected == 0
+    assert whole_loop.check_search(log, TARGET) == (0, [])
+
+    counts = ticks(log)
+    counts[5] = 270
+    assert whole_loop.select_code(counts, TARGET)[1] == 1
+
+
+def test_code_31_needs_no_sixth_trial():
+    log = load("top")
+    codes, selected = whole_loop.select_code(ticks(log), TARGET)
+    assert codes == [16, 24, 28, 30, 31]
+    assert selected == 31
+    assert whole_loop.check_search(log, TARGET) == (31, [])
+
+
+def test_bit_kept_at_target_and_dropped_below():
+    counts = [TARGET, TARGET - 1, TARGET, TARGET - 1, TARGET, TARGET]
+    codes, _ = whole_loop.select_code(counts, TARGET)
+    assert codes == [16, 24, 20, 22, 21, 22]
+
+
+# checks of the logged search
+
+def test_wrong_kept_code_fails():
+    log = load("step_up")
+    log.code = 18
+    _, failures = whole_loop.check_search(log, TARGET)
+    assert len(failures) == 1 and "kept code 18" in failures[0]
+
+
+def test_wrong_trial_code_fails():
+    log = load("stay")
+    log.trials[2].code = 28
+    _, failures = whole_loop.check_search(log, TARGET)
+    assert len(failures) == 1 and "trial 3" in failures[0]
+
+
+def test_fault_and_target_fail():
+    log = load("stay")
+    log.fault = 1
+    assert len(whole_loop.check_search(log, TARGET)[1]) == 1
+    assert len(whole_loop.check_search(load("stay"), TARGET + 1)[1]) >= 1
+
+
+def test_extra_sixth_trial_fails():
+    log = load("top")
+    log.trials.append(whole_loop.Trial(31, 265, 68565.0))
+    log.done_ns = 68565.001
+    _, failures = whole_loop.check_search(log, TARGET)
+    assert len(failures) == 1 and "6 trials" in failures[0]
+
+
+# unreadable logs
+
+@pytest.mark.parametrize("name", ["garbled", "no_done", "missing_trial", "truncated"])
+def test_bad_log_raises(name):
+    with pytest.raises(ValueError):
+        load(name)
+
+
+def test_empty_log_raises():
+    with pytest.raises(ValueError):
+        whole_loop.read_log("")
+
+
+def test_five_counts_without_code_31_raise():
+    with pytest.raises(ValueError):
+        whole_loop.select_code(ticks(load("stay"))[:5], TARGET)
+
+
+# pixel pins
+
+def pixel_record(out_pulses, inj_fall=1000.2, code=18, stop=1300.0):
+    t = np.arange(0.0, stop, 0.05)
+    out = np.zeros_like(t)
+    for start in out_pulses:
+        out[(t >= start) & (t < start + 2.0)] = VDD
+    inj = np.where((t > 200.2) & (t < inj_fall), VDD, 0.0)
+    columns = [t, out, t, inj]
+    for bit in range(4, -1, -1):
+        columns += [t, np.full_like(t, VDD * (code >> bit & 1))]
+    columns += [t, np.zeros_like(t)]
+    data = np.column_stack(columns)
+    data[:, 0::2] *= 1e-9
+    return data
+
+
+def pixel_log():
+    log = load("stay")
+    log.start_ns, log.done_ns, log.photon_ns = 185.0, 1000.001, 1100.0
+    return log
+
+
+def test_one_photon_counted_passes():
+    failures = whole_loop.check_pixel(pixel_log(), pixel_record([500.0, 1020.0, 1101.0]), VDD)
+    assert failures == []
+
+
+def test_two_or_no_pulses_after_photon_fail():
+    assert len(whole_loop.check_pixel(pixel_log(), pixel_record([1101.0, 1140.0]), VDD)) == 1
+    assert len(whole_loop.check_pixel(pixel_log(), pixel_record([]), VDD)) == 1
+
+
+def test_pulse_while_armed_fails():
+    assert len(whole_loop.check_pixel(pixel_log(), pixel_record([1080.0, 1101.0]), VDD)) == 1
+
+
+def test_injection_released_early_fails():
+    failures = whole_loop.check_pixel(pixel_log(), pixel_record([1101.0], inj_fall=900.0), VDD)
+    assert len(failures) == 1 and "INJ fell" in failures[0]
+
+
+def test_code_not_held_fails():
+    failures = whole_loop.check_pixel(pixel_log(), pixel_record([1101.0], code=17), VDD)
+    assert len(failures) == 2
+
+
+def test_short_record_raises():
+    with pytest.raises(whole_loop.benchlib.BenchError):
+        whole_loop.check_pixel(pixel_log(), pixel_record([1101.0], stop=1150.0), VDD)
+
+
+# settled operating point
+
+def test_operating_point_keeps_node_voltages():
+    voltages = whole_loop.read_operating_point(CASES / "whole_loop_settle.raw")
+    assert voltages == pytest.approx({"vdd": 1.8, "sense": 1.799998425484719, "out": -9.084015550275221e-07})
+
+
+@pytest.mark.parametrize("name", ["settle_garbled", "settle_short", "garbled"])
+def test_bad_operating_point_raises(name):
+    suffix = "log" if name == "garbled" else "raw"
+    with pytest.raises(ValueError):
+        whole_loop.read_operating_point(CASES / f"whole_loop_{name}.{suffix}")

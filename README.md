@@ -49,7 +49,7 @@ Every figure below comes from the extracted core (Magic's extraction of the draw
 
 The untrimmed dead time (code 13, single photon, trim_sweep bench of the same run) is 21.37 ns at tt, 27.65 ns at ss_cold (1.29 times tt) and 15.97 ns at ff_hot (0.75 times tt). Codes 0 and 31 reach 37.01 and 18.31 ns at ss_cold and 22.18 and 8.61 ns at ff_hot, so 20 ns lies inside the reach at both ends. At code 13 and tt the dead time moves by +0.2% at 0 C and -2.0% at 70 C against 27 C, and by +4.2% at 1.62 V and -1.6% at 1.98 V against 1.8 V (`signoff sim signoff/snipad.toml reset --corner tt`, with `--at temp=0,70` and `--at vdd=1.62,1.98`, dead_time_ns 21.441, 20.961, 22.303 and 21.047 ns against 21.396 ns in the whole run). The found codes range from 3 to 28 over the corners and samples, and the free-run offset of the trim runs from 0.57 to 1.02 ns.
 
-The schematic without the drawn wiring is faster: about 14 ns at tt for the same photon (a single-photon run of the schematic and the extraction side by side, outside the project's benches). Start-up keeps 0.19 us of margin here and misses by 1 ns at the crossing ff_passives_high outside CI (`make crossings`, doc/notes/crossings.md, listed in signoff/pending); the 448 fF of wiring on PBIAS slows the bias's settling (doc/notes/layout-fifth-cut.md).
+The schematic without the drawn wiring is faster: 17.91 ns at tt for one photon at the untrimmed code, against 21.40 ns extracted (see Layout). Start-up keeps 0.19 us of margin here and misses by 1 ns at the crossing ff_passives_high outside CI (`make crossings`, doc/notes/crossings.md, listed in signoff/pending); the 448 fF of wiring on PBIAS slows the bias's settling (doc/notes/layout-fifth-cut.md).
 
 A whole run does not yet hold within the 150 CPU-minutes that it may cost. `.ci/run` on a fresh clone of this tree took 168.6 CPU-minutes (user time) and 24.1 minutes on 8 cores. Earlier whole runs of the same benches at a 100 ps step took 134 CPU-minutes (`make signoff`), 154.7 and 201.8 CPU-minutes (`.ci/run`). The 200 ps step roughly halves the cost of a free-run loop in a run by hand at tt, but the CPU time of the same work moves by up to half between runs on this machine, so the whole runs do not show the cut: the deck benches, which the change did not touch, took about 1.8 times as long a run in the last `.ci/run` as in the 134-minute run (ramp_start about 47 s against 26 s). doc/notes/cpu-time.md keeps what was tried. Times a run below are wall times of each bench's run folder in the last `.ci/run`, with up to 8 runs at once.
 
@@ -102,13 +102,13 @@ With INJ high, an injection latch is set on each re-arm and drives MINJ, which p
 
 The search (rtl/snipad_trim.sv) runs with INJ high at 27 C and 1.8 V. An 8-bit prescaler clocked by OUT divides the loop by 256, its MSB is synchronised into the 50 MHz clock domain, and a 10-bit counter counts ticks between two of its rising edges. The code is set MSB first, keeping a bit while the count is at or above the target, and a sixth trial compares the result with the next code up and keeps the nearer. A watchdog raises fault when the loop stops.
 
-The target is an input of the logic, so one netlist serves every die. It is 265 ticks, that is 256 loop cycles of 20 ns plus the free-run offset (free-run period less single-photon dead time) of 0.71 ns, a constant of the design derived at tt on the extracted core by `make target` (0.715 ns). The offset varies from die to die, and the trimmed rows judge the spread that it leaves. On the schematic, before the core was drawn, the offset was 0.30 ns and the target 260 ticks; the extraction adds 0.41 ns to it.
+The target is an input of the logic, so one netlist serves every die. It is 259 ticks, that is 256 loop cycles of 20 ns plus the free-run offset (free-run period less single-photon dead time at the untrimmed code) of 0.26 ns, a constant of the design (benches/search_target.py). `make target` derives it at tt on the extracted core: the loop runs 21.623 ns free at code 13 against 21.365 ns for one photon, an offset of 0.258 ns. The same run gives 0.461 ns at ss_cold and 0.073 ns at ff_hot, and the trimmed rows judge the spread that the constant leaves. An earlier target of 265 ticks (0.71 ns) came from a period table that the DAC law built from the single-bit runs, and most of that offset was the law's own error (doc/design_review.rst, W1).
 
-The trim bench builds the search's table of 32 free-run periods from the DAC law in model/trim_law.py. It simulates the free-running loop at code 0 and at each single bit (codes 1, 2, 4, 8 and 16) on the same netlist and mismatch sample, and measures the period, the ramp slope and the trip level at each. Slopes and trip levels add up over the bits, and the rest of the period does not depend on the code:
+The trim bench searches the transistor loop itself. snipad_trim runs in Icarus (tb/trim_search_tb.sv) against a table of periods that starts empty. When the logic sets a code whose period the table lacks, the testbench stops and names it, the bench simulates the pixel free-running at that code on the same netlist and mismatch sample at 27 C and 1.8 V, and the search runs again from the start with the new period (benches/trim_search.py). A search simulates five or six codes, one for each trial, and every count that a trial makes comes from the loop. The single-photon dead time with the found code is then simulated at the corner's supply and temperature.
 
-P(k) = P(0) - V(0)/S(0) + V(k)/S(k)
+The bench prints each trial's code and count, the found code's count and that of the neighbour that the search measured on the other side of the target, and search_residual_steps, the found code's distance from the target in steps between the two. Rows of the project's own (search_residual and search_residual_mismatch) hold it within half a step at every corner, supply and temperature end and mismatch sample.
 
-The search then runs in Icarus on that table, and the single-photon dead time with the found code is simulated at the corner's supply and temperature.
+model/trim_law.py keeps the DAC law that the search no longer uses, P(k) = P(0) - V(0)/S(0) + V(k)/S(k) with the ramp slope S and the trip level V added up over the bits. It misses the loop by up to 0.62 ns at ss_cold, because the comparator's delay after the crossing follows the slope.
 
 ## Layout
 
@@ -116,7 +116,7 @@ layout/core.tcl draws the core in Magic with the kit's device generators. It rea
 
 signoff/core.toml judges the drawn core alone (kind analog, same three corners). Its last run (`signoff run signoff/core.toml`, SIGNOFF PASS) gives zero DRC errors in both decks, an LVS match, an area of 46,609 um2 (208.9 x 223.1 um, far above the 3,600 um2 planned), 2,567 fF of wiring and the planted layout fault caught. Its row on the extracted core, the single-photon dead time at the untrimmed code (15.4 to 28.6 ns, where a 30% span still reaches 20 ns), is met: 21.40 ns at tt, 27.68 ns at ss_cold and 16.00 ns at ff_hot.
 
-signoff/snipad.toml gives the core its layout key, so every bench simulates the extracted core (wiring capacitance, parasitics "c") with the bias as a schematic. The leaves carry no wire-load estimates, and the schematic alone is faster than the extraction (about 14 ns against 21.4 ns at tt). The benches probe the core's inner nets by their extracted names (xpix.xcore.xsense_rchb, xpix.xcore.xhold_hold), so they run on the extraction only. How the drawn core was brought to time like its design, net by net, is in doc/notes/layout-fifth-cut.md: the quiet nets stand between supply spines, the trim DAC steers at the source side of two shared cascodes so no group line rides the ramp, and the drivers are sized for their drawn wiring.
+signoff/snipad.toml gives the core its layout key, so every bench simulates the extracted core (wiring capacitance, parasitics "c") with the bias as a schematic. The leaves carry no wire-load estimates, and the schematic alone is faster than the extraction: one photon at the untrimmed code takes 17.91 ns on the schematic against 21.40 ns extracted at tt, 22.84 against 27.65 ns at ss_cold and 13.51 against 15.97 ns at ff_hot, and the schematic's recharge pulse is 0.54 ns at tt and 0.43 ns at ff_hot (dead_time_ns and reset_pulse_ns of the reset deck, run on the schematic with its inner nets named as the schematic names them, `signoff sim ... --schematic` from a copy outside the project's benches, against the reset bench on the extraction). The benches probe the core's inner nets by their extracted names (xpix.xcore.xsense_rchb, xpix.xcore.xhold_hold), so they run on the extraction only. How the drawn core was brought to time like its design, net by net, is in doc/notes/layout-fifth-cut.md: the quiet nets stand between supply spines, the trim DAC steers at the source side of two shared cascodes so no group line rides the ramp, and the drivers are sized for their drawn wiring.
 
 ## Sign-off and tests
 
@@ -127,13 +127,37 @@ signoff/snipad.toml gives the core its layout key, so every bench simulates the 
 | `make` | netlists the schematics, draws the core, runs the count bench at tt on its extraction and writes build/count_tt.png |
 | `make test` | runs the pytest tests, draws the core and runs `signoff run` on every configuration in signoff/ |
 | `make layout`, `make layout-png` | draws the core, renews doc/core_layout.png |
-| `make target` | runs the trim bench at tt and prints the free-run offset behind the search target |
-| `make timestep` | runs each timing bench at tt at its step and at half of it (doc/notes/timestep.md) |
+| `make target` | runs the free-run offset bench (benches/target.toml) at the three corners and prints the offset at tt behind the search target |
+| `make timestep` | runs each timing bench at tt at its step and at half of it, and the trim sweep at ff_hot and over mismatch samples 1 to 4 at tt (doc/notes/timestep.md) |
 | `make crossings` | runs each block's shortest bench at the crossings of benches/crossings.toml (doc/notes/crossings.md) |
+| `make flow` | runs snipad_trim through the stock OpenROAD flow in build/flow/orfs |
+| `make cost` | prints, bench by bench, ngspice's analysis CPU time, time points and iterations of the last whole run (benches/cost.py) |
 
-`.ci/run` installs the Python packages in requirements.txt (numpy, pytest, matplotlib) and calls `make test`. The EDA tools (ngspice, xschem, Icarus Verilog, Yosys, Magic, Netgen, KLayout, signoff) come with the machine image, and the script fails when one is missing.
+`.ci/run` installs the Python packages in requirements.txt (numpy, pytest, matplotlib) and calls `make test`. The EDA tools (ngspice, xschem, Icarus Verilog, Yosys, OpenROAD and its flow under $FLOW_HOME, Magic, Netgen, KLayout, signoff) come with the machine image, and the script fails when one is missing.
 
 The planted fault tests/faults/long_quench.patch draws MQ at ten times its length; its build draws the core again from the patched schematic, so the extraction carries it. It is entered twice, on quench_delay and on quench_clamp, and both catch it on the extracted core (doc/notes/quench-fault.md). tests/faults/missing_contact.patch leaves the via under the MIM top plates out of the layout script and is caught by LVS in signoff/core.toml.
+
+tests/faults/search_reversed.patch reverses the search's comparison (a bit kept while the count is below the target) and is caught by logic_bench.
+
+## Trim logic
+
+rtl/snipad_trim.sv is synthesisable SystemVerilog with the target as an input port and the prescaler length as a parameter (PRESCALE_BITS, 8 in production).
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | 50 MHz |
+| rst_n | input | asserted asynchronously, released through a two-stage synchroniser |
+| start | input | a rising edge starts a search, ignored while busy |
+| loop | input | the pixel's OUT, asynchronous, clocks the prescaler |
+| target[9:0] | input | ticks over 2^PRESCALE_BITS loop cycles, 259 in production |
+| trim[4:0] | output | the code, held after the search |
+| inj | output | the pixel's INJ, high during the search |
+| busy, done | output | search running, search ended |
+| fault | output | the loop stopped during the search (with done) |
+
+The logic bench (benches/logic.py) runs two Icarus testbenches. tb/snipad_trim_tb.sv builds period tables from the DAC law for several mismatch samples at each corner, and tables made to be hard (the best code at either end, a target beyond reach, two codes equally near, a loop that stops before or during the search, a start while busy, a reset in mid-search). It checks each found code against the nearest code taken directly from the table, either of two codes being accepted where their distances differ by less than two ticks, and prints the failed checks. tb/snipad_trim_reset_tb.sv starts from unknown state and inputs and counts unknown output bits while reset is held, after its release and after a reset in mid-search.
+
+The flow script (flow/run_flow.sh with flow/config.mk and flow/constraint.sdc) places and routes snipad_trim on sky130hd with the stock OpenROAD flow. clk is constrained at 20 ns and loop at 10 ns, with the two clocks asynchronous to each other (the prescaler's MSB enters the clk domain through a three-stage synchroniser). The flow repairs and reports timing at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners with a 5% derate on cells and nets, and the flow bench (benches/flow.py) prints the worst setup and hold slack over both corners and the violations left after detailed routing.
 
 ## Documents
 
