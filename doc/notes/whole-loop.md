@@ -1,0 +1,21 @@
+# Whole loop with its logic
+
+benches/whole_loop.py runs the pixel (extracted core, bias as a schematic) with rtl/snipad_trim.sv inside ngspice through d_cosim and Icarus, at 27 C and 1.8 V on each process corner. The 50 MHz clock comes through a kit buffer, OUT reaches the logic through its load buffer, and the logic's code and INJ reach the pixel through kit inverters. The prescaler is 16 loop cycles (PRESCALE_BITS = 4), so the search of five bit trials and the neighbour trial covers about 4 us.
+
+## Icarus can not step back
+
+ngspice evaluates event-driven models at trial time points and rejects some of them afterwards, and the Icarus shim stops the run with "time reversal" when it is then called at an earlier time. Two runs stopped this way, both about 0.9 ns after the photon that follows the search, when OUT rose and its edge reached the logic while the avalanche made ngspice reject a step: one with an 8-cycle prescaler at tt (at 2.171 us) and one with the 16-cycle prescaler at tt at a 100 ps step (at 4.051 us). The free-running loop's own OUT edges never did.
+
+Fix: OUT reaches the logic through a kit AND gate with INJ, so once the search has ended and INJ is low, the photon's OUT edge no longer reaches Icarus. The logic needs the loop only while INJ is high.
+
+## Cost
+
+A whole-loop run costs 17 CPU-minutes at tt and 21 at ss_cold with the 16-cycle prescaler (runs by hand with `signoff sim`, on a loaded machine). An 8-cycle prescaler was tried to halve it and was dropped: it stopped on the time reversal above, and a tick of 12% of the period leaves the search little to choose.
+
+## The 256-cycle search
+
+`make whole-loop-full` runs the search with the production prescaler (256 loop cycles a count) at the three process corners, about 70 us of simulated time a corner. A run at tt had not ended its first trial (about 16 us) after 36 CPU-minutes and was stopped, so the target has not been run to completion and its found codes are not recorded. At the rate of the short runs (about 4 us in 17 CPU-minutes) a corner costs about 5 CPU-hours. signoff/pending lists it.
+
+## Step
+
+At tt with a 100 ps step the short search measured 16 ticks for code 18 in its fourth trial, where the 200 ps run measured 15, and it found code 18 against 17. A tick is 6% of the period with this prescaler, and a period that lies near a tick boundary moves its count by one when its edges move by a few picoseconds, so the found code of the short search is not held to the halving test. The 100 ps run then stopped on the time reversal at its last photon, before the bench's checks ran, so the halving of this bench has not been run to its end.
