@@ -24,43 +24,59 @@ The distinctive part is the compensated hold-off. The ramp current is a number o
 
 ## Results
 
-Every figure below comes from the extracted core (Magic's extraction of the drawn core, wiring capacitance only) with the bias as a schematic, simulated by `signoff run signoff/snipad.toml` inside `.ci/run` on a fresh clone of the commit that set the Python benches' largest step to 200 ps (report in build/signoff/snipad/report.json), the last whole run of this tree, unless another command is named. signoff marks these rows "met on the schematic" because the bias in the same netlist is a schematic; the core in every run is the extraction.
+Every figure below comes from the extracted core (Magic's extraction of the drawn core, wiring capacitance only) with the bias as a schematic. signoff marks these rows "met on the schematic" because the bias in the same netlist is a schematic; the core in every run is the extraction. The runs are named in the last column:
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| count, 40-photon train | 0 errors | 0 | every corner | met |
-| quench delay | at most 3 ns (stretch 1 ns at tt) | 0.890 ns (0.650 ns at tt) | ss_cold | met, stretch met |
-| reset, 0 to 90% of VDD | at most 3 ns | 0.527 ns | ss_cold | met |
-| dead time after trim, supply and temperature ends | 15 to 25 ns (stretch 17.6 to 22.4 ns) | 18.30 to 21.00 ns | ss_cold, 70 C, 1.98 V | met, stretch met |
-| dead time after trim, 10 samples a corner | 15 to 25 ns | 19.57 to 21.18 ns | ss_cold sample 7 | met |
-| trim step | at most 4% | 3.29% | ff_hot | met |
-| trim step, 10 samples at tt | at most 4% | 3.16% | tt sample 4 | met |
-| trim monotonic | step at least 0 | 1.60% | ss_cold | met |
-| trim monotonic, 10 samples at tt | step at least 0 | 1.68% | tt sample 2 | met |
-| trim span | at least 30% on each side | 33.8% | ss_cold | met |
-| idle supply current | at most 40 uA at tt | 28.5 uA | tt | met |
-| start-up | at most 2 us | 1.81 us | ss_cold | met |
-| hazards (project row) | 0 errors | 0 | every corner | met |
-| quench release to re-arm (project row) | at most 1.6 ns | 1.377 ns | ss_cold | met |
-| recharge pulse (project row) | 0.6 to 1.5 ns | 0.731 to 1.182 ns | ff_hot, ss_cold | met |
-| quench clamp (project row) | at most 5 mV | 2.51 mV | ff_hot | met |
-| ramp start step (project row) | at most 2% of the trip level | 1.12% | ff_hot, 1.62 V | met |
-| model, logic and flow rows | | | | not built yet |
+- A: the run folders of the trim bench in `.ci/run` on a fresh clone of the commit that put the search on the loop and added the whole-loop bench (build/signoff/snipad/spec/trim/), all 12 supply and temperature runs and 36 of the 42 runs, read while the rest of that whole run was still going;
+- B: the previous whole run (`.ci/run` on the commit that set the Python benches' largest step to 200 ps), whose benches and circuit this tree has not changed except for a line that makes ngspice print its work;
+- C: `signoff sim signoff/snipad.toml BENCH --corner tt` by hand on this tree (logic, flow), or at the three corners (whole_loop, from a scratch configuration with the same entries).
 
-The untrimmed dead time (code 13, single photon, trim_sweep bench of the same run) is 21.37 ns at tt, 27.65 ns at ss_cold (1.29 times tt) and 15.97 ns at ff_hot (0.75 times tt). Codes 0 and 31 reach 37.01 and 18.31 ns at ss_cold and 22.18 and 8.61 ns at ff_hot, so 20 ns lies inside the reach at both ends. At code 13 and tt the dead time moves by +0.2% at 0 C and -2.0% at 70 C against 27 C, and by +4.2% at 1.62 V and -1.6% at 1.98 V against 1.8 V (`signoff sim signoff/snipad.toml reset --corner tt`, with `--at temp=0,70` and `--at vdd=1.62,1.98`, dead_time_ns 21.441, 20.961, 22.303 and 21.047 ns against 21.396 ns in the whole run). The found codes range from 3 to 28 over the corners and samples, and the free-run offset of the trim runs from 0.57 to 1.02 ns.
+| Row | Limit | Worst figure | Where | Status | Run |
+|---|---|---|---|---|---|
+| count, 40-photon train | 0 errors | 0 | every corner | met | B |
+| quench delay | at most 3 ns (stretch 1 ns at tt) | 0.890 ns (0.650 ns at tt) | ss_cold | met, stretch met | B |
+| reset, 0 to 90% of VDD | at most 3 ns | 0.527 ns | ss_cold | met | B |
+| dead time after trim, supply and temperature ends | 15 to 25 ns (stretch 17.6 to 22.4 ns) | 18.81 to 21.09 ns | ss_cold, 70 C, 1.98 V | met, stretch met | A |
+| dead time after trim, 10 samples a corner | 15 to 25 ns | 19.26 to 21.48 ns (the 20 samples of tt and ss_cold, 4 of 10 of ff_hot) | ss_cold sample 8 | met so far | A |
+| search residual (project row) | at most 0.5 steps | 0.43 steps | ff_hot | met | A |
+| search residual, samples (project row) | at most 0.5 steps | 0.50 steps (two codes equally near, the longer kept) | ss_cold sample 8 | met so far | A |
+| trim step | at most 4% | 3.29% | ff_hot | met | B |
+| trim step, 10 samples at tt | at most 4% | 3.16% | tt sample 4 | met | B |
+| trim monotonic | step at least 0 | 1.60% | ss_cold | met | B |
+| trim monotonic, 10 samples at tt | step at least 0 | 1.68% | tt sample 2 | met | B |
+| trim span | at least 30% on each side | 33.8% | ss_cold | met | B |
+| idle supply current | at most 40 uA at tt | 28.5 uA | tt | met | B |
+| start-up | at most 2 us | 1.81 us | ss_cold | met | B |
+| hazards (project row) | 0 errors | 0 | every corner | met | B |
+| quench release to re-arm (project row) | at most 1.6 ns | 1.377 ns | ss_cold | met | B |
+| recharge pulse (project row) | 0.6 to 1.5 ns | 0.731 to 1.182 ns | ff_hot, ss_cold | met | B |
+| quench clamp (project row) | at most 5 mV | 2.51 mV | ff_hot | met | B |
+| ramp start step (project row) | at most 2% of the trip level | 1.12% | ff_hot, 1.62 V | met | B |
+| logic bench | 0 failures | 0 of 56 searches | | met | C |
+| logic reset | 0 unknown outputs | 0 | | met | C |
+| flow setup slack | at least 0 | 7.352 ns | slow corner | met | C |
+| flow hold slack | at least 0 | 0.109 ns | fast corner | met | C |
+| flow route violations | 0 | 0 | | met | C |
+| whole loop (project row) | 0 errors | 0 | tt, ss_cold (ff_hot not yet run to its end) | met so far | C |
+| model agreement | at most 5% | | | not built yet | |
+
+The found codes at 27 C and 1.8 V are 16 at tt, 25 at ss_cold and 5 at ff_hot (run A), and range from 5 to 26 over the corners and the samples read. At ss_cold the search on the loop finds code 25 (258 ticks, code 24 gives 264) where the search on the law's table found code 26. The whole-loop runs with their 16-cycle prescaler found code 17 at tt and 27 at ss_cold.
+
+The untrimmed dead time (code 13, single photon, trim_sweep bench of run B) is 21.37 ns at tt, 27.65 ns at ss_cold (1.29 times tt) and 15.97 ns at ff_hot (0.75 times tt). Codes 0 and 31 reach 37.01 and 18.31 ns at ss_cold and 22.18 and 8.61 ns at ff_hot, so 20 ns lies inside the reach at both ends. At code 13 and tt the dead time moves by +0.2% at 0 C and -2.0% at 70 C against 27 C, and by +4.2% at 1.62 V and -1.6% at 1.98 V against 1.8 V (`signoff sim signoff/snipad.toml reset --corner tt`, with `--at temp=0,70` and `--at vdd=1.62,1.98`, dead_time_ns 21.441, 20.961, 22.303 and 21.047 ns against 21.396 ns in the whole run). The free-run offset at the untrimmed code is 0.26 ns at tt, 0.46 ns at ss_cold and 0.07 ns at ff_hot (`make target`).
 
 The schematic without the drawn wiring is faster: 17.91 ns at tt for one photon at the untrimmed code, against 21.40 ns extracted (see Layout). Start-up keeps 0.19 us of margin here and misses by 1 ns at the crossing ff_passives_high outside CI (`make crossings`, doc/notes/crossings.md, listed in signoff/pending); the 448 fF of wiring on PBIAS slows the bias's settling (doc/notes/layout-fifth-cut.md).
 
-A whole run does not yet hold within the 150 CPU-minutes that it may cost. `.ci/run` on a fresh clone of this tree took 168.6 CPU-minutes (user time) and 24.1 minutes on 8 cores. Earlier whole runs of the same benches at a 100 ps step took 134 CPU-minutes (`make signoff`), 154.7 and 201.8 CPU-minutes (`.ci/run`). The 200 ps step roughly halves the cost of a free-run loop in a run by hand at tt, but the CPU time of the same work moves by up to half between runs on this machine, so the whole runs do not show the cut: the deck benches, which the change did not touch, took about 1.8 times as long a run in the last `.ci/run` as in the 134-minute run (ramp_start about 47 s against 26 s). doc/notes/cpu-time.md keeps what was tried. Times a run below are wall times of each bench's run folder in the last `.ci/run`, with up to 8 runs at once.
+A whole run may cost at most 200 CPU-minutes, so that two cores finish it within CI's 100 minutes. The last whole run with its CPU time recorded (run B) took 168.6 CPU-minutes (user time of `.ci/run`) and 24.1 minutes on 8 cores; earlier runs of the same benches took 134, 154.7 and 201.8 CPU-minutes, because the same work moves by up to half between runs on this machine. This tree adds three benches whose cost was measured by hand (`time` of `signoff sim`, while other simulations ran beside them):
 
-| Bench | Runs in a whole run | Time a run |
+| Bench | Runs in a whole run | CPU a run |
 |---|---|---|
-| trim | 42 | about 100 s |
-| trim_sweep | 13 | about 280 s |
-| count | 3 | about 150 s |
-| hazards | 3 | about 300 s |
-| ramp_start | 6 | about 47 s |
-| quench, reset, idle, startup | 1 to 3 each | 20 to 63 s |
+| trim | 42 | about 100 s in run B; five or six free-run codes and one single photon a run here, as before |
+| trim_sweep | 13 | about 280 s (run B) |
+| count, hazards | 3 each | about 150 s and 300 s (run B) |
+| whole_loop | 3 | 17 CPU-minutes at tt, 21 at ss_cold |
+| flow | 1 | 3.9 CPU-minutes |
+| logic | 1 | 5 s |
+
+The whole-loop bench alone adds about 55 CPU-minutes, so a whole run of this tree is expected to exceed 200 CPU-minutes; its total is not recorded here, because run A was still going when this was written. Since CPU time is not a measure that holds from run to run, every ngspice deck now prints its own work (`rusage`), and `make cost`, which `make test` runs after signoff, prints bench by bench the analysis CPU time, transient time points and iterations of the last whole run (benches/cost.py); the time points and iterations do not move with the machine.
 
 A large part of the single-photon benches' time is ngspice's transient operating point, which every code's run computes again: about 2 to 5 s a code against a few seconds for its transient, in single runs by hand whose times are as noisy as the whole runs' (doc/notes/cpu-time.md).
 
