@@ -15,8 +15,9 @@ SEARCH_VDD = 1.8
 SEARCH_TEMP = 27.0
 CLOCK_NS = 20.0
 RESET_CYCLES = 4
-PHOTON_DELAY_NS = 105.0
-RECORD_NS = 100.0
+PHOTON_CYCLES = 5
+RECORD_CYCLES = 5
+RECORD_NS = RECORD_CYCLES * CLOCK_NS
 QUIET_AFTER_DONE_NS = 60.0
 # 16 loop cycles a count keeps the search within CI, at a tick of about 6% of the period
 DEFAULT_PRESCALE_BITS = 4
@@ -25,6 +26,9 @@ DEFAULT_PRESCALE_BITS = 4
 # first trial, settle and measure of five more, at a loop period of 60 ns
 LONGEST_PERIOD_NS = 60.0
 RISES = 13
+
+# time-out of the search run, 50 minutes at 16 loop cycles a count
+SECONDS_A_CYCLE = 3000 / 16
 
 PROBES = ["v(out)", "v(inj)", "v(t4)", "v(t3)", "v(t2)", "v(t1)", "v(t0)", "v(photon)"]
 
@@ -200,7 +204,8 @@ def compile_logic(run, bits, target):
     top = "snipad_trim_cosim"
     command = [tool, "-g2012", "-s", top, "-o", str(image),
                f"-P{top}.PRESCALE_BITS={bits}", f"-P{top}.TARGET={target}",
-               f"-P{top}.RESET_CYCLES={RESET_CYCLES}", f"-P{top}.PHOTON_DELAY_NS={PHOTON_DELAY_NS}",
+               f"-P{top}.RESET_CYCLES={RESET_CYCLES}", f"-P{top}.PHOTON_CYCLES={PHOTON_CYCLES}",
+               f"-P{top}.RECORD_CYCLES={RECORD_CYCLES}",
                str(ROOT / "tb" / "snipad_trim_cosim.sv"), str(ROOT / "rtl" / "snipad_trim.sv")]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0 or not image.is_file():
@@ -250,7 +255,7 @@ def deck_text(run, title, circuit, control):
 
 vdd vdd 0 {{vdd}}
 xpix vdd 0 sense out t4 t3 t2 t1 t0 inj snipad
-xfix vdd sense out t4 t3 t2 t1 t0 inj c4 c3 c2 c1 c0 ci photon clockbuf outbuf loop_fixture
+xfix vdd sense out t4 t3 t2 t1 t0 inj c4 c3 c2 c1 c0 ci photon clockbuf outbuf finish loop_fixture
 {circuit}
 .control
 {control}
@@ -273,6 +278,7 @@ vc1 c1 0 {vdd}
 vc0 c0 0 {vdd}
 vci ci 0 {vdd}
 vph photon 0 0
+vfinish finish 0 0
 
 * the hold-off loop also has a static solution with every node at mid level, so
 * the point comes from ngspice's transient settling from rest
@@ -287,27 +293,40 @@ vph photon 0 0
 def write_deck(run, image, bound_ns, start):
     probes = " ".join(PROBES)
     initial = "\n".join(f".ic v({name})={value:.6g}" for name, value in start.items())
-    circuit = f"""xlogic clockbuf outbuf c4 c3 c2 c1 c0 ci photon loop_logic
+    circuit = f"""xlogic clockbuf outbuf c4 c3 c2 c1 c0 ci photon finish loop_logic
 .model trimlogic d_cosim simulation="ivlng" sim_args=["{image}"] delay=10p
 
 * the settled point, taken up with uic
 {initial}"""
-    # xtrtol keeps ngspice's usual trtol, which XSPICE devices would lower to 1
-    control = f"""save {probes}
+    # xtrtol keeps ngspice's usual trtol, which XSPICE devices would lower to 1. The
+    # run ends on the logic's finish, and not before 100 ns, since the nodes that uic
+    # leaves at zero kick the kit cells at the start.
+    control = f"""save {probes} v(xfix.finished)
 set xtrtol=7
-stop when v(photon) > 0.5
+stop when v(xfix.finished) > {SEARCH_VDD / 2} when time > 100n
 tran {benchlib.tran_step()} {bound_ns:.0f}n uic
-let last = length(time) - 1
-let photon_end = time[last] + {RECORD_NS}e-9
-if time[last] < {bound_ns:.0f}e-9
-  delete all
-  stop when time > $&photon_end
-  resume
-end
 wrdata whole_loop.txt {probes}"""
     deck = run.dir / "whole_loop.sp"
     deck.write_text(deck_text(run, "whole loop", circuit, control))
     return deck
+
+
+def simulate(run, deck, outputs, timeout):
+    """benchlib's run of a deck, with a time-out that grows with the search."""
+    log = deck.with_suffix(".log")
+    for name in outputs:
+        (run.dir / name).unlink(missing_ok=True)
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=run.dir,
+                                stdout=handle, stderr=subprocess.STDOUT, timeout=timeout)
+    if result.returncode != 0:
+        raise benchlib.BenchError(f"ngspice exited {result.returncode} on {deck.name}, see {log}")
+    errors = [line for line in log.read_text(errors="replace").splitlines() if re.match(r"\s*(Error|error)\b", line)]
+    if errors:
+        raise benchlib.BenchError(f"{deck.name}: {errors[0].strip()}")
+    for name in outputs:
+        if not (run.dir / name).is_file():
+            raise benchlib.BenchError(f"{deck.name} wrote no {name}, see {log}")
 
 
 def main():
@@ -319,11 +338,10 @@ def main():
 
     image = compile_logic(run, bits, target)
     start_ns = (RESET_CYCLES + 8) * CLOCK_NS
-    bound_ns = start_ns + RISES * 2 ** bits * LONGEST_PERIOD_NS + PHOTON_DELAY_NS + 2 * RECORD_NS
+    bound_ns = start_ns + RISES * 2 ** bits * LONGEST_PERIOD_NS + (PHOTON_CYCLES + RECORD_CYCLES + 1) * CLOCK_NS
     start = settle(run)
-    (run.dir / "trials.log").unlink(missing_ok=True)
     deck = write_deck(run, image, bound_ns, start)
-    run.simulate(deck, ["whole_loop.txt", "trials.log"])
+    simulate(run, deck, ["whole_loop.txt", "trials.log"], timeout=SECONDS_A_CYCLE * 2 ** bits)
 
     log = read_log((run.dir / "trials.log").read_text())
     data = measure.read_wrdata(run.dir / "whole_loop.txt", 2 * len(PROBES))
@@ -346,6 +364,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (benchlib.BenchError, ValueError, OSError) as error:
+    except (benchlib.BenchError, ValueError, OSError, subprocess.TimeoutExpired) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -4,13 +4,15 @@ module snipad_trim_cosim #(
     parameter int  PRESCALE_BITS   = 4,
     parameter int  TARGET          = 16,
     parameter int  RESET_CYCLES    = 4,
-    parameter real PHOTON_DELAY_NS = 105.0
+    parameter int  PHOTON_CYCLES   = 5,
+    parameter int  RECORD_CYCLES   = 5
 ) (
     input  logic       clk,
     input  logic       loop,
     output logic [4:0] trim_b,
     output logic       inj_b,
-    output logic       photon
+    output logic       photon,
+    output logic       finish
 );
 
     logic       rst_n;
@@ -74,19 +76,31 @@ module snipad_trim_cosim #(
             note($sformatf("trial %0d code %0d ticks %0d at %0.3f ns",
                            dut.trial, dut.trim, dut.ticks, $realtime));
 
-    // end of the search, then one photon
-    // The photon ends on the pixel's answer rather than after a delay, so no event of
-    // the logic is pending when ngspice pauses on it. Midway between clock edges, too.
+    // end of the search, one photon, and the end of the record
+    // Every output change follows an input edge, because d_cosim cannot take back an
+    // output that the logic timed by itself once ngspice shortens its step. The photon
+    // ends on the pixel's answer, and finish lets ngspice stop the run.
+    initial begin
+        photon = 1'b0;
+        finish = 1'b0;
+    end
+
     always @(posedge done) begin
         #0.001;
         note($sformatf("done code %0d fault %0d inj %0d at %0.3f ns", trim, fault, inj, $realtime));
-        #(PHOTON_DELAY_NS - 0.001);
+        repeat (PHOTON_CYCLES) @(posedge clk);
         photon = 1'b1;
         note($sformatf("photon at %0.3f ns", $realtime));
-        @(posedge loop);
-        photon = 1'b0;
+        fork
+            begin
+                @(posedge loop);
+                photon = 1'b0;
+            end
+            begin
+                repeat (RECORD_CYCLES) @(posedge clk);
+                finish = 1'b1;
+            end
+        join
     end
-
-    initial photon = 1'b0;
 
 endmodule

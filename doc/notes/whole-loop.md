@@ -4,9 +4,9 @@ benches/whole_loop.py runs the pixel (extracted core, bias as a schematic) with 
 
 ## Icarus can not step back
 
-ngspice evaluates event-driven models at trial time points and rejects some of them afterwards, and the Icarus shim stops the run with "time reversal" when it is then called at an earlier time. Two runs stopped this way, both about 0.9 ns after the photon that follows the search, when OUT rose and its edge reached the logic while the avalanche made ngspice reject a step: one with an 8-cycle prescaler at tt (at 2.171 us) and one with the 16-cycle prescaler at tt at a 100 ps step (at 4.051 us). The free-running loop's own OUT edges never did.
+ngspice evaluates event-driven models at trial time points and shortens its step afterwards, and the Icarus shim stops the run with "time reversal" when it is then called at an earlier time. Two runs stopped this way, both about 0.9 ns after the photon that follows the search: one with an 8-cycle prescaler at tt (at 2.171 us) and one with the 16-cycle prescaler at tt at a 100 ps step (at 4.051 us). The deck of both paused the transient on the photon (`stop when`) and resumed it to record the pixel's answer, and d_cosim loses step with ngspice's time after such a pause.
 
-Fix: OUT reaches the logic through a kit AND gate with INJ, so once the search has ended and INJ is low, the photon's OUT edge no longer reaches Icarus. The logic needs the loop only while INJ is high.
+Fix: the run is never paused. The logic's testbench wrapper raises a finish output a few clock cycles after the photon, and the deck stops on it once, at the end. Every output change of the wrapper follows an input edge of the logic (the photon starts on a clock edge and ends on the pixel's OUT), so no output timed by the logic alone is pending when ngspice shortens a step. OUT also reaches the logic through a kit AND gate with INJ, since the logic needs the loop only while INJ is high. With these changes the run at tt passed (`signoff sim` from a scratch configuration, build/loop/run_tt). The runs at ss_cold and ff_hot with this deck had not ended when this was written.
 
 ## Cost
 
