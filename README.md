@@ -177,7 +177,7 @@ The flow script (flow/run_flow.sh with flow/config.mk and flow/constraint.sdc) p
 
 ## Whole loop
 
-benches/whole_loop.py runs the pixel with snipad_trim inside ngspice (d_cosim with Icarus) at 27 C and 1.8 V on each process corner: the 50 MHz clock through a kit buffer, OUT through its load buffer and a kit AND gate with INJ into the logic's loop input, and the code and INJ through kit inverters into the pixel. The logic is compiled with a 16-cycle prescaler to fit CI, so a tick is about 6% of the period and the found code need not match the trim bench's. The bench logs every trial's code and count, recomputes from those counts the code that the search rule selects, and passes when the logic keeps that code, INJ falls with fault low, and a photon 105 ns after the search gives exactly one OUT pulse (row whole_loop). `make whole-loop-full` runs the production prescaler of 256 cycles; it has not been run to completion (doc/notes/whole-loop.md, listed in signoff/pending).
+benches/whole_loop.py runs the pixel with snipad_trim inside ngspice (d_cosim with Icarus) at 27 C and 1.8 V on each process corner: the 50 MHz clock through a kit buffer, OUT through its load buffer and a kit AND gate with INJ into the logic's loop input, and the code and INJ through kit inverters into the pixel. The logic is compiled with a 16-cycle prescaler to fit CI, so a tick is about 6% of the period and the found code need not match the trim bench's. The bench logs every trial's code and count, recomputes from those counts the code that the search rule selects, and passes when the logic keeps that code, INJ falls with fault low, and a photon five clock cycles after the search gives exactly one OUT pulse (row whole_loop). The transient ends on a finish output of the testbench wrapper and is never paused, because d_cosim loses step with ngspice after a resume. `make whole-loop-full` runs the production prescaler of 256 cycles; it has not been run to completion (doc/notes/whole-loop.md, listed in signoff/pending).
 
 ## Documents
 
