@@ -56,10 +56,10 @@ Every figure below comes from the extracted core (Magic's extraction of the draw
 | flow setup slack | at least 0 | 7.352 ns | slow corner | met | C |
 | flow hold slack | at least 0 | 0.109 ns | fast corner | met | C |
 | flow route violations | 0 | 0 | | met | C |
-| whole loop (project row) | 0 errors | 0 | tt, ss_cold (ff_hot not yet run to its end) | met so far | C |
+| whole loop (project row) | 0 errors | 1 (six OUT pulses after the last photon) | ss_cold, ff_hot (0 at tt) | missed, listed in signoff/pending | C |
 | model agreement | at most 5% | | | not built yet | |
 
-The found codes at 27 C and 1.8 V are 16 at tt, 25 at ss_cold and 5 at ff_hot (run A), and range from 5 to 26 over the corners and the samples read. At ss_cold the search on the loop finds code 25 (258 ticks, code 24 gives 264) where the search on the law's table found code 26. The whole-loop runs with their 16-cycle prescaler found code 17 at tt and 27 at ss_cold.
+The found codes at 27 C and 1.8 V are 16 at tt, 25 at ss_cold and 5 at ff_hot (run A), and range from 5 to 26 over the corners and the samples read. At ss_cold the search on the loop finds code 25 (258 ticks, code 24 gives 264) where the search on the law's table found code 26. The whole-loop runs with their 16-cycle prescaler found code 17 at tt, 27 at ss_cold and 7 at ff_hot, each the code that the logic's own counts selected. Their photon after the search is counted at tt and re-triggers the pixel at ss_cold and ff_hot (doc/notes/whole-loop.md).
 
 The untrimmed dead time (code 13, single photon, trim_sweep bench of run B) is 21.37 ns at tt, 27.65 ns at ss_cold (1.29 times tt) and 15.97 ns at ff_hot (0.75 times tt). Codes 0 and 31 reach 37.01 and 18.31 ns at ss_cold and 22.18 and 8.61 ns at ff_hot, so 20 ns lies inside the reach at both ends. At code 13 and tt the dead time moves by +0.2% at 0 C and -2.0% at 70 C against 27 C, and by +4.2% at 1.62 V and -1.6% at 1.98 V against 1.8 V (`signoff sim signoff/snipad.toml reset --corner tt`, with `--at temp=0,70` and `--at vdd=1.62,1.98`, dead_time_ns 21.441, 20.961, 22.303 and 21.047 ns against 21.396 ns in the whole run). The free-run offset at the untrimmed code is 0.26 ns at tt, 0.46 ns at ss_cold and 0.07 ns at ff_hot (`make target`).
 

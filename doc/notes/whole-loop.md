@@ -6,7 +6,7 @@ benches/whole_loop.py runs the pixel (extracted core, bias as a schematic) with 
 
 ngspice evaluates event-driven models at trial time points and shortens its step afterwards, and the Icarus shim stops the run with "time reversal" when it is then called at an earlier time. Two runs stopped this way, both about 0.9 ns after the photon that follows the search: one with an 8-cycle prescaler at tt (at 2.171 us) and one with the 16-cycle prescaler at tt at a 100 ps step (at 4.051 us). The deck of both paused the transient on the photon (`stop when`) and resumed it to record the pixel's answer, and d_cosim loses step with ngspice's time after such a pause.
 
-Fix: the run is never paused. The logic's testbench wrapper raises a finish output a few clock cycles after the photon, and the deck stops on it once, at the end. Every output change of the wrapper follows an input edge of the logic (the photon starts on a clock edge and ends on the pixel's OUT), so no output timed by the logic alone is pending when ngspice shortens a step. OUT also reaches the logic through a kit AND gate with INJ, since the logic needs the loop only while INJ is high. With these changes the run at tt passed (`signoff sim` from a scratch configuration, build/loop/run_tt). The runs at ss_cold and ff_hot with this deck had not ended when this was written.
+Fix: the run is never paused. The logic's testbench wrapper raises a finish output a few clock cycles after the photon, and the deck stops on it once, at the end. Every output change of the wrapper follows an input edge of the logic (the photon starts on a clock edge and ends on the pixel's OUT), so no output timed by the logic alone is pending when ngspice shortens a step. OUT also reaches the logic through a kit AND gate with INJ, since the logic needs the loop only while INJ is high. With these changes the run at tt passed (`signoff sim` from a scratch configuration, build/loop/run_tt), but the runs at ss_cold and ff_hot failed (build/loop/run_ss_cold, run_ff_hot, 36 CPU-minutes each on a loaded machine): six OUT pulses after the photon, where one is expected. The two changes do not fit together. The wrapper ends the photon on the loop input, and the AND gate holds that input low once INJ has fallen, so the photon stays high and re-triggers the pixel after every re-arm. At tt the photon ended after 0.2 ns for a reason not yet found. The photon must end on a clock edge instead (or the gate go, now that the run is never paused), and the row whole_loop stays in signoff/pending until the runs at the three corners pass. The search itself passed at every corner: the logic kept the code that its own counts selected (17 at tt, 27 at ss_cold, 7 at ff_hot) and INJ fell with fault low.
 
 ## Cost
 
