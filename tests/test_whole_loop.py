@@ -171,15 +171,47 @@ def test_short_record_raises():
         whole_loop.check_pixel(pixel_log(), pixel_record([1101.0], stop=1150.0), VDD)
 
 
-# settled operating point
+# settled operating point, written here in ngspice's ascii raw form
 
-def test_operating_point_keeps_node_voltages():
-    voltages = whole_loop.read_operating_point(CASES / "whole_loop_settle.raw")
+SETTLE_HEAD = """Title: snipad whole loop operating point
+Plotname: Operating Point
+Flags: real
+No. Variables: 5
+No. Points: 1
+Variables:
+\t0\tv(vdd)\tvoltage
+\t1\ti(vdd)\tcurrent
+\t2\tv(m.xfix.xbuf.x0.msky130_fd_pr__nfet_01v8#body)\tvoltage
+\t3\tv(sense)\tvoltage
+\t4\tv(out)\tvoltage
+Values:
+ 0\t1.800000000000000e+00
+\t-1.171433221683170e-08
+"""
+SETTLE_VALUES = {
+    "good": "\t1.2e-03\n\t1.799998425484719e+00\n\t-9.084015550275221e-07\n",
+    "garbled": "\t1.2e-03\n\t1.79999x425484719e+00\n\t-9.084015550275221e-07\n",
+    "short": "",
+}
+
+
+def settle_file(tmp_path, kind):
+    path = tmp_path / "settle.raw"
+    path.write_text(SETTLE_HEAD + SETTLE_VALUES[kind])
+    return path
+
+
+def test_operating_point_keeps_node_voltages(tmp_path):
+    voltages = whole_loop.read_operating_point(settle_file(tmp_path, "good"))
     assert voltages == pytest.approx({"vdd": 1.8, "sense": 1.799998425484719, "out": -9.084015550275221e-07})
 
 
-@pytest.mark.parametrize("name", ["settle_garbled", "settle_short", "garbled"])
-def test_bad_operating_point_raises(name):
-    suffix = "log" if name == "garbled" else "raw"
+@pytest.mark.parametrize("kind", ["garbled", "short"])
+def test_bad_operating_point_raises(tmp_path, kind):
     with pytest.raises(ValueError):
-        whole_loop.read_operating_point(CASES / f"whole_loop_{name}.{suffix}")
+        whole_loop.read_operating_point(settle_file(tmp_path, kind))
+
+
+def test_garbled_log_as_operating_point_raises():
+    with pytest.raises(ValueError):
+        whole_loop.read_operating_point(CASES / "whole_loop_garbled.log")
