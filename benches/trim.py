@@ -13,9 +13,10 @@ LOOP_CYCLES = 256
 TARGET_TICKS = search_target.target_ticks(LOOP_CYCLES)
 
 # the first trial (code 16) runs long enough for four output edges at periods up to 30 ns;
-# later runs are sized from the nearest code already simulated
+# later runs are sized from the nearest code already simulated, whose ratio of unit
+# counts has predicted the fourth edge within 4% over every corner and sample so far
 FIRST_STOP_NS = 100.0
-STOP_MARGIN = 1.3
+STOP_MARGIN = 1.12
 RETRIES = 2
 
 
@@ -34,20 +35,24 @@ def stop_for(code, periods):
 def main():
     run = benchlib.Run()
 
-    # search on the loop, each trial's code simulated at 27 C and 1.8 V
+    # search on the loop, each trial's code simulated at 27 C and 1.8 V in one ngspice
+    # session, so the circuit is loaded once for all the trials
+    loop = benchlib.LoopSession(run, vdd=SEARCH_VDD, temp=SEARCH_TEMP)
+
     def loop_period(code, periods):
         stop = stop_for(code, periods)
         for attempt in range(RETRIES + 1):
             try:
-                result = benchlib.free_run(run, [code], vdd=SEARCH_VDD, temp=SEARCH_TEMP,
-                                           name=f"loop{code}", stop_ns=stop)
-                return result[0]["period"]
+                return loop.free_run(code, stop)["period"]
             except benchlib.BenchError:
                 if attempt == RETRIES:
                     raise
                 stop *= 2.0
 
-    code, trials, periods = trim_search.search(loop_period, TARGET_TICKS, run.dir / "search")
+    try:
+        code, trials, periods = trim_search.search(loop_period, TARGET_TICKS, run.dir / "search")
+    finally:
+        loop.close()
     found_ticks, neighbour, neighbour_ticks, residual = trim_search.bracket(code, trials, TARGET_TICKS)
 
     # the found code held at this corner's supply and temperature

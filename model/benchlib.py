@@ -1,6 +1,8 @@
 import os
 import re
+import select
 import subprocess
+import time
 from pathlib import Path
 
 import numpy as np
@@ -175,7 +177,7 @@ def free_run(run, codes, vdd=None, temp=None, name="free", stop_ns=125.0, skip=1
     come in order of falling period, and a code whose loop runs slower fails.
     """
     vdd_value = run.vdd if vdd is None else vdd
-    probes = "v(out) v(xpix.xcore.ramp) v(xpix.xcore.vref)"
+    probes = FREE_RUN_PROBES
     lines = ["vph photon 0 0", ".control", f"save {probes}", f"set stop = {stop_ns}e-9"]
     for code in codes:
         lines += [*code_lines(code), f"tran {tran_step()} $stop",
@@ -185,23 +187,118 @@ def free_run(run, codes, vdd=None, temp=None, name="free", stop_ns=125.0, skip=1
     lines.append(".endc")
     deck = run.deck(name, "\n".join(lines), vdd=vdd, temp=temp, code=codes[0], inject=1)
     run.simulate(deck, [f"{name}_{code}.txt" for code in codes])
-    results = []
-    for code in codes:
-        data = measure.read_wrdata(run.dir / f"{name}_{code}.txt", 6)
-        t, out, ramp, reference = data[:, 0] * 1e9, data[:, 1], data[:, 3], data[:, 5]
-        edges = measure.crossings(t, out, vdd_value / 2, "rising")
-        if len(edges) < skip + 3:
-            raise BenchError(f"code {code}: {len(edges)} output edges in its run, the loop does not free-run or runs slower than the code before it")
-        first, last = edges[skip], edges[-1]
-        window = (t >= first) & (t <= last)
-        level = measure.mean(t, reference, first, last)
-        low = measure.crossings(t[window], ramp[window], 0.3 * level, "rising")
-        high = measure.crossings(t[window], ramp[window], 0.9 * level, "rising")
-        if not low.size or low.size != high.size or any(b <= a for a, b in zip(low, high)):
-            raise BenchError(f"code {code}: {len(low)} ramp starts and {len(high)} ramp ends do not pair")
-        slope = 0.6 * level / float(np.mean(np.subtract(high, low)))
-        results.append({"period": measure.period(edges, skip=skip), "slope": slope, "level": level})
-    return results
+    return [free_run_result(run.dir / f"{name}_{code}.txt", code, vdd_value, skip) for code in codes]
+
+
+FREE_RUN_PROBES = "v(out) v(xpix.xcore.ramp) v(xpix.xcore.vref)"
+
+
+def free_run_result(path, code, vdd, skip=1):
+    """Period, ramp slope and trip level of one free run written by wrdata of FREE_RUN_PROBES."""
+    data = measure.read_wrdata(path, 6)
+    t, out, ramp, reference = data[:, 0] * 1e9, data[:, 1], data[:, 3], data[:, 5]
+    edges = measure.crossings(t, out, vdd / 2, "rising")
+    if len(edges) < skip + 3:
+        raise BenchError(f"code {code}: {len(edges)} output edges in its run, the loop does not free-run or runs slower than the code before it")
+    first, last = edges[skip], edges[-1]
+    window = (t >= first) & (t <= last)
+    level = measure.mean(t, reference, first, last)
+    low = measure.crossings(t[window], ramp[window], 0.3 * level, "rising")
+    high = measure.crossings(t[window], ramp[window], 0.9 * level, "rising")
+    if not low.size or low.size != high.size or any(b <= a for a, b in zip(low, high)):
+        raise BenchError(f"code {code}: {len(low)} ramp starts and {len(high)} ramp ends do not pair")
+    slope = 0.6 * level / float(np.mean(np.subtract(high, low)))
+    return {"period": measure.period(edges, skip=skip), "slope": slope, "level": level}
+
+
+class Session:
+    """One ngspice process in pipe mode that keeps its circuit loaded between commands.
+
+    Loading the kit's models and the extracted netlist costs about 15 CPU-seconds a
+    process, as much as a free run of a few periods, so a search that simulates one
+    code at a time asks one loaded circuit for each code. Every command is followed by
+    an echo of a marker, and its output is read up to that marker; a line that begins
+    with "Error", an aborted analysis, or the end of the process fails the command.
+    """
+
+    MARKER = "@@snipad-session-done"
+
+    def __init__(self, run, name, deck, timeout_s=3000):
+        self.run = run
+        self.timeout_s = timeout_s
+        self.log = open(deck.with_suffix(".log"), "w")
+        self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=run.dir, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        self.buffer = ""
+        self.command("echo loaded")
+
+    def _line(self, deadline):
+        while "\n" not in self.buffer:
+            left = deadline - time.monotonic()
+            if left <= 0:
+                raise BenchError(f"ngspice session: no answer within {self.timeout_s} s")
+            ready, _, _ = select.select([self.process.stdout], [], [], left)
+            if ready:
+                chunk = os.read(self.process.stdout.fileno(), 65536).decode(errors="replace")
+                if not chunk:
+                    raise BenchError(f"ngspice session ended, see {self.log.name}")
+                self.buffer += chunk
+        line, self.buffer = self.buffer.split("\n", 1)
+        return line
+
+    def command(self, text):
+        """Output of one or more command lines; fails on an ngspice error."""
+        self.process.stdin.write(f"{text}\necho {self.MARKER}\n")
+        self.process.stdin.flush()
+        deadline = time.monotonic() + self.timeout_s
+        lines = []
+        while True:
+            line = self._line(deadline)
+            self.log.write(line + "\n")
+            if line.strip() == self.MARKER:
+                break
+            lines.append(line)
+        self.log.flush()
+        for line in lines:
+            if re.match(r"\s*(Error|error)\b", line) or "simulation(s) aborted" in line:
+                raise BenchError(f"ngspice session: {line.strip()}, see {self.log.name}")
+        return "\n".join(lines)
+
+    def close(self):
+        """Prints ngspice's own count of its work into the log, and ends the process."""
+        try:
+            if self.process.poll() is None:
+                self.command(RUSAGE)
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+                self.process.wait(timeout=60)
+        finally:
+            if self.process.poll() is None:
+                self.process.kill()
+                self.process.wait()
+            self.log.close()
+
+
+class LoopSession(Session):
+    """Free runs of the pixel, one code at a time, at one supply and temperature, in one ngspice process."""
+
+    def __init__(self, run, vdd=None, temp=None, name="loop"):
+        self.vdd = run.vdd if vdd is None else vdd
+        self.name = name
+        # the deck has no control block; rusage is asked for when the session closes
+        body = f"vph photon 0 0\n.save {FREE_RUN_PROBES}\n* ngspice's rusage is printed at the end of the session"
+        deck = run.deck(name, body, vdd=vdd, temp=temp, inject=1)
+        super().__init__(run, name, deck)
+
+    def free_run(self, code, stop_ns, skip=1):
+        """Period, ramp slope and trip level at one code, from a free run of stop_ns."""
+        output = f"{self.name}_{code}.txt"
+        (self.run.dir / output).unlink(missing_ok=True)
+        self.command("\n".join([*code_lines(code), f"tran {tran_step()} {stop_ns:.4f}n",
+                                f"wrdata {output} {FREE_RUN_PROBES}", "destroy all"]))
+        if not (self.run.dir / output).is_file():
+            raise BenchError(f"ngspice session wrote no {output}, see {self.log.name}")
+        return free_run_result(self.run.dir / output, code, self.vdd, skip)
 
 
 def dead_times(run, codes, vdd=None, temp=None, name="dead", photon_ns=5.0, first_stop_ns=65.0, margin_ns=4.0):

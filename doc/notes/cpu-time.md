@@ -24,6 +24,9 @@ Where the time goes, from runs by hand of one trim run's decks at tt on the extr
 2. All codes of a sweep in one transient, the code bits stepped by piecewise-linear sources between photons, so that one operating point serves every code: dropped. The trip reference settles with a time constant of about 25 ns and glitches by up to 15% when the code's bits change together; at 15 ns of settling the dead times missed the fresh-start ones by up to 0.9 ns, and the 31-code transient alone took 156 s at tt.
 3. Newton's operating point from the state that the run before left (`optran 1 0 0 ...`): converged for one code and fell back to the transient operating point for the next, so it gave no steady gain.
 
+4. The trials of the trim search in one ngspice process: kept. Since the search runs in Icarus and asks for one code at a time, each trial had been a deck of its own that loaded the kit's models and the extraction again, about 5 s of wall time a load (3.4 s user and 1.9 s system, measured on the trim deck at tt). benches/trim.py now keeps one ngspice process in pipe mode (benchlib.LoopSession) and sends each trial's code, transient and wrdata to it. On tt sample 1 the search gave the same trials, counts, periods to 0.1 ps and found code as the run of one deck a trial (5904 time points in both), and it saves four or five loads a trim run.
+5. A shorter free run for the search's later trials: kept. Each stops at 5 ns plus 3.36 predicted periods in place of 3.9, the period predicted from the nearest code already simulated by the ratio of unit counts. Over the 168 later trials of a whole run's trim bench the fourth output edge came at most 3.8% later than predicted (ss_cold samples, code 24), and a trial whose run holds too few edges runs again at twice the length.
+
 ## Not tried yet
 
 - Fewer dummies: rows of more than two units between dummies in layout/core.tcl would cut the 222 dummies, about a quarter of the device time of every run.
