@@ -114,9 +114,9 @@ def search(periods_of, target_ticks, workdir, limit=CODES):
 def bracket(code, trials, target):
     """Ticks of the found code and of the measured neighbour that the search weighed against it.
 
-    The sixth trial compares the code of the bit trials with the next code up, so the
-    found code has a measured neighbour on the other side of the target, or at an end
-    of the range the one next to it. Returns (found ticks, neighbour code, neighbour
+    The search weighs the code of the bit trials against the next code up, which an
+    earlier trial counted, so the found code has a measured neighbour on the other side
+    of the target, or at an end of the range the one next to it. Returns (found ticks, neighbour code, neighbour
     ticks, residual), the residual being the found code's distance to the target in
     steps between the two.
     """

@@ -100,9 +100,10 @@ def select_code(ticks, target):
     """Codes to measure and the code selected, from the counts of the trials in order.
 
     The bits are set MSB first, a bit kept while its count is at or above the target.
-    A sixth trial measures the next code up, or code 0 when no bit was kept (code 1
-    has its count from the bit 0 trial), and the nearer of the two is kept, the lower
-    on a tie. Code 31 needs no sixth trial.
+    The nearer of the kept code and the one above it is selected, the lower on a tie.
+    The code above was measured by the trial of the kept code's lowest cleared bit.
+    With no bit kept, a sixth trial measures code 0 (code 1 has its count from the
+    bit 0 trial). Code 31 has no code above.
     """
     if len(ticks) < 5:
         raise ValueError(f"{len(ticks)} trial counts, expected at least 5")
@@ -117,12 +118,11 @@ def select_code(ticks, target):
             kept = code
     if kept == 31:
         return codes, kept
-
-    if len(ticks) < 6:
-        raise ValueError("no count of the sixth trial")
-    sixth = kept + 1 if kept else 0
-    codes.append(sixth)
-    counts[sixth] = ticks[5]
+    if not kept:
+        if len(ticks) < 6:
+            raise ValueError("no count of the sixth trial")
+        codes.append(0)
+        counts[0] = ticks[5]
     low, high = counts[kept], counts[kept + 1]
     return codes, kept + 1 if abs(high - target) < abs(low - target) else kept
 

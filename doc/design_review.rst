@@ -58,7 +58,7 @@ First review
    * - R9
      - Keeping a bit while the count is at or above the target rounds up every time.
      - moderate
-     - A sixth trial measures the next code up and keeps the nearer.
+     - The search keeps the nearer of the code of the bit trials and the next code up. The next code up is the trial of the lowest bit that was dropped, so its count is already known, and a sixth trial runs only to count code 0 when no bit was kept.
      - tests/test_trim_search.py, targets 270 and 264 where the next code is nearer
    * - R10
      - Switched-off DAC units change the ramp node capacitance with the code.

@@ -96,18 +96,24 @@ module snipad_trim #(
     assign kept_code  = keep ? trim : code;
     assign kept_valid = low_valid | keep;
 
-    // neighbour trial
-    // With no bit kept, code 0 itself has no count yet, so the last trial measures
-    // code 0 and code 1 takes its count from the bit 0 trial.
-    logic       own_trial;
-    logic [9:0] low_final;
-    logic [9:0] high_final;
+    // nearer of the kept code and the one above
+    // The code above a kept code is the trial of its lowest cleared bit, and every
+    // trial after that one was kept, so high_count still holds its count and the
+    // choice needs no further trial.
+    logic [9:0] lower_count;
+    logic [9:0] upper_count;
+    logic [4:0] near_code;
+
+    assign lower_count = keep ? ticks : low_count;
+    assign upper_count = keep ? high_count : ticks;
+    assign near_code   = (distance(upper_count) < distance(lower_count)) ? kept_code + 5'd1 : kept_code;
+
+    // code 0 trial
+    // With no bit kept, code 0 has no count yet, so a sixth trial measures it and
+    // code 1 has its count from the bit 0 trial.
     logic [4:0] final_code;
 
-    assign own_trial  = trim == code;
-    assign low_final  = own_trial ? ticks : low_count;
-    assign high_final = own_trial ? high_count : ticks;
-    assign final_code = (distance(high_final) < distance(low_final)) ? code + 5'd1 : code;
+    assign final_code = (distance(high_count) < distance(ticks)) ? 5'd1 : 5'd0;
 
     // sequencer
     always_ff @(posedge clk or negedge reset_n)
@@ -162,8 +168,13 @@ module snipad_trim #(
                             trim <= kept_code;
                             inj  <= 1'b0;
                             done <= 1'b1;
+                        end else if (kept_valid) begin
+                            code <= near_code;
+                            trim <= near_code;
+                            inj  <= 1'b0;
+                            done <= 1'b1;
                         end else
-                            trim <= kept_valid ? kept_code + 5'd1 : kept_code;
+                            trim <= kept_code;
                     end
                 end
             endcase

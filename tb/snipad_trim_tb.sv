@@ -366,7 +366,7 @@ module snipad_trim_tb;
         // the loop stops before any edge, early and late in the search
         stall_case("stall_before", 265, 0);
         stall_case("stall_early", 265, 3 * (1 << PRESCALE_BITS) + 37);
-        stall_case("stall_late", 265, 11 * (1 << PRESCALE_BITS) + 5);
+        stall_case("stall_late", 265, 9 * (1 << PRESCALE_BITS) + 5);
 
         // a start while busy, as a pulse and as a level held past done
         busy_case("busy_pulse", 265, 1'b0);

@@ -60,12 +60,12 @@ def test_nearest_code(tmp_path, target):
     asked = []
     code, trials, periods = trim_search.search(on_demand(table, asked), target, tmp_path)
     assert code == expected
-    assert len(trials) == 6
-    assert len(asked) == len(set(asked)) <= 7
+    assert len(trials) == 5
+    assert len(asked) == len(set(asked)) == 5
     assert set(periods) == set(asked)
 
 
-# msb-first rounds up, the neighbour trial must step one code up
+# msb-first rounds down, the search must step one code up to a code it has counted
 @pytest.mark.parametrize("target", [270, 264])
 def test_neighbour_code(tmp_path, target):
     table = synthetic_table()
@@ -74,7 +74,8 @@ def test_neighbour_code(tmp_path, target):
     assert expected == msb_first_code(table, target) + 1
     code, trials, _ = trim_search.search(on_demand(table, []), target, tmp_path)
     assert code == expected
-    assert trials[-1][0] == expected
+    assert len(trials) == 5
+    assert expected in {trial for trial, _ in trials}
 
 
 # only the codes of the trials are simulated

@@ -22,26 +22,41 @@ def ticks(log):
 
 # selection from the logged counts
 
-def test_sixth_trial_steps_up():
+def test_bit_0_dropped_selects_the_code_above():
     log = load("step_up")
     codes, selected = whole_loop.select_code(ticks(log), TARGET)
-    assert codes == [16, 24, 20, 18, 19, 19]
+    assert codes == [16, 24, 20, 18, 19]
     assert selected == 19
     assert whole_loop.check_search(log, TARGET) == (19, [])
 
 
-def test_sixth_trial_stays():
+def test_bit_0_dropped_keeps_the_kept_code():
     log = load("stay")
     codes, selected = whole_loop.select_code(ticks(log), TARGET)
-    assert codes == [16, 24, 20, 18, 19, 19]
+    assert codes == [16, 24, 20, 18, 19]
     assert selected == 18
     assert whole_loop.check_search(log, TARGET) == (18, [])
 
 
+def test_bit_0_kept_weighs_the_earlier_count_of_the_code_above():
+    log = load("bit0_kept")
+    codes, selected = whole_loop.select_code(ticks(log), TARGET)
+    assert codes == [16, 24, 20, 22, 21]
+    assert selected == 22
+    assert whole_loop.check_search(log, TARGET) == (22, [])
+
+    counts = ticks(log)
+    counts[4] = 267
+    assert whole_loop.select_code(counts, TARGET)[1] == 21
+
+
 def test_tie_keeps_lower_code():
     counts = ticks(load("stay"))
-    counts[3], counts[5] = 267, 263
+    counts[3], counts[4] = 267, 263
     assert whole_loop.select_code(counts, TARGET)[1] == 18
+    counts = ticks(load("bit0_kept"))
+    counts[4] = 268
+    assert whole_loop.select_code(counts, TARGET)[1] == 21
 
 
 def test_no_bit_kept_measures_code_zero_last():
@@ -65,9 +80,10 @@ def test_code_31_needs_no_sixth_trial():
 
 
 def test_bit_kept_at_target_and_dropped_below():
-    counts = [TARGET, TARGET - 1, TARGET, TARGET - 1, TARGET, TARGET]
-    codes, _ = whole_loop.select_code(counts, TARGET)
-    assert codes == [16, 24, 20, 22, 21, 22]
+    counts = [TARGET, TARGET - 1, TARGET, TARGET - 1, TARGET]
+    codes, selected = whole_loop.select_code(counts, TARGET)
+    assert codes == [16, 24, 20, 22, 21]
+    assert selected == 21
 
 
 # checks of the logged search
@@ -101,6 +117,14 @@ def test_extra_sixth_trial_fails():
     assert len(failures) == 1 and "6 trials" in failures[0]
 
 
+def test_sixth_trial_after_a_kept_code_fails():
+    log = load("stay")
+    log.trials.append(whole_loop.Trial(19, 263, 68565.0))
+    log.done_ns = 68565.001
+    _, failures = whole_loop.check_search(log, TARGET)
+    assert len(failures) == 1 and "6 trials" in failures[0]
+
+
 # unreadable logs
 
 @pytest.mark.parametrize("name", ["garbled", "no_done", "missing_trial", "truncated"])
@@ -114,9 +138,9 @@ def test_empty_log_raises():
         whole_loop.read_log("")
 
 
-def test_five_counts_without_code_31_raise():
+def test_five_counts_with_no_bit_kept_raise():
     with pytest.raises(ValueError):
-        whole_loop.select_code(ticks(load("stay"))[:5], TARGET)
+        whole_loop.select_code(ticks(load("low_end"))[:5], TARGET)
 
 
 # pixel pins

@@ -116,11 +116,11 @@ With INJ high, an injection latch is set on each re-arm and drives MINJ, which p
 
 ## Trim
 
-The search (rtl/snipad_trim.sv) runs with INJ high at 27 C and 1.8 V. An 8-bit prescaler clocked by OUT divides the loop by 256, its MSB is synchronised into the 50 MHz clock domain, and a 10-bit counter counts ticks between two of its rising edges. The code is set MSB first, keeping a bit while the count is at or above the target, and a sixth trial compares the result with the next code up and keeps the nearer. A watchdog raises fault when the loop stops.
+The search (rtl/snipad_trim.sv) runs with INJ high at 27 C and 1.8 V. An 8-bit prescaler clocked by OUT divides the loop by 256, its MSB is synchronised into the 50 MHz clock domain, and a 10-bit counter counts ticks between two of its rising edges. The code is set MSB first, keeping a bit while the count is at or above the target, and the nearer of the result and the next code up is kept. The next code up is the trial of the lowest dropped bit, so its count is already known, and a sixth trial runs only to count code 0 when no bit was kept. A watchdog raises fault when the loop stops.
 
 The target is an input of the logic, so one netlist serves every die. It is 259 ticks, that is 256 loop cycles of 20 ns plus the free-run offset (free-run period less single-photon dead time at the untrimmed code) of 0.26 ns, a constant of the design (benches/search_target.py). `make target` derives it at tt on the extracted core: the loop runs 21.623 ns free at code 13 against 21.365 ns for one photon, an offset of 0.258 ns. The same run gives 0.461 ns at ss_cold and 0.073 ns at ff_hot, and the trimmed rows judge the spread that the constant leaves. An earlier target of 265 ticks (0.71 ns) came from a period table that the DAC law built from the single-bit runs, and most of that offset was the law's own error (doc/design_review.rst, W1).
 
-The trim bench searches the transistor loop itself. snipad_trim runs in Icarus (tb/trim_search_tb.sv) against a table of periods that starts empty. When the logic sets a code whose period the table lacks, the testbench stops and names it, the bench simulates the pixel free-running at that code on the same netlist and mismatch sample at 27 C and 1.8 V, and the search runs again from the start with the new period (benches/trim_search.py). A search simulates five or six codes, one for each trial, and every count that a trial makes comes from the loop. The single-photon dead time with the found code is then simulated at the corner's supply and temperature.
+The trim bench searches the transistor loop itself. snipad_trim runs in Icarus (tb/trim_search_tb.sv) against a table of periods that starts empty. When the logic sets a code whose period the table lacks, the testbench stops and names it, the bench simulates the pixel free-running at that code on the same netlist and mismatch sample at 27 C and 1.8 V, and the search runs again from the start with the new period (benches/trim_search.py). A search simulates five codes, or six when it ends at code 0 or 1, one for each trial, and every count that a trial makes comes from the loop. The single-photon dead time with the found code is then simulated at the corner's supply and temperature.
 
 The bench prints each trial's code and count, the found code's count and that of the neighbour that the search measured on the other side of the target, and search_residual_steps, the found code's distance from the target in steps between the two. Rows of the project's own (search_residual and search_residual_mismatch) hold it within half a step at every corner, supply and temperature end and mismatch sample.
 
