@@ -214,8 +214,8 @@ def free_run_result(path, code, vdd, skip=1):
 class Session:
     """One ngspice process in pipe mode that keeps its circuit loaded between commands.
 
-    Loading the kit's models and the extracted netlist costs about 15 CPU-seconds a
-    process, as much as a free run of a few periods, so a search that simulates one
+    Loading the kit's models and the extracted netlist costs about 5 s a process
+    (3.4 s user and 1.9 s system on the trim deck), so a search that simulates one
     code at a time asks one loaded circuit for each code. Every command is followed by
     an echo of a marker, and its output is read up to that marker; a line that begins
     with "Error", an aborted analysis, or the end of the process fails the command.

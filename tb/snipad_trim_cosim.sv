@@ -79,7 +79,9 @@ module snipad_trim_cosim #(
     // end of the search, one photon, and the end of the record
     // Every output change follows an input edge, because d_cosim cannot take back an
     // output that the logic timed by itself once ngspice shortens its step. The photon
-    // ends on the pixel's answer, and finish lets ngspice stop the run.
+    // starts on a rising clock edge and ends on the next falling one, 10 ns later, when
+    // the pixel is quenched and still in its hold-off, so it is counted once; finish
+    // lets ngspice stop the run.
     initial begin
         photon = 1'b0;
         finish = 1'b0;
@@ -91,16 +93,10 @@ module snipad_trim_cosim #(
         repeat (PHOTON_CYCLES) @(posedge clk);
         photon = 1'b1;
         note($sformatf("photon at %0.3f ns", $realtime));
-        fork
-            begin
-                @(posedge loop);
-                photon = 1'b0;
-            end
-            begin
-                repeat (RECORD_CYCLES) @(posedge clk);
-                finish = 1'b1;
-            end
-        join
+        @(negedge clk);
+        photon = 1'b0;
+        repeat (RECORD_CYCLES) @(posedge clk);
+        finish = 1'b1;
     end
 
 endmodule

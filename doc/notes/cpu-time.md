@@ -26,6 +26,7 @@ Where the time goes, from runs by hand of one trim run's decks at tt on the extr
 
 4. The trials of the trim search in one ngspice process: kept. Since the search runs in Icarus and asks for one code at a time, each trial had been a deck of its own that loaded the kit's models and the extraction again, about 5 s of wall time a load (3.4 s user and 1.9 s system, measured on the trim deck at tt). benches/trim.py now keeps one ngspice process in pipe mode (benchlib.LoopSession) and sends each trial's code, transient and wrdata to it. On tt sample 1 the search gave the same trials, counts, periods to 0.1 ps and found code as the run of one deck a trial (5904 time points in both), and it saves four or five loads a trim run.
 5. A shorter free run for the search's later trials: kept. Each stops at 5 ns plus 3.36 predicted periods in place of 3.9, the period predicted from the nearest code already simulated by the ratio of unit counts. Over the 168 later trials of a whole run's trim bench the fourth output edge came at most 3.8% later than predicted (ss_cold samples, code 24), and a trial whose run holds too few edges runs again at twice the length.
+6. The hazards bench's fifteen transient cases in one ngspice process: kept. Each case sets the photon, injection and bench-sink waveforms with `alter` before its transient (benches/hazards.py). At tt every waveform file came out byte for byte as with one deck a case, and the bench took 639 s of user time against 672 s (one run each, beside other simulations), since a load costs about 3.3 s of user time on that deck.
 
 ## Not tried yet
 
