@@ -24,59 +24,63 @@ The distinctive part is the compensated hold-off. The ramp current is a number o
 
 ## Results
 
-Every figure below comes from the extracted core (Magic's extraction of the drawn core, wiring capacitance only) with the bias as a schematic. signoff marks these rows "met on the schematic" because the bias in the same netlist is a schematic; the core in every run is the extraction. The runs are named in the last column:
+Every figure below comes from the extracted core (Magic's extraction of the drawn core, wiring capacitance only) with the bias as a schematic. signoff marks these rows "met on the schematic" because the bias in the same netlist is a schematic; the core in every run is the extraction. Every figure comes from one whole run:
 
-- A: the run folders of the trim bench in `.ci/run` on a fresh clone of the commit that put the search on the loop and added the whole-loop bench (build/signoff/snipad/spec/trim/), all 12 supply and temperature runs and 36 of the 42 runs, read while the rest of that whole run was still going;
-- B: the previous whole run (`.ci/run` on the commit that set the Python benches' largest step to 200 ps), whose benches and circuit this tree has not changed except for a line that makes ngspice print its work;
-- C: `signoff sim signoff/snipad.toml BENCH --corner tt` by hand on this tree (logic, flow), or at the three corners (whole_loop, from a scratch configuration with the same entries).
+- D: `.ci/run` on a fresh clone of the commit that ends the search after the bit trials and fixes the whole-loop photon, with an empty HOME, on 8 cores (build/signoff/snipad/spec/table.md and the run folders).
 
 | Row | Limit | Worst figure | Where | Status | Run |
 |---|---|---|---|---|---|
-| count, 40-photon train | 0 errors | 0 | every corner | met | B |
-| quench delay | at most 3 ns (stretch 1 ns at tt) | 0.890 ns (0.650 ns at tt) | ss_cold | met, stretch met | B |
-| reset, 0 to 90% of VDD | at most 3 ns | 0.527 ns | ss_cold | met | B |
-| dead time after trim, supply and temperature ends | 15 to 25 ns (stretch 17.6 to 22.4 ns) | 18.81 to 21.09 ns | ss_cold, 70 C, 1.98 V | met, stretch met | A |
-| dead time after trim, 10 samples a corner | 15 to 25 ns | 19.26 to 21.48 ns (the 20 samples of tt and ss_cold, 4 of 10 of ff_hot) | ss_cold sample 8 | met so far | A |
-| search residual (project row) | at most 0.5 steps | 0.43 steps | ff_hot | met | A |
-| search residual, samples (project row) | at most 0.5 steps | 0.50 steps (two codes equally near, the longer kept) | ss_cold sample 8 | met so far | A |
-| trim step | at most 4% | 3.29% | ff_hot | met | B |
-| trim step, 10 samples at tt | at most 4% | 3.16% | tt sample 4 | met | B |
-| trim monotonic | step at least 0 | 1.60% | ss_cold | met | B |
-| trim monotonic, 10 samples at tt | step at least 0 | 1.68% | tt sample 2 | met | B |
-| trim span | at least 30% on each side | 33.8% | ss_cold | met | B |
-| idle supply current | at most 40 uA at tt | 28.5 uA | tt | met | B |
-| start-up | at most 2 us | 1.81 us | ss_cold | met | B |
-| hazards (project row) | 0 errors | 0 | every corner | met | B |
-| quench release to re-arm (project row) | at most 1.6 ns | 1.377 ns | ss_cold | met | B |
-| recharge pulse (project row) | 0.6 to 1.5 ns | 0.731 to 1.182 ns | ff_hot, ss_cold | met | B |
-| quench clamp (project row) | at most 5 mV | 2.51 mV | ff_hot | met | B |
-| ramp start step (project row) | at most 2% of the trip level | 1.12% | ff_hot, 1.62 V | met | B |
-| logic bench | 0 failures | 0 of 56 searches | | met | C |
-| logic reset | 0 unknown outputs | 0 | | met | C |
-| flow setup slack | at least 0 | 7.352 ns | slow corner | met | C |
-| flow hold slack | at least 0 | 0.109 ns | fast corner | met | C |
-| flow route violations | 0 | 0 | | met | C |
-| whole loop (project row) | 0 errors | 1 (six OUT pulses after the last photon) | ss_cold, ff_hot (0 at tt) | missed, listed in signoff/pending | C |
+| count, 40-photon train | 0 errors | 0 | every corner | met | D |
+| quench delay | at most 3 ns (stretch 1 ns at tt) | 0.890 ns (0.650 ns at tt) | ss_cold | met, stretch met | D |
+| reset, 0 to 90% of VDD | at most 3 ns | 0.527 ns | ss_cold | met | D |
+| dead time after trim, supply and temperature ends | 15 to 25 ns (stretch 17.6 to 22.4 ns) | 18.81 to 21.09 ns | ss_cold, 70 C, 1.98 V | met, stretch met | D |
+| dead time after trim, 10 samples a corner | 15 to 25 ns | 19.11 to 21.48 ns | ss_cold sample 8 | met | D |
+| search residual (project row) | at most 0.5 steps | 0.33 steps | ff_hot | met | D |
+| search residual, samples (project row) | at most 0.5 steps | 0.50 steps (two codes equally near, the longer kept) | ss_cold sample 8, ff_hot samples 3 and 6 | met | D |
+| trim step | at most 4% | 3.29% | ff_hot | met | D |
+| trim step, 10 samples at tt | at most 4% | 3.16% | tt sample 4 | met | D |
+| trim monotonic | step at least 0 | 1.60% | ss_cold | met | D |
+| trim monotonic, 10 samples at tt | step at least 0 | 1.68% | tt sample 2 | met | D |
+| trim span | at least 30% on each side | 33.8% | ss_cold | met | D |
+| idle supply current | at most 40 uA at tt | 28.5 uA | tt | met | D |
+| start-up | at most 2 us | 1.81 us | ss_cold | met | D |
+| hazards (project row) | 0 errors | 0 | every corner | met | D |
+| quench release to re-arm (project row) | at most 1.6 ns | 1.377 ns | ss_cold | met | D |
+| recharge pulse (project row) | 0.6 to 1.5 ns | 0.731 to 1.182 ns | ff_hot, ss_cold | met | D |
+| quench clamp (project row) | at most 5 mV | 2.51 mV | ff_hot | met | D |
+| ramp start step (project row) | at most 2% of the trip level | 1.12% | ff_hot, 1.62 V | met | D |
+| logic bench | 0 failures | 0 | | met | D |
+| logic reset | 0 unknown outputs | 0 | | met | D |
+| flow setup slack | at least 0 | 2.327 ns | slow and fast Liberty corners | met | D |
+| flow hold slack | at least 0 | 0.102 ns | slow and fast Liberty corners | met | D |
+| flow route violations | 0 | 0 | | met | D |
+| whole loop (project row) | 0 errors | 0 | every corner | met | D |
 | model agreement | at most 5% | | | not built yet | |
 
-The found codes at 27 C and 1.8 V are 16 at tt, 25 at ss_cold and 5 at ff_hot (run A), and range from 5 to 26 over the corners and the samples read. At ss_cold the search on the loop finds code 25 (258 ticks, code 24 gives 264) where the search on the law's table found code 26. The whole-loop runs with their 16-cycle prescaler found code 17 at tt, 27 at ss_cold and 7 at ff_hot, each the code that the logic's own counts selected. Their photon after the search is counted at tt and re-triggers the pixel at ss_cold and ff_hot (doc/notes/whole-loop.md).
+The found codes at 27 C and 1.8 V are 16 at tt, 25 at ss_cold and 5 at ff_hot, and range from 4 to 26 over the corners and the samples. At ss_cold the search on the loop finds code 25 (258 ticks, code 24 gives 264) where the search on the law's table found code 26. The whole-loop runs with their 16-cycle prescaler found code 17 at tt, 27 at ss_cold and 7 at ff_hot, each the code that the logic's own counts selected. Each counted its photon after the search once (doc/notes/whole-loop.md).
 
-The untrimmed dead time (code 13, single photon, trim_sweep bench of run B) is 21.37 ns at tt, 27.65 ns at ss_cold (1.29 times tt) and 15.97 ns at ff_hot (0.75 times tt). Codes 0 and 31 reach 37.01 and 18.31 ns at ss_cold and 22.18 and 8.61 ns at ff_hot, so 20 ns lies inside the reach at both ends. At code 13 and tt the dead time moves by +0.2% at 0 C and -2.0% at 70 C against 27 C, and by +4.2% at 1.62 V and -1.6% at 1.98 V against 1.8 V (`signoff sim signoff/snipad.toml reset --corner tt`, with `--at temp=0,70` and `--at vdd=1.62,1.98`, dead_time_ns 21.441, 20.961, 22.303 and 21.047 ns against 21.396 ns in the whole run). The free-run offset at the untrimmed code is 0.26 ns at tt, 0.46 ns at ss_cold and 0.07 ns at ff_hot (`make target`).
+The untrimmed dead time (code 13, single photon, trim_sweep bench of run D) is 21.37 ns at tt, 27.65 ns at ss_cold (1.29 times tt) and 15.97 ns at ff_hot (0.75 times tt). Codes 0 and 31 reach 37.01 and 18.31 ns at ss_cold and 22.18 and 8.61 ns at ff_hot, so 20 ns lies inside the reach at both ends. At code 13 and tt the dead time moves by +0.2% at 0 C and -2.0% at 70 C against 27 C, and by +4.2% at 1.62 V and -1.6% at 1.98 V against 1.8 V (`signoff sim signoff/snipad.toml reset --corner tt`, with `--at temp=0,70` and `--at vdd=1.62,1.98`, dead_time_ns 21.441, 20.961, 22.303 and 21.047 ns against 21.396 ns in the whole run). The free-run offset at the untrimmed code is 0.26 ns at tt, 0.46 ns at ss_cold and 0.07 ns at ff_hot (`make target`).
 
 The schematic without the drawn wiring is faster: 17.91 ns at tt for one photon at the untrimmed code, against 21.40 ns extracted (see Layout). Start-up keeps 0.19 us of margin here and misses by 1 ns at the crossing ff_passives_high outside CI (`make crossings`, doc/notes/crossings.md, listed in signoff/pending); the 448 fF of wiring on PBIAS slows the bias's settling (doc/notes/layout-fifth-cut.md).
 
-A whole run may cost at most 200 CPU-minutes, so that two cores finish it within CI's 100 minutes. The last whole run with its CPU time recorded (run B) took 168.6 CPU-minutes (user time of `.ci/run`) and 24.1 minutes on 8 cores; earlier runs of the same benches took 134, 154.7 and 201.8 CPU-minutes, because the same work moves by up to half between runs on this machine. This tree adds three benches whose cost was measured by hand (`time` of `signoff sim`, while other simulations ran beside them):
+A whole run may cost at most 200 CPU-minutes, so that two cores finish it within CI's 100 minutes. It does not hold yet. Run D took 85.8 minutes on 8 cores and 524 CPU-minutes of user time, with eight simulations side by side. `make cost` printed this record of ngspice's own work (analysis CPU, which includes each run's transient operating point):
 
-| Bench | Runs in a whole run | CPU a run |
-|---|---|---|
-| trim | 42 | about 100 s in run B; five or six free-run codes and one single photon a run here, as before |
-| trim_sweep | 13 | about 280 s (run B) |
-| count, hazards | 3 each | about 150 s and 300 s (run B) |
-| whole_loop | 3 | 17 CPU-minutes at tt, 21 at ss_cold |
-| flow | 1 | 3.9 CPU-minutes |
-| logic | 1 | 5 s |
+| Bench | Runs | ngspice processes | Analysis CPU | Time points | Iterations |
+|---|---|---|---|---|---|
+| trim | 42 | 84 | 219.6 min | 263,576 | 1,320,817 |
+| trim_sweep | 13 | 13 | 168.8 min | 191,050 | 1,270,906 |
+| whole_loop | 3 | 6 | 54.4 min | 169,552 | 652,495 |
+| count | 3 | 6 | 34.6 min | 59,211 | 194,261 |
+| hazards | 3 | 6 | 29.4 min | 58,302 | 261,613 |
+| ramp_start | 6 | 6 | 10.1 min | 38,101 | 80,634 |
+| reset | 3 | 3 | 8.4 min | 21,312 | 45,966 |
+| startup | 3 | 3 | 7.2 min | 24,578 | 53,333 |
+| quench | 3 | 3 | 4.9 min | 12,341 | 27,659 |
+| idle | 1 | 1 | 0.9 min | 3,018 | 6,122 |
+| core_dead_time (signoff/core.toml) | 3 | 3 | 2.8 min | 10,205 | 23,756 |
+| all | | 134 | 541 min | 851,246 | 3,937,562 |
 
-The whole-loop bench alone adds about 55 CPU-minutes, so a whole run of this tree is expected to exceed 200 CPU-minutes; its total is not recorded here, because run A was still going when this was written. Since CPU time is not a measure that holds from run to run, every ngspice deck now prints its own work (`rusage`), and `make cost`, which `make test` runs after signoff, prints bench by bench the analysis CPU time, transient time points and iterations of the last whole run (benches/cost.py); the time points and iterations do not move with the machine.
+The logic and flow benches run no ngspice. The time points and iterations do not move with the machine, but the CPU time a time point does: a run of the same tree restricted to two cores (`taskset -c 0,1`, stopped after the trim bench to leave time for run D) took 115.7 minutes of analysis for the trim bench's 263,576 time points, against 219.6 minutes beside seven other simulations. Scaled by that ratio, a whole run would cost about 285 CPU-minutes of analysis on two cores; this is an estimate, since no whole run was finished on two cores. The trim bench (42 searches of five or six free runs each, 12 of them repeating the search of their corner at the four supply and temperature ends), the trim sweep (32 codes a run, each with its own operating point) and the whole loop carry most of it. What was cut, and what was tried and not kept, is in doc/notes/cpu-time.md.
 
 A large part of the single-photon benches' time is ngspice's transient operating point, which every code's run computes again: about 2 to 5 s a code against a few seconds for its transient, in single runs by hand whose times are as noisy as the whole runs' (doc/notes/cpu-time.md).
 
@@ -177,7 +181,7 @@ The flow script (flow/run_flow.sh with flow/config.mk and flow/constraint.sdc) p
 
 ## Whole loop
 
-benches/whole_loop.py runs the pixel with snipad_trim inside ngspice (d_cosim with Icarus) at 27 C and 1.8 V on each process corner: the 50 MHz clock through a kit buffer, OUT through its load buffer and a kit AND gate with INJ into the logic's loop input, and the code and INJ through kit inverters into the pixel. The logic is compiled with a 16-cycle prescaler to fit CI, so a tick is about 6% of the period and the found code need not match the trim bench's. The bench logs every trial's code and count, recomputes from those counts the code that the search rule selects, and passes when the logic keeps that code, INJ falls with fault low, and a photon five clock cycles after the search gives exactly one OUT pulse (row whole_loop). The transient ends on a finish output of the testbench wrapper and is never paused, because d_cosim loses step with ngspice after a resume. `make whole-loop-full` runs the production prescaler of 256 cycles; it has not been run to completion (doc/notes/whole-loop.md, listed in signoff/pending).
+benches/whole_loop.py runs the pixel with snipad_trim inside ngspice (d_cosim with Icarus) at 27 C and 1.8 V on each process corner: the 50 MHz clock through a kit buffer, OUT through its load buffer and a kit AND gate with INJ into the logic's loop input, and the code and INJ through kit inverters into the pixel. The logic is compiled with a 16-cycle prescaler to fit CI, so a tick is about 6% of the period and the found code need not match the trim bench's. The bench logs every trial's code and count, recomputes from those counts the code that the search rule selects, and passes when the logic keeps that code, INJ falls with fault low, and a photon five clock cycles after the search gives exactly one OUT pulse (row whole_loop). The photon starts on a rising clock edge and ends on the next falling one, while the pixel is still in its hold-off. The transient ends on a finish output of the testbench wrapper and is never paused, because d_cosim loses step with ngspice after a resume. `make whole-loop-full` runs the production prescaler of 256 cycles. It has not been run to completion, because a corner needs about a million time points, 5 to 7 CPU-hours in one ngspice thread (doc/notes/whole-loop.md, listed in signoff/pending).
 
 ## Documents
 

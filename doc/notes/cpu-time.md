@@ -1,6 +1,6 @@
 # CPU time of a whole run
 
-A whole run may cost at most 150 CPU-minutes. It does not hold yet.
+A whole run may cost at most 200 CPU-minutes, and 150 after the redraw. It does not hold yet: the last run took 541 minutes of ngspice analysis beside seven other simulations, about 285 at the rate of a run on two cores (README.md).
 
 | Run | Tree | CPU-minutes (user) | Wall on 8 cores |
 |---|---|---|---|
@@ -8,12 +8,13 @@ A whole run may cost at most 150 CPU-minutes. It does not hold yet.
 | `.ci/run`, fresh clone | 97e8dc9, same benches | 154.7 | 22.3 min |
 | `.ci/run`, fresh clone | 08b8b80, same benches | 201.8 | 28.9 min |
 | `.ci/run`, fresh clone | 73d97f2, Python benches at 200 ps | 168.6 | 24.1 min |
+| `.ci/run`, fresh clone | 9cc55ee, search on the loop, whole-loop and flow benches, sessions | 524.1 | 85.8 min |
 
 The same work costs up to half as much again from one run to the next on this machine. In the last run the deck benches, which no change touched, took about 1.8 times as long a run as in the first (ramp_start about 47 s against 26 s, wall time of its run folders), so CPU-minutes of one run do not show a cut of a few tens of percent.
 
 Where the time goes, from runs by hand of one trim run's decks at tt on the extracted core (user time, one ngspice at a time, mostly a single run each, so with the same spread as above):
 
-- loading the deck: about 2 s;
+- loading the deck: about 2 s (about 3.3 to 5 s on the decks of the extracted core, see 4 and 6 below);
 - ngspice's transient operating point (10 us from rest, which the bias's start-up needs; a 3 us one leaves PBIAS 9 mV and VREF 32 mV off): about 2 to 5 s, once for every code, since each code's run starts from rest;
 - a free-running loop: about 80 ms a simulated ns at a 100 ps largest step and about 40 ms at 200 ps; an idle armed pixel about 36 ms a ns at 100 ps;
 - the 222 dummy devices of the unit blocks (of 637 devices in the extraction): a 100 ns free run took 24% less time with them taken out of a copy of the extracted netlist.
@@ -27,6 +28,7 @@ Where the time goes, from runs by hand of one trim run's decks at tt on the extr
 4. The trials of the trim search in one ngspice process: kept. Since the search runs in Icarus and asks for one code at a time, each trial had been a deck of its own that loaded the kit's models and the extraction again, about 5 s of wall time a load (3.4 s user and 1.9 s system, measured on the trim deck at tt). benches/trim.py now keeps one ngspice process in pipe mode (benchlib.LoopSession) and sends each trial's code, transient and wrdata to it. On tt sample 1 the search gave the same trials, counts, periods to 0.1 ps and found code as the run of one deck a trial (5904 time points in both), and it saves four or five loads a trim run.
 5. A shorter free run for the search's later trials: kept. Each stops at 5 ns plus 3.36 predicted periods in place of 3.9, the period predicted from the nearest code already simulated by the ratio of unit counts. Over the 168 later trials of a whole run's trim bench the fourth output edge came at most 3.8% later than predicted (ss_cold samples, code 24), and a trial whose run holds too few edges runs again at twice the length.
 6. The hazards bench's fifteen transient cases in one ngspice process: kept. Each case sets the photon, injection and bench-sink waveforms with `alter` before its transient (benches/hazards.py). At tt every waveform file came out byte for byte as with one deck a case, and the bench took 639 s of user time against 672 s (one run each, beside other simulations), since a load costs about 3.3 s of user time on that deck.
+7. A larger largest step for the search's free runs: not kept. Codes 16, 24 and 8 at tt sample 1 in one session took 3644 time points at 200 ps, 3244 at 400 ps and 3059 at 800 ps, and the periods moved by up to 6 ps, so the step controller, and not the largest step, sets the cost of a free run. Of one free run of 85 ns (about 33 s in a session on a quiet core), the transient operating point took 8 to 12 s, measured as a run of 1 ns after it.
 
 ## Not tried yet
 
