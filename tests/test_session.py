@@ -56,22 +56,14 @@ def test_session_log_carries_the_work_count(tmp_path):
     assert work["timepoints"] > 100
 
 
+# an analysis that ngspice refuses, and an ngspice that ends
 @needs_ngspice
-def test_session_fails_on_an_ngspice_error(tmp_path):
+@pytest.mark.parametrize("command", ["tran 1p 5n nonsense", "quit"])
+def test_session_fails_on_an_error_or_an_ended_ngspice(tmp_path, command):
     rc = session(tmp_path)
     try:
         with pytest.raises(benchlib.BenchError):
-            rc.command("tran 1p 5n nonsense")
-    finally:
-        rc.close()
-
-
-@needs_ngspice
-def test_session_fails_when_ngspice_ends(tmp_path):
-    rc = session(tmp_path)
-    try:
-        with pytest.raises(benchlib.BenchError):
-            rc.command("quit")
+            rc.command(command)
     finally:
         rc.close()
 
