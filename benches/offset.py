@@ -8,7 +8,11 @@ from model import benchlib
 def main():
     run = benchlib.Run()
     code = benchlib.UNTRIMMED_CODE
-    free = benchlib.free_run(run, [code], name="loop")[0]
+    loop = benchlib.LoopSession(run)
+    try:
+        free = loop.free_run(code, 125.0)
+    finally:
+        loop.close()
     single = benchlib.single_photon(run, code=code, name="single")
     print(f"free_run_ns = {free['period']:.4f}")
     print(f"dead_time_ns = {single['dead_time']:.4f}")

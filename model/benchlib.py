@@ -168,28 +168,6 @@ wrdata {name}.txt v(sense) v(out) i(v.xfix.vdiode) v(xpix.xcore.phase) v(xpix.xc
     }
 
 
-def free_run(run, codes, vdd=None, temp=None, name="free", stop_ns=125.0, skip=1, margin_ns=4.0):
-    """Free-run period, hold-off ramp slope and trip level at each code, in ns, V/ns and V.
-
-    The slope is taken between 30% and 90% of the trip level, so a step at the start
-    of the ramp does not enter it. The first code runs for stop_ns; each later one stops
-    margin_ns after the last output edge that the code before it needed, so codes must
-    come in order of falling period, and a code whose loop runs slower fails.
-    """
-    vdd_value = run.vdd if vdd is None else vdd
-    probes = FREE_RUN_PROBES
-    lines = ["vph photon 0 0", ".control", f"save {probes}", f"set stop = {stop_ns}e-9"]
-    for code in codes:
-        lines += [*code_lines(code), f"tran {tran_step()} $stop",
-                  f"wrdata {name}_{code}.txt {probes}",
-                  f"meas tran needed_{code} when v(out)={vdd_value / 2} rise={skip + 3}",
-                  f"let next = needed_{code} + {margin_ns}e-9", 'set stop = "$&next"', "destroy all"]
-    lines.append(".endc")
-    deck = run.deck(name, "\n".join(lines), vdd=vdd, temp=temp, code=codes[0], inject=1)
-    run.simulate(deck, [f"{name}_{code}.txt" for code in codes])
-    return [free_run_result(run.dir / f"{name}_{code}.txt", code, vdd_value, skip) for code in codes]
-
-
 FREE_RUN_PROBES = "v(out) v(xpix.xcore.ramp) v(xpix.xcore.vref)"
 
 
@@ -230,12 +208,18 @@ class Session:
         self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=run.dir, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
         self.buffer = ""
-        self.command("echo loaded")
+        self.hung = False
+        try:
+            self.command("echo loaded")
+        except BenchError:
+            self.close()
+            raise
 
     def _line(self, deadline):
         while "\n" not in self.buffer:
             left = deadline - time.monotonic()
             if left <= 0:
+                self.hung = True
                 raise BenchError(f"ngspice session: no answer within {self.timeout_s} s")
             ready, _, _ = select.select([self.process.stdout], [], [], left)
             if ready:
@@ -265,9 +249,12 @@ class Session:
         return "\n".join(lines)
 
     def close(self):
-        """Prints ngspice's own count of its work into the log, and ends the process."""
+        """Prints ngspice's own count of its work into the log, and ends the process.
+
+        A session that gave no answer in time is killed without waiting for the count.
+        """
         try:
-            if self.process.poll() is None:
+            if self.process.poll() is None and not self.hung:
                 self.command(RUSAGE)
                 self.process.stdin.write("quit\n")
                 self.process.stdin.close()

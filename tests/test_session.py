@@ -1,6 +1,7 @@
 import math
 import shutil
 import sys
+import time
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -66,6 +67,20 @@ def test_session_fails_on_an_error_or_an_ended_ngspice(tmp_path, command):
             rc.command(command)
     finally:
         rc.close()
+
+
+# a run far longer than the time-out; closing must not wait for its work count
+@needs_ngspice
+def test_session_that_gives_no_answer_fails_and_is_killed(tmp_path):
+    deck = tmp_path / "rc.sp"
+    deck.write_text(RC_DECK)
+    rc = benchlib.Session(SimpleNamespace(dir=tmp_path), "rc", deck, timeout_s=1)
+    with pytest.raises(benchlib.BenchError):
+        rc.command("tran 1f 10u")
+    start = time.monotonic()
+    rc.close()
+    assert time.monotonic() - start < 30
+    assert rc.process.poll() is not None
 
 
 # free run written as wrdata: OUT pulses every period, a ramp that passes the trip level
