@@ -25,7 +25,7 @@ $(BUILD)/xschem/%.spice: design/xschem/%.sch
 count: layout
 	signoff sim signoff/snipad.toml count --corner tt | tee $(BUILD)/count_tt.txt
 	grep -q '^count tt: .*count_errors=0' $(BUILD)/count_tt.txt
-	$(PYTHON) model/plot_count.py $(BUILD)/signoff/snipad.sim.count/spec/count/tt/train.txt $(BUILD)/count_tt.png
+	$(PYTHON) benches/plot_count.py $(BUILD)/signoff/snipad.sim.count/spec/count/tt/train.txt $(BUILD)/count_tt.png
 
 test: pytest signoff
 
@@ -126,5 +126,5 @@ flow:
 # the whole loop with the production prescaler (256 loop cycles a count) at the three
 # process corners; its found codes are held against the trim bench's
 whole-loop-full: layout
-	signoff sim signoff/snipad.toml whole_loop --corner tt,ss_cold,ff_hot --at prescale_bits=8 \
+	signoff sim benches/whole_loop_full.toml whole_loop --corner tt,ss_cold,ff_hot --at prescale_bits=8 \
 	  --out $(BUILD)/whole_loop_full -j 3 | tee $(BUILD)/whole_loop_full.txt

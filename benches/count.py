@@ -2,7 +2,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import benchlib, measure
+from benches import benchlib, measure
 
 SEED = 1
 PHOTON_WIDTH_NS = 0.1

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import benchlib, measure
+from benches import benchlib, measure
 
 STEP = benchlib.tran_step()
 

@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import measure
+from benches import measure
 
 RAMP_END_US = 10.0
 BAND = 0.01

@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches.search_target import target_ticks
-from model import benchlib, measure
+from benches import benchlib, measure
 
 ROOT = benchlib.ROOT
 SEARCH_VDD = 1.8

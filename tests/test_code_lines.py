@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import benchlib
+from benches import benchlib
 
 
 def test_code_lines_set_each_bit_of_the_code():

@@ -7,7 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model.measure import (  # noqa: E402
+from benches.measure import (  # noqa: E402
     count_errors,
     crossings,
     mean,

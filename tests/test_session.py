@@ -10,7 +10,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import cost
-from model import benchlib
+from benches import benchlib
 
 RC_DECK = """rc step
 vin a 0 pwl(0 0 1p 1)

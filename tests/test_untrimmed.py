@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import benchlib  # noqa: E402
+from benches import benchlib  # noqa: E402
 
 
 def test_project_value():

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import measure
+from benches import measure
 
 ROOT = Path(__file__).resolve().parent.parent
 
