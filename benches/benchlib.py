@@ -31,8 +31,66 @@ set ngbehavior=hsa
 RUSAGE = "rusage time totiter traniter tranpoints"
 
 
+# The hold-off loop also has a static solution with every node at mid level, which
+# Newton and gmin stepping find from a cold start at some codes. A run therefore settles
+# the armed pixel once by ngspice's transient from rest, and every later operating point
+# of that run is Newton's from the settled node voltages, checked by check_armed.
+SETTLE_OPTIONS = ".options noopiter gminsteps=0 srcsteps=0"
+NEWTON_OPTIONS = ".options gminsteps=0 srcsteps=0"
+ARMED_PROBES = "v(sense) v(xpix.xcore.ramp)"
+
+
 class BenchError(RuntimeError):
     pass
+
+
+def read_operating_point(path):
+    """Node voltages of a one-point ASCII raw file; nodes inside a device model (with #) are left out."""
+    lines = Path(path).read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        names_at = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise ValueError(f"{path}: not an ASCII raw file") from None
+    variables = [line.split() for line in lines[names_at:names_at + count]]
+    values = [line.split() for line in lines[values_at:values_at + count]]
+    if len(variables) != count or len(values) != count or any(len(fields) != 3 for fields in variables):
+        raise ValueError(f"{path}: expected {count} variables and one point")
+    try:
+        numbers = [float(fields[-1]) for fields in values]
+    except ValueError:
+        raise ValueError(f"{path}: unreadable value") from None
+    if len(values[0]) != 2 or any(len(fields) != 1 for fields in values[1:]):
+        raise ValueError(f"{path}: more than one point")
+    voltages = {}
+    for (_, name, kind), value in zip(variables, numbers):
+        if kind == "voltage" and "#" not in name:
+            if not re.fullmatch(r"v\([\w.]+\)", name):
+                raise ValueError(f"{path}: unexpected node name {name}")
+            voltages[name[2:-1]] = value
+    if "sense" not in voltages or "out" not in voltages:
+        raise ValueError(f"{path}: no pixel nodes")
+    return voltages
+
+
+def armed_lines(tag):
+    """Control lines that print SENSE and the hold-off ramp at time zero of the last run."""
+    return ["let start_sense = v(sense)[0]", "let start_ramp = v(xpix.xcore.ramp)[0]",
+            f"echo start {tag} $&start_sense $&start_ramp"]
+
+
+def check_armed(text, tag, vdd):
+    """Fails unless the run printed by armed_lines started on the armed pixel: SENSE high, ramp low."""
+    found = re.findall(rf"^start {re.escape(tag)} (\S+) (\S+)\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise BenchError(f"{tag}: {len(found)} start lines, expected 1")
+    try:
+        sense, ramp = (float(value) for value in found[0])
+    except ValueError:
+        raise BenchError(f"{tag}: unreadable start line {' '.join(found[0])}") from None
+    if not (sense > 0.9 * vdd and abs(ramp) < 0.05 * vdd):
+        raise BenchError(f"{tag}: started with SENSE at {sense:.3f} V and the ramp at {ramp:.3f} V, not armed")
 
 
 class Run:
@@ -51,10 +109,28 @@ class Run:
             if not path.is_file():
                 raise BenchError(f"{path}: no such file")
         (self.dir / ".spiceinit").write_text(SPICEINIT)
+        self.nodesets = {}
 
-    def deck(self, name, body, vdd=None, temp=None, code=UNTRIMMED_CODE, inject=0, inject_stop_ns=1e9):
+    def settled(self, vdd=None, temp=None):
+        """Nodeset file of the armed pixel at one supply and temperature, settled once a run."""
+        key = (self.vdd if vdd is None else vdd, self.temp if temp is None else temp)
+        if key not in self.nodesets:
+            name = f"settled_{len(self.nodesets)}"
+            body = f"vph photon 0 0\n.control\nop\nset filetype=ascii\nwrite {name}.raw\n.endc"
+            self.simulate(self.deck(name, body, vdd=key[0], temp=key[1], settle=True), [f"{name}.raw"])
+            voltages = read_operating_point(self.dir / f"{name}.raw")
+            path = self.dir / f"{name}.spice"
+            path.write_text("".join(f".nodeset v({node})={value:.9g}\n" for node, value in voltages.items()))
+            self.nodesets[key] = path
+        return self.nodesets[key]
+
+    def deck(self, name, body, vdd=None, temp=None, code=UNTRIMMED_CODE, inject=0, inject_stop_ns=1e9, settle=False):
         vdd = self.vdd if vdd is None else vdd
         temp = self.temp if temp is None else temp
+        if settle:
+            start = SETTLE_OPTIONS
+        else:
+            start = f".include {self.settled(vdd, temp)}\n{NEWTON_OPTIONS}"
         text = f"""snipad {name}
 .include {self.header}
 .temp {temp}
@@ -69,10 +145,7 @@ vdd vdd 0 {{vdd}}
 xpix vdd 0 sense out t4 t3 t2 t1 t0 inj snipad
 xfix vdd sense out t4 t3 t2 t1 t0 inj photon fixture inject_stop={inject_stop_ns}n
 
-* the hold-off loop also has a static solution with every node at mid level, which
-* Newton and gmin stepping find at some codes, so the operating point comes from
-* ngspice's transient settling from rest instead
-.options noopiter gminsteps=0 srcsteps=0
+{start}
 {body}
 .end
 """
@@ -127,13 +200,14 @@ def single_photon(run, vdd=None, temp=None, code=UNTRIMMED_CODE, name="single", 
     vdd_value = run.vdd if vdd is None else vdd
     body = f"""{photon_source([photon_ns])}
 .control
-save v(sense) v(out) i(v.xfix.vdiode) v(xpix.xcore.phase) v(xpix.xcore.xsense_q) v(xpix.xcore.xsense_rchb)
+save v(sense) v(out) i(v.xfix.vdiode) v(xpix.xcore.phase) v(xpix.xcore.xsense_q) v(xpix.xcore.xsense_rchb) v(xpix.xcore.ramp)
 tran {tran_step()} {photon_ns + record_ns}n
+{chr(10).join(armed_lines(name))}
 wrdata {name}.txt v(sense) v(out) i(v.xfix.vdiode) v(xpix.xcore.phase) v(xpix.xcore.xsense_q) v(xpix.xcore.xsense_rchb)
 .endc
 """
     deck = run.deck(name, body, vdd=vdd, temp=temp, code=code)
-    run.simulate(deck, [f"{name}.txt"])
+    check_armed(run.simulate(deck, [f"{name}.txt"]), name, vdd_value)
     data = measure.read_wrdata(run.dir / f"{name}.txt", 12)
     t = data[:, 0] * 1e9
     sense, out, diode = data[:, 1], data[:, 3], data[:, 5]
@@ -273,7 +347,7 @@ class LoopSession(Session):
         self.vdd = run.vdd if vdd is None else vdd
         self.name = name
         # the deck has no control block; rusage is asked for when the session closes
-        body = f"vph photon 0 0\n.save {FREE_RUN_PROBES}\n* ngspice's rusage is printed at the end of the session"
+        body = f"vph photon 0 0\n.save {FREE_RUN_PROBES} {ARMED_PROBES}\n* ngspice's rusage is printed at the end of the session"
         deck = run.deck(name, body, vdd=vdd, temp=temp, inject=1)
         super().__init__(run, name, deck)
 
@@ -281,8 +355,10 @@ class LoopSession(Session):
         """Period, ramp slope and trip level at one code, from a free run of stop_ns."""
         output = f"{self.name}_{code}.txt"
         (self.run.dir / output).unlink(missing_ok=True)
-        self.command("\n".join([*code_lines(code), f"tran {tran_step()} {stop_ns:.4f}n",
-                                f"wrdata {output} {FREE_RUN_PROBES}", "destroy all"]))
+        text = self.command("\n".join([*code_lines(code), f"tran {tran_step()} {stop_ns:.4f}n",
+                                       *armed_lines(f"code {code}"),
+                                       f"wrdata {output} {FREE_RUN_PROBES}", "destroy all"]))
+        check_armed(text, f"code {code}", self.vdd)
         if not (self.run.dir / output).is_file():
             raise BenchError(f"ngspice session wrote no {output}, see {self.log.name}")
         return free_run_result(self.run.dir / output, code, self.vdd, skip)
@@ -296,17 +372,18 @@ def dead_times(run, codes, vdd=None, temp=None, name="dead", photon_ns=5.0, firs
     """
     vdd_value = run.vdd if vdd is None else vdd
     probes = "i(v.xfix.vdiode) v(xpix.xcore.xsense_rchb)"
-    lines = [photon_source([photon_ns]), ".control", f"save {probes}", f"set stop = {first_stop_ns}e-9"]
+    lines = [photon_source([photon_ns]), ".control", f"save {probes} {ARMED_PROBES}", f"set stop = {first_stop_ns}e-9"]
     for code in codes:
-        lines += [*code_lines(code), f"tran {tran_step()} $stop",
+        lines += [*code_lines(code), f"tran {tran_step()} $stop", *armed_lines(f"code {code}"),
                   f"wrdata {name}_{code}.txt {probes}",
                   f"meas tran rearm_{code} when v(xpix.xcore.xsense_rchb)={vdd_value / 2} rise=1 td={photon_ns}n",
                   f"let next = rearm_{code} + {margin_ns}e-9", 'set stop = "$&next"', "destroy all"]
     lines.append(".endc")
     deck = run.deck(name, "\n".join(lines), vdd=vdd, temp=temp, code=codes[0])
-    run.simulate(deck, [f"{name}_{code}.txt" for code in codes])
+    text = run.simulate(deck, [f"{name}_{code}.txt" for code in codes])
     values = []
     for code in codes:
+        check_armed(text, f"code {code}", vdd_value)
         data = measure.read_wrdata(run.dir / f"{name}_{code}.txt", 4)
         after = data[:, 0] * 1e9 > photon_ns
         t = data[after, 0] * 1e9

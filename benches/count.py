@@ -20,13 +20,14 @@ def main():
 
     body = f"""{benchlib.photon_source(times, PHOTON_WIDTH_NS)}
 .control
-save v(out) v(sense)
+save v(out) {benchlib.ARMED_PROBES}
 tran {benchlib.tran_step()} {stop:.1f}n
+{chr(10).join(benchlib.armed_lines("train"))}
 wrdata train.txt v(out) v(sense)
 .endc
 """
     deck = run.deck("train", body)
-    run.simulate(deck, ["train.txt"])
+    benchlib.check_armed(run.simulate(deck, ["train.txt"]), "train", run.vdd)
     data = measure.read_wrdata(run.dir / "train.txt", 4)
     edges = measure.crossings(data[:, 0] * 1e9, data[:, 1], run.vdd / 2, "rising")
     (run.dir / "photons.txt").write_text("".join(f"{time:.4f} {int(flag)}\n" for time, flag in zip(times, counted)))

@@ -41,20 +41,22 @@ class CaseSession(benchlib.Session):
     """
 
     def __init__(self, run, name="cases"):
-        body = (f"vph photon 0 0\nisink sense 0 0\n.save {INJECTION_PROBES}\n"
+        body = (f"vph photon 0 0\nisink sense 0 0\n.save {INJECTION_PROBES} {benchlib.ARMED_PROBES}\n"
                 "* ngspice's rusage is printed at the end of the session")
         super().__init__(run, name, run.deck(name, body, inject=1))
 
     def transient(self, name, probes, stop, photons=(), inject_stop_ns=None, sink="0 0"):
         output = self.run.dir / f"{name}.txt"
         output.unlink(missing_ok=True)
-        self.command("\n".join([
+        text = self.command("\n".join([
             f"alter @vph[pwl] = [ {photon_points(photons)} ]",
             f"alter @v.xfix.vinjection[pwl] = [ {injection_points(inject_stop_ns)} ]",
             f"alter @isink[pwl] = [ {sink} ]",
             f"tran {STEP} {stop:.1f}n",
+            *benchlib.armed_lines(name),
             f"wrdata {output.name} {probes}",
             "destroy all"]))
+        benchlib.check_armed(text, name, self.run.vdd)
         if not output.is_file():
             raise benchlib.BenchError(f"ngspice session wrote no {output.name}, see {self.log.name}")
         return measure.read_wrdata(output, 2 * len(probes.split()))

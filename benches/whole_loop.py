@@ -213,36 +213,6 @@ def compile_logic(run, bits, target):
     return image
 
 
-def read_operating_point(path):
-    """Node voltages of a one-point ASCII raw file; nodes inside a device model (with #) are left out."""
-    lines = Path(path).read_text().splitlines()
-    try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        names_at = lines.index("Variables:") + 1
-        values_at = lines.index("Values:") + 1
-    except (StopIteration, ValueError, IndexError):
-        raise ValueError(f"{path}: not an ASCII raw file") from None
-    variables = [line.split() for line in lines[names_at:names_at + count]]
-    values = [line.split() for line in lines[values_at:values_at + count]]
-    if len(variables) != count or len(values) != count or any(len(fields) != 3 for fields in variables):
-        raise ValueError(f"{path}: expected {count} variables and one point")
-    try:
-        numbers = [float(fields[-1]) for fields in values]
-    except ValueError:
-        raise ValueError(f"{path}: unreadable value") from None
-    if len(values[0]) != 2 or any(len(fields) != 1 for fields in values[1:]):
-        raise ValueError(f"{path}: more than one point")
-    voltages = {}
-    for (_, name, kind), value in zip(variables, numbers):
-        if kind == "voltage" and "#" not in name:
-            if not re.fullmatch(r"v\([\w.]+\)", name):
-                raise ValueError(f"{path}: unexpected node name {name}")
-            voltages[name[2:-1]] = value
-    if "sense" not in voltages or "out" not in voltages:
-        raise ValueError(f"{path}: no pixel nodes")
-    return voltages
-
-
 def deck_text(run, title, circuit, control):
     return f"""snipad {title}
 .include {run.header}
@@ -287,7 +257,7 @@ vfinish finish 0 0
     deck = run.dir / "settle.sp"
     deck.write_text(deck_text(run, "whole loop operating point", circuit, control))
     run.simulate(deck, ["settle.raw"])
-    return read_operating_point(run.dir / "settle.raw")
+    return benchlib.read_operating_point(run.dir / "settle.raw")
 
 
 def write_deck(run, image, bound_ns, start):

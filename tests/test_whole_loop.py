@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from benches import whole_loop  # noqa: E402
+from benches import benchlib, whole_loop  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 TARGET = 265
@@ -226,16 +226,16 @@ def settle_file(tmp_path, kind):
 
 
 def test_operating_point_keeps_node_voltages(tmp_path):
-    voltages = whole_loop.read_operating_point(settle_file(tmp_path, "good"))
+    voltages = benchlib.read_operating_point(settle_file(tmp_path, "good"))
     assert voltages == pytest.approx({"vdd": 1.8, "sense": 1.799998425484719, "out": -9.084015550275221e-07})
 
 
 @pytest.mark.parametrize("kind", ["garbled", "short"])
 def test_bad_operating_point_raises(tmp_path, kind):
     with pytest.raises(ValueError):
-        whole_loop.read_operating_point(settle_file(tmp_path, kind))
+        benchlib.read_operating_point(settle_file(tmp_path, kind))
 
 
 def test_garbled_log_as_operating_point_raises():
     with pytest.raises(ValueError):
-        whole_loop.read_operating_point(CASES / "whole_loop_garbled.log")
+        benchlib.read_operating_point(CASES / "whole_loop_garbled.log")

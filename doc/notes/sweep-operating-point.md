@@ -10,4 +10,6 @@ A normal hold-off moves PBIAS by only 1.5 mV (ss_cold, code 23, single photon), 
 
 Two guesses that steer the solver were tried first. A nodeset on SENSE alone left code 24 at ss_cold on the false point. An initial condition holding SENSE at VDD during the operating point was worse, because the rest of the pixel then solved to the clamped state and released SENSE at once, so every code ran a full cycle in its first 20 ns. A nodeset on GATEB and the ramp cleared the four codes around 24 at ss_cold, but two of ten mismatch samples at tt still started unarmed.
 
-Every bench deck made by model/benchlib.py now sets `.options noopiter gminsteps=0 srcsteps=0`, so ngspice skips the direct and stepped solutions and takes its operating point from a transient that settles the circuit from rest, which ends on the armed pixel. The sweep also fails if a recharge runs before its photon, so a false start can no longer pass as a short dead time. With the change, ss_cold gives a largest step of 3.51% and a smallest of 1.49% at every code, and all ten mismatch samples at tt run (largest step 2.89 to 3.16%, smallest 1.48 to 1.53%), from `signoff sim signoff/snipad.toml trim_sweep --corner ss_cold --samples 0` and `--corner tt --samples 10` on the schematic.
+Every bench deck made by the bench library then set `.options noopiter gminsteps=0 srcsteps=0`, so ngspice skips the direct and stepped solutions and takes its operating point from a transient that settles the circuit from rest, which ends on the armed pixel. The sweep also fails if a recharge runs before its photon, so a false start can no longer pass as a short dead time. With the change, ss_cold gives a largest step of 3.51% and a smallest of 1.49% at every code, and all ten mismatch samples at tt run (largest step 2.89 to 3.16%, smallest 1.48 to 1.53%), from `signoff sim signoff/snipad.toml trim_sweep --corner ss_cold --samples 0` and `--corner tt --samples 10` on the schematic.
+
+Later, to save the cost of a transient operating point at every code, each run settles the pixel this way once and starts Newton from the settled node voltages at every code, and a run that does not start on the armed pixel fails (doc/notes/cpu-time.md, item 8).
