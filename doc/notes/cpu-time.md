@@ -30,7 +30,7 @@ Where the time goes, from runs by hand of one trim run's decks at tt on the extr
 6. The hazards bench's fifteen transient cases in one ngspice process: kept. Each case sets the photon, injection and bench-sink waveforms with `alter` before its transient (benches/hazards.py). At tt every waveform file came out byte for byte as with one deck a case, and the bench took 639 s of user time against 672 s (one run each, beside other simulations), since a load costs about 3.3 s of user time on that deck.
 7. A larger largest step for the search's free runs: not kept. Codes 16, 24 and 8 at tt sample 1 in one session took 3644 time points at 200 ps, 3244 at 400 ps and 3059 at 800 ps, and the periods moved by up to 6 ps, so the step controller, and not the largest step, sets the cost of a free run. Of one free run of 85 ns (about 33 s in a session on a quiet core), the transient operating point took 8 to 12 s, measured as a run of 1 ns after it.
 
-8. Newton's operating point from the settled pixel: kept. Each bench run settles the armed pixel once at its supply and temperature by ngspice's transient from rest (benches/benchlib.py, Run.settled), writes every node voltage as a nodeset, and every later deck of the run starts Newton from those nodesets, with gmin and source stepping off. After each transient the bench reads SENSE and the hold-off ramp at time zero and fails unless the pixel started armed (check_armed), which the mid-level solution of sweep-operating-point.md does not pass. Newton's point at codes 0 and 31 from the nodesets of code 16 matched the transient operating point of each code, and at tt the benches against the transient operating point (`signoff sim signoff/snipad.toml BENCH --corner tt --samples 0`, build/cpu):
+8. Newton's operating point from the settled pixel: kept. Each bench run settles the armed pixel once at its supply and temperature by ngspice's transient from rest (benches/benchlib.py, Run.settled), writes every node voltage as a nodeset, and every later deck of the run starts Newton from those nodesets, with gmin and source stepping off. After each transient the bench reads SENSE and the hold-off ramp at time zero and fails unless the pixel started armed (check_armed), which the mid-level solution of sweep-operating-point.md does not pass. At tt the benches compared with their runs from the transient operating point of every deck (`signoff sim signoff/snipad.toml BENCH --corner tt --samples 0`, build/cpu):
 
 | Bench at tt | Iterations before | Iterations after | Largest change of a figure |
 |---|---|---|---|
