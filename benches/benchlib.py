@@ -347,7 +347,8 @@ class LoopSession(Session):
         self.vdd = run.vdd if vdd is None else vdd
         self.name = name
         # the deck has no control block; rusage is asked for when the session closes
-        body = f"vph photon 0 0\n.save {FREE_RUN_PROBES} {ARMED_PROBES}\n* ngspice's rusage is printed at the end of the session"
+        probes = " ".join(dict.fromkeys(f"{FREE_RUN_PROBES} {ARMED_PROBES}".split()))
+        body = f"vph photon 0 0\n.save {probes}\n* ngspice's rusage is printed at the end of the session"
         deck = run.deck(name, body, vdd=vdd, temp=temp, inject=1)
         super().__init__(run, name, deck)
 

@@ -41,7 +41,7 @@ class CaseSession(benchlib.Session):
     """
 
     def __init__(self, run, name="cases"):
-        body = (f"vph photon 0 0\nisink sense 0 0\n.save {INJECTION_PROBES} {benchlib.ARMED_PROBES}\n"
+        body = (f"vph photon 0 0\nisink sense 0 0\n.save {INJECTION_PROBES} v(xpix.xcore.ramp)\n"
                 "* ngspice's rusage is printed at the end of the session")
         super().__init__(run, name, run.deck(name, body, inject=1))
 
