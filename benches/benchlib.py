@@ -283,6 +283,7 @@ class Session:
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
         self.buffer = ""
         self.hung = False
+        self.ended = False
         try:
             self.command("echo loaded")
         except BenchError:
@@ -299,6 +300,7 @@ class Session:
             if ready:
                 chunk = os.read(self.process.stdout.fileno(), 65536).decode(errors="replace")
                 if not chunk:
+                    self.ended = True
                     raise BenchError(f"ngspice session ended, see {self.log.name}")
                 self.buffer += chunk
         line, self.buffer = self.buffer.split("\n", 1)
@@ -325,10 +327,11 @@ class Session:
     def close(self):
         """Prints ngspice's own count of its work into the log, and ends the process.
 
-        A session that gave no answer in time is killed without waiting for the count.
+        A session that gave no answer in time, or whose ngspice has ended, is killed without
+        waiting for the count.
         """
         try:
-            if self.process.poll() is None and not self.hung:
+            if self.process.poll() is None and not (self.hung or self.ended):
                 self.command(RUSAGE)
                 self.process.stdin.write("quit\n")
                 self.process.stdin.close()
@@ -340,29 +343,49 @@ class Session:
             self.log.close()
 
 
+def nominal_ratio(code, other):
+    """Hold-off of code over that of other on the DAC's unit counts, (71 - k)/(80 + k)."""
+    return (71 - code) * (80 + other) / ((80 + code) * (71 - other))
+
+
+def stop_for(code, periods, first_stop_ns, cycles, margin):
+    """Length of a free run that holds cycles whole periods after the first, sized from the nearest code already run."""
+    if not periods:
+        return first_stop_ns
+    nearest = min(periods, key=lambda other: abs(other - code))
+    return 5.0 + cycles * margin * periods[nearest] * nominal_ratio(code, nearest)
+
+
 class LoopSession(Session):
     """Free runs of the pixel, one code at a time, at one supply and temperature, in one ngspice process."""
 
-    def __init__(self, run, vdd=None, temp=None, name="loop"):
+    def __init__(self, run, vdd=None, temp=None, name="loop", probes=FREE_RUN_PROBES):
         self.vdd = run.vdd if vdd is None else vdd
         self.name = name
+        self.probes = probes
         # the deck has no control block; rusage is asked for when the session closes
-        probes = " ".join(dict.fromkeys(f"{FREE_RUN_PROBES} {ARMED_PROBES}".split()))
-        body = f"vph photon 0 0\n.save {probes}\n* ngspice's rusage is printed at the end of the session"
+        saved = " ".join(dict.fromkeys(f"{probes} {ARMED_PROBES}".split()))
+        body = f"vph photon 0 0\n.save {saved}\n* ngspice's rusage is printed at the end of the session"
         deck = run.deck(name, body, vdd=vdd, temp=temp, inject=1)
         super().__init__(run, name, deck)
 
-    def free_run(self, code, stop_ns, skip=1):
-        """Period, ramp slope and trip level at one code, from a free run of stop_ns."""
+    def record(self, code, stop_ns):
+        """The session's probes over a free run of stop_ns at one code, as read by measure.read_wrdata."""
         output = f"{self.name}_{code}.txt"
         (self.run.dir / output).unlink(missing_ok=True)
         text = self.command("\n".join([*code_lines(code), f"tran {tran_step()} {stop_ns:.4f}n",
                                        *armed_lines(f"code {code}"),
-                                       f"wrdata {output} {FREE_RUN_PROBES}", "destroy all"]))
+                                       f"wrdata {output} {self.probes}", "destroy all"]))
         check_armed(text, f"code {code}", self.vdd)
         if not (self.run.dir / output).is_file():
             raise BenchError(f"ngspice session wrote no {output}, see {self.log.name}")
-        return free_run_result(self.run.dir / output, code, self.vdd, skip)
+        return self.run.dir / output
+
+    def free_run(self, code, stop_ns, skip=1):
+        """Period, ramp slope and trip level at one code, from a free run of stop_ns."""
+        if self.probes != FREE_RUN_PROBES:
+            raise BenchError("free_run reads FREE_RUN_PROBES, which this session does not record")
+        return free_run_result(self.record(code, stop_ns), code, self.vdd, skip)
 
 
 def dead_times(run, codes, vdd=None, temp=None, name="dead", photon_ns=5.0, first_stop_ns=65.0, margin_ns=4.0):

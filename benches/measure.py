@@ -257,3 +257,69 @@ def time_where(t, condition, after):
         raise ValueError(f"fewer than two samples after {after}")
     t, condition = t[keep], condition[keep]
     return float(np.sum(np.diff(t)[condition[:-1]]))
+
+
+LOW_SHARE = 0.2
+HIGH_SHARE = 0.6
+LOOP_SEGMENTS = ("start", "ramp", "comparator", "schmitt", "latch", "recharge", "pulse", "injection")
+
+
+def _first_after(edges, after, before, label):
+    found = edges[(edges > after) & (edges < before)]
+    if not found.size:
+        raise ValueError(f"no {label} between {after:.3f} and {before:.3f} ns")
+    return found[0]
+
+
+def loop_segments(t, out, ramp, reference, compare, trip, phase, recharge_b, vdd, skip=1):
+    """Mean time of each stage of a free-running loop, in ns, with the ramp's slope and level.
+
+    Each cycle runs from one OUT edge to the next: hold release to the ramp's start
+    (its line through the 20% and 60% points of the trip level, taken back to zero),
+    the ramp to the level along that line, the comparator (CMPB falling), the Schmitt
+    trigger (TRIP rising), the phase latch (PHASE rising), the recharge switch (its
+    gate falling), the recharge pulse (its gate rising, the re-arm) and the injection
+    to the next OUT edge. The stages of a cycle add up to its period.
+    """
+    t, out = _record(t, out)
+    signals = [_record(t, signal)[1] for signal in (ramp, reference, compare, trip, phase, recharge_b)]
+    ramp, reference, compare, trip, phase, recharge_b = signals
+    half = vdd / 2
+    edges = crossings(t, out, half, "rising")
+    if len(edges) < skip + 2:
+        raise ValueError(f"{len(edges)} output edges, at least {skip + 2} needed for one whole cycle")
+    level = mean(t, reference, edges[skip], edges[-1])
+    # the comparator trips before the ramp reaches the level at high codes at ff_hot,
+    # so the slope is taken well below it
+    low = crossings(t, ramp, LOW_SHARE * level, "rising")
+    high = crossings(t, ramp, HIGH_SHARE * level, "rising")
+    compare_falls = crossings(t, compare, half, "falling")
+    trip_rises = crossings(t, trip, half, "rising")
+    phase_rises = crossings(t, phase, half, "rising")
+    recharge_falls = crossings(t, recharge_b, half, "falling")
+    recharge_rises = crossings(t, recharge_b, half, "rising")
+
+    cycles = []
+    for start, stop in zip(edges[skip:-1], edges[skip + 1:]):
+        ramp_low = _first_after(low, start, stop, "ramp start")
+        ramp_high = _first_after(high, ramp_low, stop, "ramp end")
+        slope = (HIGH_SHARE - LOW_SHARE) * level / (ramp_high - ramp_low)
+        zero = ramp_low - LOW_SHARE * level / slope
+        crossing = zero + level / slope
+        compared = _first_after(compare_falls, ramp_low, stop, "comparator edge")
+        tripped = _first_after(trip_rises, compared, stop, "trip edge")
+        latched = _first_after(phase_rises, tripped, stop, "phase edge")
+        recharging = _first_after(recharge_falls, latched, stop, "recharge start")
+        rearmed = _first_after(recharge_rises, recharging, stop, "re-arm")
+        if zero <= start:
+            raise ValueError(f"the ramp of the cycle at {start:.3f} ns starts before its OUT edge")
+        stages = [zero - start, level / slope, compared - crossing, tripped - compared,
+                  latched - tripped, recharging - latched, rearmed - recharging, stop - rearmed]
+        cycles.append(stages)
+
+    result = dict(zip(LOOP_SEGMENTS, np.mean(np.array(cycles), axis=0)))
+    result["slope"] = level / result["ramp"]
+    result["level"] = level
+    result["period"] = float(np.mean(np.diff(edges[skip:])))
+    result["cycles"] = len(cycles)
+    return result

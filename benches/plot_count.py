@@ -26,7 +26,7 @@ def main(record, image):
     bottom.plot(t[window], data[window, 1], color="tab:orange", linewidth=0.8)
     bottom.set_ylabel("OUT (V)")
     bottom.set_xlabel("time (ns)")
-    top.set_title("count bench at tt, schematic: photons counted (green) and in dead time (red)")
+    top.set_title("count bench at tt, extracted core: photons counted (green) and in dead time (red)")
     figure.tight_layout()
     figure.savefig(image, dpi=110)
 

@@ -20,16 +20,8 @@ STOP_MARGIN = 1.12
 RETRIES = 2
 
 
-def nominal_ratio(code, other):
-    """Hold-off of code over that of other on the DAC's unit counts, (71 - k)/(80 + k)."""
-    return (71 - code) * (80 + other) / ((80 + code) * (71 - other))
-
-
 def stop_for(code, periods):
-    if not periods:
-        return FIRST_STOP_NS
-    nearest = min(periods, key=lambda other: abs(other - code))
-    return 5.0 + 3.0 * STOP_MARGIN * periods[nearest] * nominal_ratio(code, nearest)
+    return benchlib.stop_for(code, periods, FIRST_STOP_NS, 3, STOP_MARGIN)
 
 
 def main():

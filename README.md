@@ -128,7 +128,7 @@ The trim bench searches the transistor loop itself. snipad_trim runs in Icarus (
 
 The bench prints each trial's code and count, the found code's count and that of the neighbour that the search measured on the other side of the target, and search_residual_steps, the found code's distance from the target in steps between the two. Rows of the project's own (search_residual and search_residual_mismatch) hold it within half a step at every corner, supply and temperature end and mismatch sample.
 
-model/trim_law.py keeps the DAC law that the search no longer uses, P(k) = P(0) - V(0)/S(0) + V(k)/S(k) with the ramp slope S and the trip level V added up over the bits. It misses the loop by up to 0.62 ns at ss_cold, because the comparator's delay after the crossing follows the slope.
+An earlier DAC law, P(k) = P(0) - V(0)/S(0) + V(k)/S(k) with the ramp slope S and the trip level V added up over the bits, missed the loop by up to 0.62 ns at ss_cold, because it held the comparator's delay after the crossing constant while that delay follows the slope. The model of the next section carries that term.
 
 ## Layout
 
