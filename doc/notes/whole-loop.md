@@ -28,7 +28,9 @@ A whole-loop run costs about 24 CPU-minutes of analysis at each corner with the 
 
 ## The 256-cycle search
 
-`make whole-loop-full` runs the search with the production prescaler (256 loop cycles a count) at the three process corners. A trial then settles and counts for 512 loop cycles, so the search covers about 2,800 loop cycles, or 57 us. The short runs above simulate about 17 time points a nanosecond at 20 to 26 ms a time point, so a corner needs about a million time points and 5 to 7 CPU-hours in one ngspice thread, longer than a working session on this machine allows. A run at tt (six-trial logic) had not ended its first trial (about 16 us) after 36 CPU-minutes and was stopped. The target has not been run to completion, its found codes are not recorded, and signoff/pending lists it.
+`make whole-loop-full` runs the search with the production prescaler (256 loop cycles a count) at the three process corners. A trial then settles and counts for 512 loop cycles, so the search covers about 2,800 loop cycles, or 57 us. The short runs above simulate about 17 time points a nanosecond at 20 to 26 ms a time point, so a corner needs about a million time points and 5 to 7 CPU-hours in one ngspice thread, longer than a working session on this machine allows. A run at tt (six-trial logic) had not ended its first trial (about 16 us) after 36 CPU-minutes and was stopped.
+
+The target now runs from benches/whole_loop_full.toml, which stretches the bench's time limit twelvefold. It was run at the three corners side by side (five-trial logic, reltol 1e-4, beside other simulations) and stopped after 69 minutes, 60.6 CPU-minutes a corner. By then ff_hot had counted 201 ticks for code 16 in its first trial, which ended at 10.245 us, and tt and ss_cold had not ended theirs. At about 10 us of the search an hour, a corner needs about 6 CPU-hours. The target has not been run to completion, its found codes are not recorded, and signoff/pending lists it.
 
 ## Step
 
