@@ -130,6 +130,14 @@ The bench prints each trial's code and count, the found code's count and that of
 
 An earlier DAC law, P(k) = P(0) - V(0)/S(0) + V(k)/S(k) with the ramp slope S and the trip level V added up over the bits, missed the loop by up to 0.62 ns at ss_cold, because it held the comparator's delay after the crossing constant while that delay follows the slope. The model of the next section carries that term.
 
+## Model
+
+model/deadtime.py gives the dead time D(k) and the free-run period P(k) at every code from the block quantities of one corner. One loop cycle is the sum of its stages: the hold release to the ramp's start, the ramp V(k)/S(k) to the trip level, the comparator's delay after the crossing, the Schmitt trigger, the phase latch, the recharge switch, the recharge pulse, and, in the free run, the injection to the next OUT edge. The slope S(k) and the trip level V(k) add up over the single bits, and the comparator's delay follows t_c = t_0 + a V + V_od / S, so the part of the period that the earlier law held constant now follows the code. D(k) takes the photon's detection (avalanche onset to OUT) in place of the injection.
+
+The model bench (benches/model_bench.py, bench model) simulates free runs at the corner's supply and temperature at codes 0, 1, 2, 4, 8, 16 and 31, which give the model's parameters, and at codes 13 and 15, and one photon at the untrimmed code. Every stage is measured at the nodes of its block (benches/measure.py, loop_segments), none is typed in and no whole-pixel dead time is fitted. The bench prints error_pct, the largest distance of P(k) from the transistor free run at codes 0, 13, 15, 16 and 31 (row model_agreement, at most 5%), the model's dead time beside the photon's, the model's trim steps, and the code that the search logic (in Icarus, benches/trim_search.py) finds on the model's periods. The comparator's law is fitted over the runs at the bit codes and at code 31, because its level term must not be taken beyond the levels it was fitted at (doc/notes/model-comparator-law.md).
+
+The same runs judge the DAC's bit weights. Each bit's increment of ramp slope and decrement of trip level, in units of the mean unit of all five bits, must lie within a quarter of a unit of its nominal count of 1, 2, 4, 8 or 16 (bit_error_units, row dac_bit_weights, a row of the project's own). A group drawn one unit short leaves every step row within its band, since the step at that bit falls only to about 0.64 of its size, but moves its bit by half a unit.
+
 ## Layout
 
 layout/core.tcl draws the core in Magic with the kit's device generators. It reads the devices, sizes and nets of each leaf from the netlisted schematic, draws each leaf as its own cell in rows that share wells and tap strips, and joins them with straight wires. The trim units form common-centroid arrays with a dummy at each end of every row. `make layout` writes build/layout/core.gds, and `make layout-png` renews doc/core_layout.png.
@@ -158,6 +166,8 @@ signoff/snipad.toml gives the core its layout key, so every bench simulates the 
 The planted fault tests/faults/long_quench.patch draws MQ at ten times its length; its build draws the core again from the patched schematic, so the extraction carries it. It is entered twice, on quench_delay and on quench_clamp, and both catch it on the extracted core (doc/notes/quench-fault.md). tests/faults/missing_contact.patch leaves the via under the MIM top plates out of the layout script and is caught by LVS in signoff/core.toml.
 
 tests/faults/search_reversed.patch reverses the search's comparison (a bit kept while the count is below the target) and is caught by logic_bench.
+
+tests/faults/dac_bit.patch draws the trim DAC's 16-unit ramp group with 15 units, in the schematic and so in the layout that `make layout` draws from it, and is caught by dac_bit_weights on the extraction. At tt its bit 4 came out 0.468 units from its count (`signoff sim` of the model bench on a patched copy of the tree, build/mexp/fault_tt), against 0.037 units for the product.
 
 ## Trim logic
 
