@@ -396,7 +396,10 @@ def dead_times(run, codes, vdd=None, temp=None, name="dead", photon_ns=5.0, firs
     """
     vdd_value = run.vdd if vdd is None else vdd
     probes = "i(v.xfix.vdiode) v(xpix.xcore.xsense_rchb)"
-    lines = [photon_source([photon_ns]), ".control", f"save {probes} {ARMED_PROBES}", f"set stop = {first_stop_ns}e-9"]
+    # the sweep's step figures need a tighter tolerance than the configuration's: at 3e-4
+    # halving the step moved the largest step of mismatch sample 4 by a tenth of its margin
+    lines = [photon_source([photon_ns]), ".options reltol=1e-4", ".control", f"save {probes} {ARMED_PROBES}",
+             f"set stop = {first_stop_ns}e-9"]
     for code in codes:
         lines += [*code_lines(code), f"tran {tran_step()} $stop", *armed_lines(f"code {code}"),
                   f"wrdata {name}_{code}.txt {probes}",

@@ -101,3 +101,28 @@ The trim bench now searches the free-running loop itself, so its worst trimmed f
 | ss_cold | search_residual_steps | 0.1667 | 0.2857 | 0.33 | one tick |
 
 Both steps found code 25. The residual is a count of whole clock ticks, and code 25's period lies within a few picoseconds of half a tick (256 x 20.118 ns / 20 ns = 257.51 ticks), so the 3 ps move took its count from 258 to 257 ticks, a seventh of the step to code 24. This figure is quantised by the logic's tick counter, so the halving test can not hold it to a tenth of its margin; it stays within its limit at both steps.
+
+## reltol 3e-4
+
+The configuration's tolerance was relaxed from 1e-4 to 3e-4, because the free runs of the trim search then cost about a fifth less (a free run of 80 ns at tt: 14.1 s of analysis against 17.5 s) and their periods moved by 2 ps. Over 8 cycles of a 240 ns free run at tt the period spread by 0.010 ns at 200 ps and 0.006 ns at 100 ps (0.010 and 0.009 ns at 1e-4), and the mean of the two cycles that the search reads moved by 9.6 ps between the two steps (2.7 ps at 1e-4); at 1e-3 the spread was 0.034 ns. `make timestep` was run again at 3e-4 on a clean copy of the tree (/tmp/ts, build/timestep). Figures from the extracted core at tt:
+
+| Bench | Figure | Step | Half step | Margin | Moved |
+|---|---|---|---|---|---|
+| reset | reset_ns | 0.3741 ns | 0.3740 ns | 2.63 ns | 0.1 ps |
+| reset | dead_time_ns | 21.396 ns | 21.394 ns | | 2 ps |
+| quench | quench_delay_ns | 0.6507 ns | 0.6510 ns | 2.35 ns (stretch 0.35 ns) | 0.3 ps |
+| ramp_start, 1.62 V | ramp_step_pct | 1.0668% | 1.0633% | 0.93% | 0.004% |
+| ramp_start, 1.98 V | ramp_step_pct | 0.4313% | 0.4307% | 1.57% | 0.001% |
+| count | count_errors | 0 | 0 | | 0 |
+| count | dead_time_ns | 21.392 ns | 21.399 ns | | 7 ps |
+| hazards | window_ns | 1.0376 ns | 1.0358 ns | 0.56 ns | 1.8 ps |
+| hazards | reset_pulse_ns | 0.9004 ns | 0.9019 ns | 0.30 ns | 1.5 ps |
+| hazards | free_run_period_ns | 21.627 ns | 21.637 ns | | 10 ps |
+| trim, 0 C and 70 C, 1.62 and 1.98 V | trim_code | 16 | 16 | | none |
+| trim | free-run period, code 15 | 20.660 ns | 20.674 ns | | 14 ps |
+| trim_sweep, ff_hot | step_max_pct | 3.3215% | 3.2933% | 0.68% | 0.028% |
+| trim_sweep, ff_hot | step_min_pct | 2.3385% | 2.3618% | 2.34% | 0.023% |
+| trim_sweep, tt sample 4 | step_max_pct | 3.1888% | 3.1083% | 0.81% | 0.081% |
+| trim_sweep, tt sample 1 | step_max_pct | 2.9960% | 3.0342% | 0.97% | 0.038% |
+
+The trim search kept its code at both steps, and its counts moved by at most one tick (code 15: 264 and 265 ticks, against the target of 259). The largest step of sample 4 moved by a tenth of its margin, where it moved 0.044% at 1e-4, so the trim sweep (benchlib.dead_times) keeps reltol=1e-4 in its own deck, and every other bench runs at 3e-4.
