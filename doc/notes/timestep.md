@@ -126,3 +126,5 @@ The configuration's tolerance was relaxed from 1e-4 to 3e-4, because the free ru
 | trim_sweep, tt sample 1 | step_max_pct | 2.9960% | 3.0342% | 0.97% | 0.038% |
 
 The trim search kept its code at both steps, and its counts moved by at most one tick (code 15: 264 and 265 ticks, against the target of 259). The largest step of sample 4 moved by a tenth of its margin, where it moved 0.044% at 1e-4, so the trim sweep (benchlib.dead_times) keeps reltol=1e-4 in its own deck, and every other bench runs at 3e-4.
+
+With reltol=1e-4 in the sweep's deck (`signoff sim signoff/snipad.toml trim_sweep --corner tt --samples 4 --at tstep=200p` and `tstep=100p`, build/cpu/ts_200p and ts_100p), the largest step of sample 4 came out 3.1612% at 200 ps and 3.1050% at 100 ps, a move of 0.056%, 7% of its margin of 0.84%. Sample 2 moved 0.033% (2.9025% and 2.9352%), and tt nominal 0.016% (2.9918% and 2.9762%).
