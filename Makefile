@@ -7,7 +7,7 @@ NETLISTS := $(patsubst design/xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist count test pytest signoff cost plots clean layout layout-png timestep target crossings flow whole-loop-full
+.PHONY: all netlist count test pytest signoff cost plots clean layout layout-png timestep target crossings flow whole-loop-full count-rate
 
 all: count
 
@@ -128,3 +128,10 @@ flow:
 whole-loop-full: layout
 	signoff sim benches/whole_loop_full.toml whole_loop --corner tt,ss_cold,ff_hot --at prescale_bits=8 \
 	  --out $(BUILD)/whole_loop_full -j 3 | tee $(BUILD)/whole_loop_full.txt
+
+# count loss and supply current against photon rate at tt: block figures, transistor
+# photon trains against the event model, and the model's long records; the figures
+# are recorded in doc/notes/count-rate.md
+count-rate: layout
+	signoff sim benches/count_rate.toml count_rate --corner tt --samples 0 --out $(BUILD)/count_rate | tee $(BUILD)/count_rate.txt
+	grep -q '^count_disagreements = 0$$' $(BUILD)/count_rate/spec/count_rate/tt/command.log
