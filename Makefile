@@ -50,9 +50,11 @@ cost:
 	  $(PYTHON) benches/cost.py $(BUILD)/signoff/$$name/spec || exit 1; \
 	done
 
-# datasheet plots, committed under doc/ with this target as their generator
+# datasheet plots from the count bench and the last whole run, committed under doc/ with
+# this target as their generator
 plots: count
 	cp $(BUILD)/count_tt.png doc/count_tt.png
+	$(PYTHON) benches/plot_dead_time.py $(BUILD)/signoff/snipad/spec doc/dead_time_code.png
 
 # the drawn core
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
