@@ -50,11 +50,12 @@ cost:
 	  $(PYTHON) benches/cost.py $(BUILD)/signoff/$$name/spec || exit 1; \
 	done
 
-# datasheet plots from the count bench and the last whole run, committed under doc/ with
-# this target as their generator
+# datasheet plots from the count bench, the last whole run and the last `make count-rate`,
+# committed under doc/ with this target as their generator
 plots: count
 	cp $(BUILD)/count_tt.png doc/count_tt.png
 	$(PYTHON) benches/plot_dead_time.py $(BUILD)/signoff/snipad/spec doc/dead_time_code.png
+	$(PYTHON) benches/plot_count_rate.py $(BUILD)/count_rate/spec/count_rate/tt doc/count_rate.png
 
 # the drawn core
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
