@@ -1,12 +1,6 @@
 # Count rate
 
-The pixel counts each detected photon once and then stays dead for about 21.4 ns at the untrimmed code. At high photon rates this dead time sets the count loss, and every detection adds its own charge to the supply current. model/count_rate.py holds the model of both, and benches/count_rate.py measures its parameters on transistors, checks it against transistor photon trains and runs its long records. Every figure below comes from one run at tt (1.8 V, 27 C) at the untrimmed code 13:
-
-```
-signoff sim build/rate/scratch.toml count_rate --corner tt --out build/rate/run_tt
-```
-
-That configuration includes signoff/snipad.toml and adds the count_rate bench as signoff/snipad.toml now carries it, so the core is the extraction and the bias is the schematic. `make count-rate` runs the same bench. The run took 14.2 CPU-minutes (14 min 12 s of user time), of which the analysis in the bench's ngspice session took 13.6 minutes. The records are written to count_rate_records.txt in the run folder.
+The pixel counts each detected photon once and then stays dead for about 21.4 ns at the untrimmed code. At high photon rates this dead time sets the count loss, and every detection adds its own charge to the supply current. model/count_rate.py holds the model of both, and benches/count_rate.py measures its parameters on transistors, checks it against transistor photon trains and runs its long records. Every figure below comes from runs at tt (1.8 V, 27 C) at the untrimmed code 13, on the extracted core with the bias as a schematic. The long records and the model's dead time come from `make count-rate` (`signoff sim benches/count_rate.toml count_rate --corner tt`, build/count_rate), which passed with no disagreement. The restart points, trains and block figures of that run are the same to the printed digits as those of the bench's first run (`signoff sim` of the same bench from a scratch configuration, build/rate/run_tt, 14.2 CPU-minutes), which took its long records from the single photon's dead time and no jitter. The records are written to count_rate_records.txt in the run folder.
 
 ## The pixel at high rate
 
@@ -42,13 +36,14 @@ The model takes its parameters as arguments and holds no figure of its own. The 
 | old re-arm to the new OUT pulse | c | 0.579 ns | the same restart points |
 | OUT pulse to re-arm | H | 20.629 ns | single photon |
 | OUT pulses of a window photon | | 1 | every restart point inside the window |
-| hold-off jitter | sigma | 0 | the bench's `--jitter` option |
+| dead time of the long records | D | 21.372 ns | the dead-time model (model/deadtime.py) from free runs at codes 0, 2, 4, 8, 16 and 31 of the same run, photon to re-arm |
+| hold-off jitter | sigma | 22.3 ps | estimate from .noise (benches/jitter.py, holdoff_jitter) in the same run |
 | idle supply current | I_idle | 28.532 uA | 48 ns of the armed pixel ahead of one photon |
 | charge of one detection above idle | Q | 4.830 pC | one photon, from 2 ns before it to 40 ns after its re-arm |
 
 The plain non-paralysable law gives the counted rate m = n / (1 + n D) at photon rate n. The event model takes photon times and gives each photon an outcome. A photon at or after the re-arm is armed, is counted and moves the re-arm to p + D plus a Gaussian jitter draw. A photon in the window before a re-arm moves the re-arm by the law above (plus a draw) and is counted when a window photon gives an OUT pulse. Any other photon is lost. The mean supply current is I = I_idle + Q m.
 
-The dead time can come from the block-level dead-time model (model/deadtime.py) in place of the single photon, through the bench's dead_time_ns, and the hold-off sigma from the noise estimate through `--jitter`. The transistor trains are free of noise, so they are always compared with a model without jitter.
+The transistor trains are compared with the event model at the single photon's dead time and without jitter, since ngspice's devices make no noise in a transient. The long records take the dead time of the dead-time model and the jitter estimated from .noise.
 
 The idle current after the re-arm settles to 28.546 uA, against 28.532 uA ahead of the photon. The charge of one detection is large because the hold-off draws about 114 uA above idle for its whole ramp:
 
@@ -79,16 +74,16 @@ Each record is a Poisson train of 1,000,000 photons from a fixed seed, run throu
 
 | Photon rate | Counted rate | Loss (model) | Standard error | Loss of the law m = n / (1 + n D) | Window photons | Mean supply current |
 |---|---|---|---|---|---|---|
-| 1 Mcps | 0.9801 Mcps | 1.995% | 0.012% | 2.094% | 0.088% | 33.27 uA |
-| 2 Mcps | 1.9213 Mcps | 3.936% | 0.021% | 4.103% | 0.170% | 37.81 uA |
-| 5 Mcps | 4.5352 Mcps | 9.297% | 0.029% | 9.663% | 0.404% | 50.44 uA |
-| 10 Mcps | 8.3032 Mcps | 16.968% | 0.039% | 17.622% | 0.742% | 68.63 uA |
-| 20 Mcps | 14.1904 Mcps | 29.048% | 0.051% | 29.964% | 1.256% | 97.07 uA |
-| 50 Mcps | 24.6903 Mcps | 50.619% | 0.035% | 51.682% | 2.168% | 147.78 uA |
-| 100 Mcps | 32.7510 Mcps | 67.249% | 0.031% | 68.145% | 2.805% | 186.71 uA |
+| 1 Mcps | 0.9801 Mcps | 1.993% | 0.012% | 2.092% | 0.088% | 33.27 uA |
+| 2 Mcps | 1.9214 Mcps | 3.932% | 0.021% | 4.099% | 0.169% | 37.81 uA |
+| 5 Mcps | 4.5356 Mcps | 9.288% | 0.030% | 9.654% | 0.405% | 50.44 uA |
+| 10 Mcps | 8.3045 Mcps | 16.955% | 0.039% | 17.608% | 0.740% | 68.64 uA |
+| 20 Mcps | 14.1945 Mcps | 29.027% | 0.051% | 29.944% | 1.257% | 97.09 uA |
+| 50 Mcps | 24.7026 Mcps | 50.595% | 0.035% | 51.658% | 2.169% | 147.84 uA |
+| 100 Mcps | 32.7700 Mcps | 67.230% | 0.032% | 68.124% | 2.805% | 186.80 uA |
 
-The records come from the model with the transistor parameters above and no jitter. The pixel loses less than the plain law, by 0.1 percentage points at 1 Mcps and 0.9 at 100 Mcps, because a photon in the window is counted. The mean current is I_idle + Q m with the model's counted rate.
+The records come from the model with the parameters above. With the single photon's dead time of 21.392 ns and no jitter (the first run) every loss was higher by at most 0.02 percentage points. The pixel loses less than the plain law, by 0.1 percentage points at 1 Mcps and 0.9 at 100 Mcps, because a photon in the window is counted. The mean current is I_idle + Q m with the model's counted rate.
 
 ## Timestep
 
-The same run at half the largest step (`--at tstep=100p`, build/rate/run_tt_100p, 18.7 CPU-minutes) moved D by 7 ps, W by 1.5 ps, R by 5.7 ps, H by 8.5 ps and Q by 0.01%. Every train kept its counts and had no disagreement, and every record's loss moved by at most 0.008 percentage points.
+The bench's first run at half the largest step (`--at tstep=100p`, build/rate/run_tt_100p, 18.7 CPU-minutes) moved D by 7 ps, W by 1.5 ps, R by 5.7 ps, H by 8.5 ps and Q by 0.01%. Every train kept its counts and had no disagreement, and every record's loss moved by at most 0.008 percentage points.
