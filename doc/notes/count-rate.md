@@ -36,7 +36,7 @@ The model takes its parameters as arguments and holds no figure of its own. The 
 | old re-arm to the new OUT pulse | c | 0.579 ns | the same restart points |
 | OUT pulse to re-arm | H | 20.629 ns | single photon |
 | OUT pulses of a window photon | | 1 | every restart point inside the window |
-| dead time of the long records | D | 21.372 ns | the dead-time model (model/deadtime.py) from free runs at codes 0, 2, 4, 8, 16 and 31 of the same run, photon to re-arm |
+| dead time of the long records | D | 21.372 ns | the dead-time model (model/deadtime.py) from free runs at codes 0, 1, 2, 4, 8, 16 and 31 of the same run, photon to re-arm |
 | hold-off jitter | sigma | 22.3 ps | estimate from .noise (benches/jitter.py, holdoff_jitter) in the same run |
 | idle supply current | I_idle | 28.532 uA | 48 ns of the armed pixel ahead of one photon |
 | charge of one detection above idle | Q | 4.830 pC | one photon, from 2 ns before it to 40 ns after its re-arm |
@@ -82,7 +82,7 @@ Each record is a Poisson train of 1,000,000 photons from a fixed seed, run throu
 | 50 Mcps | 24.7026 Mcps | 50.595% | 0.035% | 51.658% | 2.169% | 147.84 uA |
 | 100 Mcps | 32.7700 Mcps | 67.230% | 0.032% | 68.124% | 2.805% | 186.80 uA |
 
-The records come from the model with the parameters above. With the single photon's dead time of 21.392 ns and no jitter (the first run) every loss was higher by at most 0.02 percentage points. The pixel loses less than the plain law, by 0.1 percentage points at 1 Mcps and 0.9 at 100 Mcps, because a photon in the window is counted. The mean current is I_idle + Q m with the model's counted rate.
+The records come from the model with the parameters above. With the single photon's dead time of 21.392 ns and no jitter (the first run) every loss was higher by at most 0.03 percentage points. The pixel loses less than the plain law, by 0.1 percentage points at 1 Mcps and 0.9 at 100 Mcps, because a photon in the window is counted. The mean current is I_idle + Q m with the model's counted rate.
 
 ## Timestep
 
