@@ -263,8 +263,12 @@ vfinish finish 0 0
 def write_deck(run, image, bound_ns, start):
     probes = " ".join(PROBES)
     initial = "\n".join(f".ic v({name})={value:.6g}" for name, value in start.items())
+    # ngspice folds the deck to lower case, sim_args too, so the image is named from
+    # the run folder, where ngspice runs, and never by a path that may hold capitals
+    if image.parent != run.dir or image.name != image.name.lower():
+        raise benchlib.BenchError(f"{image}: the logic image must lie in the run folder under a lower-case name")
     circuit = f"""xlogic clockbuf outbuf c4 c3 c2 c1 c0 ci photon finish loop_logic
-.model trimlogic d_cosim simulation="ivlng" sim_args=["{image}"] delay=10p
+.model trimlogic d_cosim simulation="ivlng" sim_args=["{image.name}"] delay=10p
 
 * the settled point, taken up with uic
 {initial}"""
