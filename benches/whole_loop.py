@@ -271,7 +271,11 @@ def write_deck(run, image, bound_ns, start):
 .model trimlogic d_cosim simulation="ivlng" sim_args=["{image.name}"] delay=10p
 
 * the settled point, taken up with uic
-{initial}"""
+{initial}
+
+* Icarus can not step back, and at the configuration's reltol of 3e-4 ngspice stepped
+* back across a logic event at tt and ss_cold, so the run keeps the tighter tolerance
+.options reltol=1e-4"""
     # xtrtol keeps ngspice's usual trtol, which XSPICE devices would lower to 1. The
     # run ends on the logic's finish, and not before 100 ns, since the nodes that uic
     # leaves at zero kick the kit cells at the start.

@@ -200,7 +200,7 @@ The drawn core was reviewed by reading its netlists, layout script and notes, an
    * - W1
      - The search ran on a table of periods built by the DAC law from the single-bit runs, and the table was not the loop. At ss_cold it chose code 26 (table 20.63 ns), where the loop runs 19.63 ns (251 ticks against 265). The law missed its own bit runs by +0.04 to +0.62 ns, because the comparator's delay after the crossing (about 3.7 ns at code 0 at ss_cold) follows the ramp's slope, and most of the 0.71 ns free-run offset was this error.
      - serious
-     - The trim bench runs snipad_trim in Icarus against the transistor loop. The logic asks for a code, the pixel is simulated free-running at that code on the same netlist and sample at 27 C and 1.8 V, and the search runs again with the new period, so every trial's count comes from the loop itself (benches/trim_search.py). The target was derived again from the measured free run at tt and the untrimmed code (`make target`: 21.623 ns free-running against 21.365 ns for one photon, an offset of 0.26 ns, 259 ticks). At ss_cold the search now finds code 25 (258 ticks, code 24 gives 264). The model's DAC law (model/deadtime.py) carries the comparator's delay after the crossing as t_0 + a V + V_od / S, and meets the transistor free runs within 0.56% at every corner (model bench).
+     - The trim bench runs snipad_trim in Icarus against the transistor loop. The logic asks for a code, the pixel is simulated free-running at that code on the same netlist and sample at 27 C and 1.8 V, and the search runs again with the new period, so every trial's count comes from the loop itself (benches/trim_search.py). The target was derived again from the measured free run at tt and the untrimmed code (`make target`: 21.623 ns free-running against 21.365 ns for one photon, an offset of 0.26 ns, 259 ticks). At ss_cold the search now finds code 25 (257 ticks in the last whole run, code 24 gives 264). The model's DAC law (model/deadtime.py) carries the comparator's delay after the crossing as t_0 + a V + V_od / S, and meets the transistor free runs within 0.56% at every corner (model bench).
      - trim bench at every corner, supply and temperature end and mismatch sample: rows search_residual and search_residual_mismatch (the found code within half a step of the target, against the neighbour that the search measured across it), and every trimmed row rerun with the codes found this way; model bench, row model_agreement
    * - W2
      - The timing rests on loads that the schematic does not show. One photon at tt takes 17.91 ns on the schematic against 21.40 ns extracted (22.84 against 27.65 ns at ss_cold, 13.51 against 15.97 ns at ff_hot), and the schematic's recharge pulse (0.54 ns at tt, 0.43 ns at ff_hot) misses its 0.6 ns minimum.

@@ -24,42 +24,46 @@ The distinctive part is the compensated hold-off. The ramp current is a number o
 
 ## Results
 
-Every figure below comes from the extracted core (Magic's extraction of the drawn core, wiring capacitance only) with the bias as a schematic. signoff marks these rows "met on the schematic" because the bias in the same netlist is a schematic; the core in every run is the extraction. Every figure comes from one whole run:
+Every figure below comes from the extracted core (Magic's extraction of the drawn core, wiring capacitance only) with the bias as a schematic. signoff marks these rows "met on the schematic" because the bias in the same netlist is a schematic; the core in every run is the extraction. Every figure comes from one whole run, except where the table names another:
 
-- D: `.ci/run` on a fresh clone of the commit that ends the search after the bit trials and fixes the whole-loop photon, with an empty HOME, on 8 cores (build/signoff/snipad/spec/table.md and the run folders).
+- F: `.ci/run` on a fresh clone of main with an empty HOME, on 8 cores (build/signoff/snipad/spec/table.md and the run folders).
+- count-rate: `make count-rate` at tt (doc/notes/count-rate.md).
 
-| Row | Limit | Worst figure | Where | Status | Run |
-|---|---|---|---|---|---|
-| count, 40-photon train | 0 errors | 0 | every corner | met | D |
-| quench delay | at most 3 ns (stretch 1 ns at tt) | 0.890 ns (0.650 ns at tt) | ss_cold | met, stretch met | D |
-| reset, 0 to 90% of VDD | at most 3 ns | 0.527 ns | ss_cold | met | D |
-| dead time after trim, supply and temperature ends | 15 to 25 ns (stretch 17.6 to 22.4 ns) | 18.81 to 21.09 ns | ss_cold, 70 C, 1.98 V | met, stretch met | D |
-| dead time after trim, 10 samples a corner | 15 to 25 ns | 19.11 to 21.48 ns | ss_cold sample 8 | met | D |
-| search residual (project row) | at most 0.5 steps | 0.33 steps | ff_hot | met | D |
-| search residual, samples (project row) | at most 0.5 steps | 0.50 steps (two codes equally near, the longer kept) | ss_cold sample 8, ff_hot samples 3 and 6 | met | D |
-| trim step | at most 4% | 3.29% | ff_hot | met | D |
-| trim step, 10 samples at tt | at most 4% | 3.16% | tt sample 4 | met | D |
-| trim monotonic | step at least 0 | 1.60% | ss_cold | met | D |
-| trim monotonic, 10 samples at tt | step at least 0 | 1.68% | tt sample 2 | met | D |
-| trim span | at least 30% on each side | 33.8% | ss_cold | met | D |
-| idle supply current | at most 40 uA at tt | 28.5 uA | tt | met | D |
-| start-up | at most 2 us | 1.81 us | ss_cold | met | D |
-| hazards (project row) | 0 errors | 0 | every corner | met | D |
-| quench release to re-arm (project row) | at most 1.6 ns | 1.377 ns | ss_cold | met | D |
-| recharge pulse (project row) | 0.6 to 1.5 ns | 0.731 to 1.182 ns | ff_hot, ss_cold | met | D |
-| quench clamp (project row) | at most 5 mV | 2.51 mV | ff_hot | met | D |
-| ramp start step (project row) | at most 2% of the trip level | 1.12% | ff_hot, 1.62 V | met | D |
-| logic bench | 0 failures | 0 | | met | D |
-| logic reset | 0 unknown outputs | 0 | | met | D |
-| flow setup slack | at least 0 | 2.327 ns | slow and fast Liberty corners | met | D |
-| flow hold slack | at least 0 | 0.102 ns | slow and fast Liberty corners | met | D |
-| flow route violations | 0 | 0 | | met | D |
-| whole loop (project row) | 0 errors | 0 | every corner | met | D |
-| model agreement | at most 5% | | | not built yet | |
+| Row | Limit | Worst figure | Where | Source | Status | Run |
+|---|---|---|---|---|---|---|
+| count, 40-photon train | 0 errors | 0 | every corner | extracted | met | F |
+| quench delay | at most 3 ns (stretch 1 ns at tt) | 0.890 ns (0.651 ns at tt) | ss_cold | extracted | met, stretch met | F |
+| reset, 0 to 90% of VDD | at most 3 ns | 0.527 ns | ss_cold | extracted | met | F |
+| dead time after trim, supply and temperature ends | 15 to 25 ns (stretch 17.6 to 22.4 ns) | 18.82 to 21.09 ns | ss_cold, 70 C, 1.98 V | extracted | met, stretch met | F |
+| dead time after trim, 10 samples a corner | 15 to 25 ns | 19.11 to 21.38 ns | ff_hot sample 7 | extracted | met | F |
+| search residual (project row) | at most 0.5 steps | 0.33 steps | ff_hot | extracted | met | F |
+| search residual, samples (project row) | at most 0.5 steps | 0.50 steps (two codes equally near, the longer kept) | ff_hot sample 3 | extracted | met | F |
+| trim step | at most 4% | 3.29% | ff_hot | extracted | met | F |
+| trim step, 10 samples at tt | at most 4% | 3.16% | tt sample 4 | extracted | met | F |
+| trim monotonic | step at least 0 | 1.62% | ss_cold | extracted | met | F |
+| trim monotonic, 10 samples at tt | step at least 0 | 1.69% | tt sample 2 | extracted | met | F |
+| trim span | at least 30% on each side | 33.8% | ss_cold | extracted | met | F |
+| idle supply current | at most 40 uA at tt | 28.5 uA | tt | extracted | met | F |
+| start-up | at most 2 us | 1.81 us | ss_cold | extracted | met | F |
+| model agreement | at most 5% | 0.55% | ss_cold, code 31 | model against extracted | met | F |
+| DAC bit weights (project row) | within 0.25 units | 0.054 units | ff_hot | extracted | met | F |
+| hazards (project row) | 0 errors | 0 | every corner | extracted | met | F |
+| quench release to re-arm (project row) | at most 1.6 ns | 1.379 ns | ss_cold | extracted | met | F |
+| recharge pulse (project row) | 0.6 to 1.5 ns | 0.732 to 1.184 ns | ff_hot, ss_cold | extracted | met | F |
+| quench clamp (project row) | at most 5 mV | 2.51 mV | ff_hot | extracted | met | F |
+| ramp start step (project row) | at most 2% of the trip level | 1.12% | ff_hot, 1.62 V | extracted | met | F |
+| logic bench | 0 failures | 0 | | RTL | met | F |
+| logic reset | 0 unknown outputs | 0 | | RTL | met | F |
+| flow setup slack | at least 0 | 2.327 ns | slow and fast Liberty corners | routed logic | met | F |
+| flow hold slack | at least 0 | 0.102 ns | slow and fast Liberty corners | routed logic | met | F |
+| flow route violations | 0 | 0 | | routed logic | met | F |
+| whole loop (project row) | 0 errors | WHOLELOOP | every corner | extracted and RTL | WLSTATUS | F |
 
-The found codes at 27 C and 1.8 V are 16 at tt, 25 at ss_cold and 5 at ff_hot, and range from 4 to 26 over the corners and the samples. At ss_cold the search on the loop finds code 25 (258 ticks, code 24 gives 264) where the search on the law's table found code 26. The whole-loop runs with their 16-cycle prescaler found code 17 at tt, 27 at ss_cold and 7 at ff_hot, each the code that the logic's own counts selected. Each counted its photon after the search once (doc/notes/whole-loop.md).
+Beside the rows, run F gives the hold-off jitter (an estimate from .noise, jitter bench) of JITTERS at tt, ss_cold and ff_hot. The count-rate run gives the count loss and supply current against photon rate from the model, with transistor trains at 10, 30 and 100 Mcps that agree with the model photon by photon (doc/notes/count-rate.md and the datasheet).
 
-The untrimmed dead time (code 13, single photon, trim_sweep bench of run D) is 21.37 ns at tt, 27.65 ns at ss_cold (1.29 times tt) and 15.97 ns at ff_hot (0.75 times tt). Codes 0 and 31 reach 37.01 and 18.31 ns at ss_cold and 22.18 and 8.61 ns at ff_hot, so 20 ns lies inside the reach at both ends. At code 13 and tt the dead time moves by +0.2% at 0 C and -2.0% at 70 C against 27 C, and by +4.2% at 1.62 V and -1.6% at 1.98 V against 1.8 V (`signoff sim signoff/snipad.toml reset --corner tt`, with `--at temp=0,70` and `--at vdd=1.62,1.98`, dead_time_ns 21.441, 20.961, 22.303 and 21.047 ns against 21.396 ns in the whole run). The free-run offset at the untrimmed code is 0.26 ns at tt, 0.46 ns at ss_cold and 0.07 ns at ff_hot (`make target`).
+The found codes at 27 C and 1.8 V are 16 at tt, 25 at ss_cold and 5 at ff_hot, and range from 4 to 26 over the corners and the samples. At ss_cold the search on the loop finds code 25 (257 ticks, code 24 gives 264) where the search on the law's table found code 26. The whole-loop runs with their 16-cycle prescaler found code 17 at tt, 27 at ss_cold and 7 at ff_hot, each the code that the logic's own counts selected. Each counted its photon after the search once (doc/notes/whole-loop.md).
+
+The untrimmed dead time (code 13, single photon, trim_sweep bench of run F) is 21.36 ns at tt, 27.65 ns at ss_cold (1.29 times tt) and 15.97 ns at ff_hot (0.75 times tt), and 20.54 to 22.05 ns over the 10 mismatch samples at tt. Codes 0 and 31 reach 37.01 and 18.31 ns at ss_cold and 22.18 and 8.61 ns at ff_hot, so 20 ns lies inside the reach at both ends. At code 13 and tt the dead time moves by +0.2% at 0 C and -2.0% at 70 C against 27 C, and by +4.2% at 1.62 V and -1.6% at 1.98 V against 1.8 V (`signoff sim signoff/snipad.toml reset --corner tt`, with `--at temp=0,70` and `--at vdd=1.62,1.98`, dead_time_ns 21.441, 20.961, 22.303 and 21.047 ns against 21.396 ns in the whole run). The free-run offset at the untrimmed code is 0.26 ns at tt, 0.46 ns at ss_cold and 0.07 ns at ff_hot (`make target`).
 
 The schematic without the drawn wiring is faster: 17.91 ns at tt for one photon at the untrimmed code, against 21.40 ns extracted (see Layout). Start-up keeps 0.19 us of margin here and misses by 1 ns at the crossing ff_passives_high outside CI (`make crossings`, doc/notes/crossings.md, listed in signoff/pending); the 448 fF of wiring on PBIAS slows the bias's settling (doc/notes/layout-fifth-cut.md).
 
@@ -196,7 +200,7 @@ The flow script (flow/run_flow.sh with flow/config.mk and flow/constraint.sdc) p
 
 ## Whole loop
 
-benches/whole_loop.py runs the pixel with snipad_trim inside ngspice (d_cosim with Icarus) at 27 C and 1.8 V on each process corner: the 50 MHz clock through a kit buffer, OUT through its load buffer and a kit AND gate with INJ into the logic's loop input, and the code and INJ through kit inverters into the pixel. The logic is compiled with a 16-cycle prescaler to fit CI, so a tick is about 6% of the period and the found code need not match the trim bench's. The bench logs every trial's code and count, recomputes from those counts the code that the search rule selects, and passes when the logic keeps that code, INJ falls with fault low, and a photon five clock cycles after the search gives exactly one OUT pulse (row whole_loop). The photon starts on a rising clock edge and ends on the next falling one, while the pixel is still in its hold-off. The transient ends on a finish output of the testbench wrapper and is never paused, because d_cosim loses step with ngspice after a resume. `make whole-loop-full` runs the production prescaler of 256 cycles. It has not been run to completion, because a corner needs about a million time points, 5 to 7 CPU-hours in one ngspice thread (doc/notes/whole-loop.md, listed in signoff/pending).
+benches/whole_loop.py runs the pixel with snipad_trim inside ngspice (d_cosim with Icarus) at 27 C and 1.8 V on each process corner: the 50 MHz clock through a kit buffer, OUT through its load buffer and a kit AND gate with INJ into the logic's loop input, and the code and INJ through kit inverters into the pixel. The logic is compiled with a 16-cycle prescaler to fit CI, so a tick is about 6% of the period and the found code need not match the trim bench's. The bench logs every trial's code and count, recomputes from those counts the code that the search rule selects, and passes when the logic keeps that code, INJ falls with fault low, and a photon five clock cycles after the search gives exactly one OUT pulse (row whole_loop). The photon starts on a rising clock edge and ends on the next falling one, while the pixel is still in its hold-off. The transient ends on a finish output of the testbench wrapper and is never paused, because d_cosim loses step with ngspice after a resume. `make whole-loop-full` runs the production prescaler of 256 cycles. It has not been run to completion, because a corner needs about a million time points, about 6 CPU-hours in one ngspice thread. Its last run (benches/whole_loop_full.toml, which stretches the bench's time limit) was stopped after 69 minutes, when ff_hot had counted 201 ticks for code 16 in its first trial and the other corners had not ended theirs (doc/notes/whole-loop.md, listed in signoff/pending).
 
 ## Documents
 

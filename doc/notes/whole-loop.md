@@ -35,3 +35,7 @@ The target now runs from benches/whole_loop_full.toml, which stretches the bench
 ## Step
 
 At tt with a 100 ps step the search measured 16 ticks for code 18 in its fourth trial, where the 200 ps run measured 15, and it kept code 18 against 17 (build/loop/five_tt_100p, loop_errors 0, 69568 time points). A tick is 6% of the period with this prescaler, and a period that lies near a tick boundary moves its count by one when its edges move by a few picoseconds, so the found code of the short search is not held to the halving test. The row's figure, loop_errors, was 0 at both steps.
+
+## A run folder with capitals
+
+A whole run from a clone under /tmp/ciE ran every whole-loop corner for 30 minutes with no trial logged. ngspice folds the netlist to lower case, the strings of d_cosim's sim_args too, so Icarus was asked for /tmp/cie/.../whole_loop.vvp, printed "Unable to open input file", and the pixel ran with no logic until the bench was stopped. Earlier whole runs had lower-case paths. The deck now names the image from the run folder, where ngspice runs, and the bench fails before the simulation if the image lies elsewhere or its name holds capitals. A run under /tmp/WLT/Run logged its first trial start within two minutes.

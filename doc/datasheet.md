@@ -1,0 +1,159 @@
+# snipad-aq datasheet
+
+snipad-aq is the active-quench, active-reset front end of one single-photon avalanche diode pixel in SKY130, delivered as a hard macro for a fluorescence-lifetime sensor. The diode's cathode connects to SENSE and its anode sits off the macro at minus the breakdown voltage, so the excess bias equals VDD. Each detected photon gives one pulse on OUT, and the pixel stays dead for a trimmed 20 ns, over 1.62 to 1.98 V and 0 to 70 C.
+
+The front end follows the mixed active-quench scheme. A res_high_po resistor holds SENSE at VDD while the pixel is armed. An avalanche pulls SENSE down, the sense inverter raises DET and OUT and fires the quench NMOS, which clamps SENSE to ground. A hold-off monostable and then a reset monostable time the dead time, and a PMOS recharge switch re-arms the diode. Both monostables are current-starved capacitor ramps into Schmitt triggers, fed by a self-biased beta multiplier with start-up. A 5-bit binary-weighted DAC trims the hold-off, and a test-injection transistor lets the loop free-run at its dead time, so that a search in logic can set the code against a 50 MHz clock.
+
+## Block diagram
+
+```
+            VDD                                      VDD
+             |                                        |
+           [Rq 300 kOhm]                        [MR recharge]<-- RCHB ---------+
+             |                                        |                        |
+SENSE o------+-------------+------------+-------------+                        |
+             |             |            |                                      |
+           [MQ quench]  [MINJ]    sense inverter --> DET --+--> OUT buffer     |
+             | ^ Q         | ^ INJ latch                   |                   |
+            VSS |         VSS                              v                   |
+                +-- quench gate <-- DET, PHASE     hold-off ramp, trip         |
+                                                   comparator, Schmitt         |
+            TRIM[4:0] --> trim DAC (ramp current, trip reference) | TRIP       |
+            bias (beta multiplier, start-up) --> PBIAS, NBIAS      v           |
+                                                   recharge phase latch, ------+
+                                                   reset ramp, Schmitt
+```
+
+The hold-off ramp is charged by 80 base units plus k trim units, and the trip level is 40 fixed plus 31 - k reference units in a res_high_po reference, so the hold-off goes as Rref x Ch x (71 - k)/(80 + k). Neither mobility nor VDD enters that ratio.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD | supply | 1.62 to 1.98 V |
+| VSS | ground | |
+| SENSE | analog | diode cathode |
+| OUT | output | one pulse for each detection, high from detection to recharge |
+| TRIM[4:0] | input | hold-off trim code, 0 gives the longest dead time, 13 is the untrimmed code |
+| INJ | input | test injection, the loop free-runs while it is high |
+
+The trim logic snipad_trim is delivered as synthesisable SystemVerilog (rtl/snipad_trim.sv) and is placed outside the macro. Its ports are listed in README.md.
+
+## Operating conditions
+
+| Quantity | Range |
+|---|---|
+| Supply VDD | 1.62 to 1.98 V |
+| Temperature | 0 to 70 C |
+| Process | SKY130 tt, ss and ff, with resistors and capacitors at their high and low corners |
+| Diode | breakdown 10.2 V, excess bias VDD, about 1 mA of avalanche current, 150 fF of diode and wiring capacitance (bench model, benches/spad.spice) |
+| Trim clock | 50 MHz |
+
+The corners of the sign-off are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low).
+
+## Electrical characteristics
+
+Every row of the specification and every row of the project's own, with its limit and its worst figure over the three corners (and over the supply and temperature ends or the 10 mismatch samples where marked). "Extracted" means the extracted core with the bias as a schematic. Every figure comes from run F (see the end of this manual).
+
+| Row | Limit | Worst figure | Where | Source |
+|---|---|---|---|---|
+| count, a 40-photon train with spacings of 5 to 80 ns | 0 photons miscounted | 0 | every corner | extracted |
+| quench delay, avalanche onset to diode current below 10 uA | at most 3 ns (stretch 1 ns at tt) | 0.890 ns (0.651 ns at tt) | ss_cold | extracted |
+| reset, SENSE from 0 to 90% of VDD with 150 fF | at most 3 ns | 0.527 ns | ss_cold | extracted |
+| dead time after trim, at the supply and temperature ends | 15 to 25 ns (stretch 17.6 to 22.4 ns) | 18.82 to 21.09 ns | ss_cold, 70 C, 1.98 V | extracted |
+| dead time after trim, 10 mismatch samples a corner | 15 to 25 ns | 19.11 to 21.38 ns | ff_hot sample 7 | extracted |
+| trim step before trim, largest | at most 4% of the dead time | 3.29% (3.16% over the samples at tt) | ff_hot | extracted |
+| trim step before trim, smallest (monotonic) | at least 0 | 1.62% (1.69% over the samples at tt) | ss_cold | extracted |
+| trim span on each side of the untrimmed dead time | at least 30% | 33.8% | ss_cold | extracted |
+| supply current, armed and idle | at most 40 uA at tt | 28.5 uA | tt | extracted |
+| start-up after the end of a 10 us supply ramp | at most 2 us | 1.81 us | ss_cold | extracted |
+| model dead time against the transistor free-run period | within 5% | 0.55% | ss_cold, code 31 | model against extracted |
+| search residual, found code from the target (project row) | at most 0.5 steps | 0.50 steps | ff_hot sample 3 | extracted |
+| DAC bit weights (project row) | within 0.25 units of 1, 2, 4, 8 and 16 | 0.054 units | ff_hot | extracted |
+| hazards, photons placed around the hold-off, re-arm and recharge (project row) | 0 errors | 0 | every corner | extracted |
+| quench release to re-arm (project row) | at most 1.6 ns | 1.379 ns | ss_cold | extracted |
+| recharge pulse (project row) | 0.6 to 1.5 ns | 0.732 to 1.184 ns | ff_hot, ss_cold | extracted |
+| quench clamp in mid hold-off (project row) | at most 5 mV | 2.51 mV | ff_hot | extracted |
+| charge step at the ramp's start (project row) | at most 2% of the trip level | 1.12% | ff_hot, 1.62 V | extracted |
+| whole loop, pixel and search logic in one simulation (project row) | 0 errors | WHOLELOOP | every corner | extracted and RTL |
+| trim logic, self-checking bench and reset test | 0 failures, 0 unknown outputs | 0, 0 | | RTL |
+| trim logic through the stock OpenROAD flow | no negative slack, no violation | setup 2.327 ns, hold 0.102 ns, 0 violations | slow and fast Liberty corners, 5% derate | routed logic |
+
+At the crossing of ff with resistors and capacitors high, outside CI, the start-up takes 2.001 us, 1 ns over its limit. That figure is unmet and stays listed.
+
+## Dead time and trim
+
+The hold-off goes as (71 - k)/(80 + k), so each code step takes 1.6 to 3.3% of the untrimmed dead time off, the most at code 0, and each end of the code range reaches more than 30% from the untrimmed code. The figure below shows the single-photon dead time against code at the three corners (trim_sweep bench, extracted core, run F).
+
+The untrimmed dead time (code 13, single photon) is 21.36 ns at tt, 27.65 ns at ss_cold and 15.97 ns at ff_hot, and spans 20.54 to 22.05 ns over the 10 mismatch samples at tt (trim_sweep bench, run F). At code 13 and tt the dead time moves by +4.2% at 1.62 V and -1.6% at 1.98 V against 1.8 V, and by +0.2% at 0 C and -2.0% at 70 C against 27 C (reset bench with `--at vdd=...` and `--at temp=...`, in runs by hand before the configuration's tolerance was relaxed). The trim removes the process and mismatch spread, and the supply and temperature terms remain after it.
+
+![Dead time against code](dead_time_code.png)
+
+## Trim procedure
+
+The code is found once at test, at 27 C and 1.8 V, and held in the logic over supply and temperature.
+
+1. INJ is raised, so the pixel free-runs at its dead time plus the injection latency.
+2. The search logic (rtl/snipad_trim.sv) divides OUT by 256 and counts 50 MHz clock ticks over 256 loop cycles, after 256 cycles of settling, for each trial code.
+3. Bits are set from the MSB, each kept while the count is at or above the target, and the nearer of the result and the next code up is kept. Five trials are needed, and a sixth only when no bit is kept.
+4. INJ falls, and the code stays on TRIM[4:0].
+
+A search takes about 2,600 loop cycles, about 54 us at a 20 ns period.
+
+The target is 259 ticks, a constant of the design: 256 loop cycles of 20 ns plus the free-run offset at the untrimmed code, 0.26 ns at tt (21.623 ns free-running against 21.365 ns for one photon, `make target` on the extracted core). The same offset is 0.46 ns at ss_cold and 0.07 ns at ff_hot, and the trimmed rows carry the spread that the constant leaves.
+
+The trim bench runs this search in Icarus against the transistor loop, each trial's period simulated at the code that the logic asks for, and then simulates the single-photon dead time with the found code at the corner's supply and temperature. The whole-loop bench runs the logic and the pixel together in ngspice with a 16-cycle prescaler, which CI can afford. The 256-cycle search in one simulation needs about 6 CPU-hours a corner and has not been run to completion.
+
+## Hold-off jitter
+
+The hold-off jitter is an estimate from .noise, since ngspice's devices make no noise in a transient. The jitter bench holds the ramp at the comparator's static trip point and integrates the comparator's input-referred noise over its decision time, the ramp current's noise over the ramp time, and the kT/C of the ramp reset (doc/notes/holdoff-jitter.md).
+
+| Corner | rms jitter of one hold-off | Low band, trip and ramp together | Trip, above | Ramp, above | Reset kT/C | Ramp slope | Ramp time |
+|---|---|---|---|---|---|---|---|
+| tt | 22.3 ps | 4.9 ps | 18.5 ps | 11.2 ps | 3.0 ps | 0.0323 V/ns | 17.9 ns |
+| ss_cold | 24.2 ps | 4.9 ps | 19.7 ps | 12.8 ps | 3.0 ps | 0.0296 V/ns | 23.0 ns |
+| ff_hot | 24.1 ps | 6.4 ps | 21.0 ps | 9.3 ps | 3.2 ps | 0.0356 V/ns | 13.0 ns |
+
+The parts add in power. Below the top of the comparator's flat band (63 to 158 kHz) the trip and ramp noise are taken together, because the bias noise moves both and cancels in the hold-off (run F, jitter bench, at the untrimmed code). The jitter is about 0.1% of the dead time, far below a trim step.
+
+The res_high_po resistors contribute 2 to 4% of the noise at the trip.
+
+## Count loss and supply current against photon rate
+
+The pixel is non-paralysable: a photon while it is dead is lost and changes nothing, so the counted rate follows m = n / (1 + n D). A photon in the recharge window (0.90 ns before re-arm at tt) still avalanches the diode, and when the recharge switch turns off it gives its own OUT pulse 0.58 ns after the re-arm and starts a new hold-off. The pixel therefore loses slightly fewer photons than the plain law.
+
+The mean supply current is I = I_idle + Q m, with I_idle the armed idle current and Q the charge that one detection draws above it. Most of Q flows during the hold-off ramp, whose comparator tail and unit currents run only while the pixel is dead.
+
+| Photon rate | Count loss, model | Plain law | Mean supply current, model |
+|---|---|---|---|
+| 1 Mcps | 1.99% | 2.09% | 33.3 uA |
+| 2 Mcps | 3.93% | 4.10% | 37.8 uA |
+| 5 Mcps | 9.29% | 9.65% | 50.4 uA |
+| 10 Mcps | 16.96% | 17.61% | 68.6 uA |
+| 20 Mcps | 29.03% | 29.94% | 97.1 uA |
+| 50 Mcps | 50.60% | 51.66% | 147.8 uA |
+| 100 Mcps | 67.23% | 68.12% | 186.8 uA |
+
+![Count loss and supply current against photon rate](count_rate.png)
+
+The records come from the model with the model's dead time and the jitter estimate, 1,000,000 photons a rate from fixed seeds, so each loss is known to better than 0.06 points. Transistor trains at 10, 30 and 100 Mcps (40, 40 and 100 photons) agree with the model photon by photon, and their mean supply current lies within 0.1 uA of I_idle + Q m at their own counted rate. At tt the idle current is 28.5 uA and Q is 4.83 pC, and the model's dead time is 21.37 ns (run count-rate, doc/notes/count-rate.md). The records are model figures at tt only.
+
+## Start-up
+
+After a 10 us supply ramp the bias settles within 2% and the pixel is armed within 1.81 us at ss_cold, 1.48 us at tt and 1.35 us at ff_hot (run F). A bias detector holds the recharge phase latch clear until PBIAS has moved away from VDD, so the recharge switch stays off while the bias starts. At the crossing of ff with resistors and capacitors high (outside CI) the start-up takes 2.001 us, 1 ns over its limit, because the wiring on PBIAS slows the bias at its lowest current. That case is listed as unmet.
+
+## Layout
+
+The core (sense_quench, trim_dac, holdoff, reset_pulse and the two Schmitt triggers) is drawn by layout/core.tcl in Magic and covers 46,609 um2 (208.9 x 223.1 um) with 2,567 fF of wiring. It passes DRC in both decks and LVS against its schematic (signoff/core.toml). The bias is not drawn yet and stays a schematic in every run.
+
+![Drawn core](core_layout.png)
+
+## Where the figures come from
+
+Every row above is judged on the extracted core with the bias as a schematic, at the three corners, and where marked over the supply and temperature ends or 10 mismatch samples. The model figures (model agreement, the model's periods and trim steps, the count-loss records and the current against photon rate) come from model/deadtime.py and model/count_rate.py with parameters from block runs at the same corner. The hold-off jitter is an estimate from .noise.
+
+| Run | What it is |
+|---|---|
+| E | `.ci/run` on a fresh clone of main with an empty HOME, on 8 cores (build/signoff/snipad/spec/table.md) |
+| count-rate | `make count-rate` at tt (build/count_rate), doc/notes/count-rate.md |
+| target | `make target`, the free-run offset behind the search target |
