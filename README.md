@@ -26,7 +26,7 @@ The distinctive part is the compensated hold-off. The ramp current is a number o
 
 Every figure below comes from the extracted core (Magic's extraction of the drawn core, wiring capacitance only) with the bias as a schematic. signoff marks these rows "met on the schematic" because the bias in the same netlist is a schematic; the core in every run is the extraction. Every figure comes from one whole run, except where the table names another:
 
-- F: `.ci/run` on a fresh clone of main with an empty HOME, on 8 cores (build/signoff/snipad/spec/table.md and the run folders).
+- F: `.ci/run` on a fresh clone of main with an empty HOME, on 8 cores (build/signoff/snipad/spec/table.md and the run folders). It ended SIGNOFF FAIL on one row: the whole-loop runs at tt and ss_cold stopped on a time reversal of the Icarus shim at 3.455 us. Every other row was met and all four planted faults were caught. The whole-loop deck then kept reltol 1e-4, as in run D, and runs by hand at tt and ss_cold were started; they had not ended when this record was written (doc/notes/whole-loop.md). No whole run has been made since that change.
 - count-rate: `make count-rate` at tt (doc/notes/count-rate.md).
 
 | Row | Limit | Worst figure | Where | Source | Status | Run |
@@ -57,9 +57,9 @@ Every figure below comes from the extracted core (Magic's extraction of the draw
 | flow setup slack | at least 0 | 2.327 ns | slow and fast Liberty corners | routed logic | met | F |
 | flow hold slack | at least 0 | 0.102 ns | slow and fast Liberty corners | routed logic | met | F |
 | flow route violations | 0 | 0 | | routed logic | met | F |
-| whole loop (project row) | 0 errors | WHOLELOOP | every corner | extracted and RTL | WLSTATUS | F |
+| whole loop (project row) | 0 errors | 0 at ff_hot; no value at tt and ss_cold (time reversal) | every corner | extracted and RTL | missed in F (doc/notes/whole-loop.md) | F |
 
-Beside the rows, run F gives the hold-off jitter (an estimate from .noise, jitter bench) of JITTERS at tt, ss_cold and ff_hot. The count-rate run gives the count loss and supply current against photon rate from the model, with transistor trains at 10, 30 and 100 Mcps that agree with the model photon by photon (doc/notes/count-rate.md and the datasheet).
+The hold-off jitter, an estimate from .noise, is 22.3, 24.2 and 24.1 ps at tt, ss_cold and ff_hot (`signoff sim signoff/snipad.toml jitter --corner C` by hand, since no row uses the jitter bench and `signoff run` leaves it out). The count-rate run gives the count loss and supply current against photon rate from the model, with transistor trains at 10, 30 and 100 Mcps that agree with the model photon by photon (doc/notes/count-rate.md and the datasheet).
 
 The found codes at 27 C and 1.8 V are 16 at tt, 25 at ss_cold and 5 at ff_hot, and range from 4 to 26 over the corners and the samples. At ss_cold the search on the loop finds code 25 (257 ticks, code 24 gives 264) where the search on the law's table found code 26. The whole-loop runs with their 16-cycle prescaler found code 17 at tt, 27 at ss_cold and 7 at ff_hot, each the code that the logic's own counts selected. Each counted its photon after the search once (doc/notes/whole-loop.md).
 
@@ -67,26 +67,24 @@ The untrimmed dead time (code 13, single photon, trim_sweep bench of run F) is 2
 
 The schematic without the drawn wiring is faster: 17.91 ns at tt for one photon at the untrimmed code, against 21.40 ns extracted (see Layout). Start-up keeps 0.19 us of margin here and misses by 1 ns at the crossing ff_passives_high outside CI (`make crossings`, doc/notes/crossings.md, listed in signoff/pending); the 448 fF of wiring on PBIAS slows the bias's settling (doc/notes/layout-fifth-cut.md).
 
-A whole run may cost at most 200 CPU-minutes, so that two cores finish it within CI's 100 minutes. It does not hold yet. Run D took 85.8 minutes on 8 cores and 524 CPU-minutes of user time, with eight simulations side by side. `make cost` printed this record of ngspice's own work (analysis CPU, which includes each run's transient operating point):
+A whole run may cost at most 200 CPU-minutes, so that two cores finish it within CI's 100 minutes. Run F took 59.6 minutes on 8 cores and 341 CPU-minutes of user time (run D before it: 85.8 minutes and 524), with eight simulations side by side. benches/cost.py printed this record of ngspice's own work in run F (analysis CPU, which includes each run's operating point):
 
 | Bench | Runs | ngspice processes | Analysis CPU | Time points | Iterations |
 |---|---|---|---|---|---|
-| trim | 42 | 84 | 219.6 min | 263,576 | 1,320,817 |
-| trim_sweep | 13 | 13 | 168.8 min | 191,050 | 1,270,906 |
-| whole_loop | 3 | 6 | 54.4 min | 169,552 | 652,495 |
-| count | 3 | 6 | 34.6 min | 59,211 | 194,261 |
-| hazards | 3 | 6 | 29.4 min | 58,302 | 261,613 |
-| ramp_start | 6 | 6 | 10.1 min | 38,101 | 80,634 |
-| reset | 3 | 3 | 8.4 min | 21,312 | 45,966 |
-| startup | 3 | 3 | 7.2 min | 24,578 | 53,333 |
-| quench | 3 | 3 | 4.9 min | 12,341 | 27,659 |
-| idle | 1 | 1 | 0.9 min | 3,018 | 6,122 |
-| core_dead_time (signoff/core.toml) | 3 | 3 | 2.8 min | 10,205 | 23,756 |
-| all | | 134 | 541 min | 851,246 | 3,937,562 |
+| trim | 42 | 158 | 90.8 min | 195,943 | 801,760 |
+| trim_sweep | 13 | 26 | 84.5 min | 191,006 | 656,774 |
+| whole_loop | 3 | 6 | 49.4 min | 123,539 | 488,477 |
+| hazards | 3 | 9 | 20.6 min | 45,275 | 151,330 |
+| count | 3 | 9 | 18.0 min | 45,913 | 148,896 |
+| ramp_start | 6 | 6 | 10.9 min | 37,812 | 79,945 |
+| model | 3 | 9 | 9.0 min | 18,525 | 70,082 |
+| startup | 3 | 3 | 7.8 min | 24,332 | 52,029 |
+| reset | 3 | 3 | 5.3 min | 21,157 | 45,386 |
+| quench | 3 | 3 | 3.3 min | 12,192 | 27,101 |
+| idle | 1 | 1 | 0.7 min | 3,018 | 6,122 |
+| all | | 233 | 300.2 min | 718,712 | 2,527,902 |
 
-The logic and flow benches run no ngspice. The time points and iterations do not move with the machine, but the CPU time a time point does: a run of the same tree restricted to two cores (`taskset -c 0,1`, stopped after the trim bench to leave time for run D) took 115.7 minutes of analysis for the trim bench's 263,576 time points, against 219.6 minutes beside seven other simulations. Scaled by that ratio, a whole run would cost about 285 CPU-minutes of analysis on two cores; this is an estimate, since no whole run was finished on two cores. The trim bench (42 searches of five or six free runs each, 12 of them repeating the search of their corner at the four supply and temperature ends), the trim sweep (32 codes a run, each with its own operating point) and the whole loop carry most of it. What was cut, and what was tried and not kept, is in doc/notes/cpu-time.md.
-
-A large part of the single-photon benches' time is ngspice's transient operating point, which every code's run computes again: about 2 to 5 s a code against a few seconds for its transient, in single runs by hand whose times are as noisy as the whole runs' (doc/notes/cpu-time.md).
+The whole-loop runs at tt and ss_cold stopped at 3.455 us, near their end (see the whole loop row), so that bench's figures are a little short of a full run. The iterations fell by 36% against run D, mostly because every operating point after the first of a run is now Newton's from the settled pixel (doc/notes/cpu-time.md, item 8), and the free runs cost a fifth less at reltol 3e-4. The CPU time a time point takes moves with the machine: a trim bench restricted to two cores took 0.53 times the analysis CPU of the same bench beside seven other simulations (run D). Scaled by that ratio, run F would cost about 180 CPU-minutes on two cores. This is an estimate. No whole run was made on two cores, so the limit of 200 CPU-minutes is not shown to hold.
 
 Every timing bench resolves its edges: the configuration sets reltol=3e-4, the trim sweep keeps 1e-4 in its own deck, and `make timestep` repeats each at half its largest step (doc/notes/timestep.md).
 

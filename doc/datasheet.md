@@ -75,7 +75,7 @@ Every row of the specification and every row of the project's own, with its limi
 | recharge pulse (project row) | 0.6 to 1.5 ns | 0.732 to 1.184 ns | ff_hot, ss_cold | extracted |
 | quench clamp in mid hold-off (project row) | at most 5 mV | 2.51 mV | ff_hot | extracted |
 | charge step at the ramp's start (project row) | at most 2% of the trip level | 1.12% | ff_hot, 1.62 V | extracted |
-| whole loop, pixel and search logic in one simulation (project row) | 0 errors | WHOLELOOP | every corner | extracted and RTL |
+| whole loop, pixel and search logic in one simulation (project row) | 0 errors | 0 at ff_hot; tt and ss_cold stopped on a time reversal of the logic's simulator in run F, not yet rerun whole | every corner | extracted and RTL |
 | trim logic, self-checking bench and reset test | 0 failures, 0 unknown outputs | 0, 0 | | RTL |
 | trim logic through the stock OpenROAD flow | no negative slack, no violation | setup 2.327 ns, hold 0.102 ns, 0 violations | slow and fast Liberty corners, 5% derate | routed logic |
 
@@ -98,7 +98,7 @@ The code is found once at test, at 27 C and 1.8 V, and held in the logic over su
 3. Bits are set from the MSB, each kept while the count is at or above the target, and the nearer of the result and the next code up is kept. Five trials are needed, and a sixth only when no bit is kept.
 4. INJ falls, and the code stays on TRIM[4:0].
 
-A search takes about 2,600 loop cycles, about 54 us at a 20 ns period.
+A search takes about 2,800 loop cycles, about 57 us at a 20 ns period.
 
 The target is 259 ticks, a constant of the design: 256 loop cycles of 20 ns plus the free-run offset at the untrimmed code, 0.26 ns at tt (21.623 ns free-running against 21.365 ns for one photon, `make target` on the extracted core). The same offset is 0.46 ns at ss_cold and 0.07 ns at ff_hot, and the trimmed rows carry the spread that the constant leaves.
 
@@ -114,13 +114,13 @@ The hold-off jitter is an estimate from .noise, since ngspice's devices make no 
 | ss_cold | 24.2 ps | 4.9 ps | 19.7 ps | 12.8 ps | 3.0 ps | 0.0296 V/ns | 23.0 ns |
 | ff_hot | 24.1 ps | 6.4 ps | 21.0 ps | 9.3 ps | 3.2 ps | 0.0356 V/ns | 13.0 ns |
 
-The parts add in power. Below the top of the comparator's flat band (63 to 158 kHz) the trip and ramp noise are taken together, because the bias noise moves both and cancels in the hold-off (run F, jitter bench, at the untrimmed code). The jitter is about 0.1% of the dead time, far below a trim step.
+The parts add in power. Below the top of the comparator's flat band (63 to 158 kHz) the trip and ramp noise are taken together, because the bias noise moves both and cancels in the hold-off (jitter bench at the untrimmed code, `signoff sim signoff/snipad.toml jitter --corner C` by hand, since `signoff run` leaves out a bench that no row uses). The jitter is about 0.1% of the dead time, far below a trim step.
 
 The res_high_po resistors contribute 2 to 4% of the noise at the trip.
 
 ## Count loss and supply current against photon rate
 
-The pixel is non-paralysable: a photon while it is dead is lost and changes nothing, so the counted rate follows m = n / (1 + n D). A photon in the recharge window (0.90 ns before re-arm at tt) still avalanches the diode, and when the recharge switch turns off it gives its own OUT pulse 0.58 ns after the re-arm and starts a new hold-off. The pixel therefore loses slightly fewer photons than the plain law.
+The pixel is non-paralysable: a photon while it is dead is lost and changes nothing, so the counted rate follows m = n / (1 + n D). A photon in the recharge window (the last 0.90 ns before re-arm at tt) still avalanches the diode, and when the recharge switch turns off it gives its own OUT pulse 0.58 ns after the re-arm and starts a new hold-off. The pixel therefore loses slightly fewer photons than the plain law.
 
 The mean supply current is I = I_idle + Q m, with I_idle the armed idle current and Q the charge that one detection draws above it. Most of Q flows during the hold-off ramp, whose comparator tail and unit currents run only while the pixel is dead.
 
@@ -154,6 +154,6 @@ Every row above is judged on the extracted core with the bias as a schematic, at
 
 | Run | What it is |
 |---|---|
-| E | `.ci/run` on a fresh clone of main with an empty HOME, on 8 cores (build/signoff/snipad/spec/table.md) |
+| F | `.ci/run` on a fresh clone of main with an empty HOME, on 8 cores (build/signoff/snipad/spec/table.md). It ended SIGNOFF FAIL on the whole-loop row alone, at tt and ss_cold, and every other row was met. |
 | count-rate | `make count-rate` at tt (build/count_rate), doc/notes/count-rate.md |
 | target | `make target`, the free-run offset behind the search target |

@@ -1,6 +1,6 @@
 # CPU time of a whole run
 
-A whole run may cost at most 200 CPU-minutes, and 150 after the redraw. It does not hold yet: the last run took 541 minutes of ngspice analysis beside seven other simulations, about 285 at the rate of a run on two cores (README.md).
+A whole run may cost at most 200 CPU-minutes, and 150 after the redraw. It is not shown to hold yet: the last run (run F) took 300 minutes of ngspice analysis and 341 CPU-minutes beside seven other simulations, about 180 at the rate of a run on two cores, an estimate (README.md).
 
 | Run | Tree | CPU-minutes (user) | Wall on 8 cores |
 |---|---|---|---|
@@ -9,6 +9,7 @@ A whole run may cost at most 200 CPU-minutes, and 150 after the redraw. It does 
 | `.ci/run`, fresh clone | 08b8b80, same benches | 201.8 | 28.9 min |
 | `.ci/run`, fresh clone | 73d97f2, Python benches at 200 ps | 168.6 | 24.1 min |
 | `.ci/run`, fresh clone | 9cc55ee, search on the loop, whole-loop and flow benches, sessions | 524.1 | 85.8 min |
+| `.ci/run`, fresh clone | d1ee92c, Newton from the settled pixel, reltol 3e-4, model and jitter benches, DAC fault | 341.1 | 59.6 min |
 
 The same work costs up to half as much again from one run to the next on this machine. In the last run the deck benches, which no change touched, took about 1.8 times as long a run as in the first (ramp_start about 47 s against 26 s, wall time of its run folders), so CPU-minutes of one run do not show a cut of a few tens of percent.
 
@@ -44,5 +45,4 @@ The time points did not change. The figures that moved did so because the transi
 ## Not tried yet
 
 - Fewer dummies: rows of more than two units between dummies in layout/core.tcl would cut the 222 dummies, about a quarter of the device time of every run.
-- A measure of cost that does not move with the machine, such as ngspice's time points and iterations per bench, to judge each cut.
 - The trim bench's free run at 27 C and 1.8 V repeats for the four supply and temperature runs of each corner.
