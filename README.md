@@ -26,7 +26,7 @@ The distinctive part is the compensated hold-off. The ramp current is a number o
 
 Every figure below comes from the extracted core (Magic's extraction of the drawn core, wiring capacitance only) with the bias as a schematic. signoff marks these rows "met on the schematic" because the bias in the same netlist is a schematic; the core in every run is the extraction. Every figure comes from one whole run, except where the table names another:
 
-- F: `.ci/run` on a fresh clone of main with an empty HOME, on 8 cores (build/signoff/snipad/spec/table.md and the run folders). It ended SIGNOFF FAIL on one row: the whole-loop runs at tt and ss_cold stopped on a time reversal of the Icarus shim at 3.455 us. Every other row was met and all four planted faults were caught. The whole-loop deck then kept reltol 1e-4, as in run D, and runs by hand at tt and ss_cold were started; they had not ended when this record was written (doc/notes/whole-loop.md). No whole run has been made since that change.
+- F: `.ci/run` on a fresh clone of main with an empty HOME, on 8 cores (build/signoff/snipad/spec/table.md and the run folders). It ended SIGNOFF FAIL on one row: the whole-loop runs at tt and ss_cold stopped on a time reversal of the Icarus shim at 3.455 us. Every other row was met and all four planted faults were caught. The whole-loop deck then kept reltol 1e-4, as in run D, and runs by hand at tt and ss_cold then passed (loop_errors 0, codes 17 and 27, doc/notes/whole-loop.md). No whole run has been made since that change.
 - count-rate: `make count-rate` at tt (doc/notes/count-rate.md).
 
 | Row | Limit | Worst figure | Where | Source | Status | Run |

@@ -42,4 +42,4 @@ A whole run from a clone under /tmp/ciE ran every whole-loop corner for 30 minut
 
 ## Time reversal at reltol 3e-4
 
-In run F (`.ci/run` on d1ee92c) the whole-loop runs at tt and ss_cold stopped at 3.455 us, near the photon after the search, with "time reversal (3.455131e-06->3.45512588e-06) in Icarus Shim VPI", and ff_hot passed (code 7, loop_errors 0). The configuration's tolerance had been relaxed from 1e-4 to 3e-4 for that run, and with it ngspice stepped back across an event of the logic. The whole-loop deck now keeps reltol=1e-4, the setting under which run D passed at every corner. Runs by hand at tt and ss_cold with the change (`signoff sim signoff/snipad.toml whole_loop --corner C -j 1`, build/wl_fix_C) had logged three of their five trials each without error when this note was written, and have given no verdict yet.
+In run F (`.ci/run` on d1ee92c) the whole-loop runs at tt and ss_cold stopped at 3.455 us, near the photon after the search, with "time reversal (3.455131e-06->3.45512588e-06) in Icarus Shim VPI", and ff_hot passed (code 7, loop_errors 0). The configuration's tolerance had been relaxed from 1e-4 to 3e-4 for that run, and with it ngspice stepped back across an event of the logic. The whole-loop deck now keeps reltol=1e-4, the setting under which run D passed at every corner. Runs by hand at tt and ss_cold with the change (`signoff sim signoff/snipad.toml whole_loop --corner C -j 1`, build/wl_fix_C) passed: loop_errors 0 at both, kept codes 17 at tt and 27 at ss_cold, as in run D.
