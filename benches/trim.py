@@ -1,3 +1,4 @@
+import os
 import sys
 from pathlib import Path
 
@@ -41,11 +42,13 @@ def main():
                     raise
                 stop *= 2.0
 
+    seed = trim_search.phase_seed(os.environ.get("SIGNOFF_CORNER"), os.environ.get("SIGNOFF_SEED", ""))
     try:
-        code, trials, periods = trim_search.search(loop_period, TARGET_TICKS, run.dir / "search")
+        code, trials, periods = trim_search.search(loop_period, TARGET_TICKS, run.dir / "search", seed)
     finally:
         loop.close()
-    found_ticks, neighbour, neighbour_ticks, residual = trim_search.bracket(code, trials, TARGET_TICKS)
+    neighbour, residual, resolution = trim_search.bracket(code, periods, TARGET_TICKS, LOOP_CYCLES)
+    counts = dict(trials)
 
     # the found code held at this corner's supply and temperature
     final = benchlib.single_photon(run, code=code, name="trimmed")
@@ -55,12 +58,15 @@ def main():
         print(f"trial_{index}_ticks = {ticks}")
     for trial_code in sorted(periods):
         print(f"free_run_{trial_code}_ns = {periods[trial_code]:.4f}")
+    print(f"phase_seed = {seed}")
     print(f"target_ticks = {TARGET_TICKS}")
     print(f"trim_code = {code}")
-    print(f"found_ticks = {found_ticks}")
+    print(f"found_ticks = {counts[code]}")
     print(f"neighbour_code = {neighbour}")
-    print(f"neighbour_ticks = {neighbour_ticks}")
+    print(f"neighbour_ticks = {counts[neighbour]}")
     print(f"search_residual_steps = {residual:.4f}")
+    print(f"search_resolution_steps = {resolution:.4f}")
+    print(f"search_residual_ratio = {residual / resolution:.4f}")
     print(f"dead_time_ns = {final['dead_time']:.4f}")
 
 

@@ -1,6 +1,7 @@
 import re
 import shutil
 import subprocess
+import zlib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -8,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "tb" / "trim_search_tb.sv", ROOT / "rtl" / "snipad_trim.sv"]
 TOP = "trim_search_tb"
 CODES = 32
+CLOCK_NS = 20.0
 
 
 class SearchError(RuntimeError):
@@ -67,13 +69,27 @@ def parse(text):
     return Outcome(code=code, trials=trials)
 
 
+def phase_seed(corner, sample):
+    """Seed of the loop phases of one die's search, from its corner and mismatch sample.
+
+    The search runs at 27 C and 1.8 V whatever supply and temperature the code is then
+    judged at, so the seed leaves both out and every run of a die finds the same code.
+    """
+    if not corner:
+        raise ValueError("no corner name for the loop phase seed")
+    return zlib.crc32(f"loop phase {corner} {sample}".encode()) & 0x7FFFFFFF
+
+
 class Search:
     """snipad_trim in Icarus against a table that grows by the codes that it asks for."""
 
-    def __init__(self, target_ticks, workdir):
+    def __init__(self, target_ticks, workdir, seed):
         self.target = int(target_ticks)
         if not 1 <= self.target <= 1023:
             raise ValueError(f"target {target_ticks} outside 1 to 1023 ticks")
+        self.seed = int(seed)
+        if not 0 <= self.seed < 2 ** 31:
+            raise ValueError(f"loop phase seed {seed} outside 0 to 2**31 - 1")
         self.workdir = Path(workdir)
         self.workdir.mkdir(parents=True, exist_ok=True)
         self.image = self.workdir / "trim_search.vvp"
@@ -86,7 +102,8 @@ class Search:
     def run(self, periods):
         table = self.workdir / "periods.txt"
         write_table(periods, table)
-        result = subprocess.run([_tool("vvp"), "-n", str(self.image), f"+periods={table.resolve()}"],
+        result = subprocess.run([_tool("vvp"), "-n", str(self.image), f"+seed={self.seed}",
+                                 f"+periods={table.resolve()}"],
                                 capture_output=True, text=True, cwd=self.workdir)
         output = result.stdout + result.stderr
         if result.returncode != 0:
@@ -94,12 +111,12 @@ class Search:
         return parse(result.stdout)
 
 
-def search(periods_of, target_ticks, workdir, limit=CODES):
+def search(periods_of, target_ticks, workdir, seed, limit=CODES):
     """Run the search, simulating each code it asks for with periods_of(code, periods).
 
     Returns the found code, the trials as (code, ticks) pairs and the periods used.
     """
-    logic = Search(target_ticks, workdir)
+    logic = Search(target_ticks, workdir, seed)
     periods = {}
     for _ in range(limit + 1):
         outcome = logic.run(periods)
@@ -111,26 +128,26 @@ def search(periods_of, target_ticks, workdir, limit=CODES):
     raise SearchError(f"search asked for more than {limit} codes")
 
 
-def bracket(code, trials, target):
-    """Ticks of the found code and of the measured neighbour that the search weighed against it.
+def bracket(code, periods, target_ticks, loop_cycles):
+    """The found code's distance from the target period, in steps to its measured neighbour.
 
     The search weighs the code of the bit trials against the next code up, which an
-    earlier trial counted, so the found code has a measured neighbour on the other side
-    of the target, or at an end of the range the one next to it. Returns (found ticks, neighbour code, neighbour
-    ticks, residual), the residual being the found code's distance to the target in
-    steps between the two.
+    earlier trial counted, so the found code has a measured neighbour, preferably on the
+    other side of the target. The distance is taken from the simulated periods, not the
+    counts, since the counts round each period to a tick. Returns the neighbour code,
+    the residual and the count's resolution in the same steps: half a step, because
+    the nearer code is kept, plus one tick, by which a count can be off at either end.
     """
-    ticks = {}
-    for trial_code, trial_ticks in trials:
-        ticks[trial_code] = trial_ticks
-    if code not in ticks:
-        raise SearchError(f"found code {code} has no trial")
-    neighbours = [other for other in (code + 1, code - 1) if other in ticks]
+    if code not in periods:
+        raise SearchError(f"found code {code} was not simulated")
+    neighbours = [other for other in (code + 1, code - 1) if other in periods]
     if not neighbours:
         raise SearchError(f"found code {code} has no measured neighbour")
-    across = [other for other in neighbours if (ticks[other] - target) * (ticks[code] - target) <= 0]
+    target = target_ticks * CLOCK_NS / loop_cycles
+    across = [other for other in neighbours if (periods[other] - target) * (periods[code] - target) <= 0]
     neighbour = (across or neighbours)[0]
-    step = abs(ticks[code] - ticks[neighbour])
-    if step == 0:
-        raise SearchError(f"codes {code} and {neighbour} gave the same count")
-    return ticks[code], neighbour, ticks[neighbour], abs(ticks[code] - target) / step
+    step = abs(periods[code] - periods[neighbour])
+    if not step > 0:
+        raise SearchError(f"codes {code} and {neighbour} have the same period")
+    tick = CLOCK_NS / loop_cycles
+    return neighbour, abs(periods[code] - target) / step, 0.5 + tick / step

@@ -25,6 +25,8 @@ module trim_search_tb;
     int    file;
     int    trial = 0;
     logic [4:0] held_code;
+    logic [4:0] phase_code = 'x;
+    integer     seed;
 
     logic [9:0] target = 10'(TARGET);
 
@@ -38,8 +40,14 @@ module trim_search_tb;
     // It free-runs only while inj is high, and a new code acts from the next loop
     // edge. A code whose period the table does not hold yet ends the run, so that
     // the pixel can be simulated at that code and the search run again.
+    // Each new code shifts the loop by a phase against clk drawn from the seed, as a
+    // tester meets it, so a count rounds either way; a rerun draws the same phases.
     always begin
         wait (inj === 1'b1);
+        if (trim !== phase_code) begin
+            phase_code = trim;
+            #(CLOCK_NS * ((($random(seed) & 32'h7fffffff) % 1000) / 1000.0));
+        end
         period_ns = periods[trim];
         if (period_ns <= 0.0) begin
             $display("need_code = %0d", trim);
@@ -64,6 +72,8 @@ module trim_search_tb;
     initial begin
         if (TARGET < 1 || TARGET > 1023)
             $fatal(1, "TARGET %0d outside 1 to 1023", TARGET);
+        if (!$value$plusargs("seed=%d", seed))
+            $fatal(1, "no loop phase seed given (+seed=N)");
         if (!$value$plusargs("periods=%s", table_path))
             $fatal(1, "no period table given (+periods=FILE)");
         file = $fopen(table_path, "r");

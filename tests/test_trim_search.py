@@ -9,6 +9,7 @@ import trim_search  # noqa: E402
 CLOCK_NS = 20.0
 PRESCALE = 256
 STOPPED_NS = 1.0e6
+SEED = trim_search.phase_seed("tt", "")
 
 
 def synthetic_table():
@@ -58,7 +59,7 @@ def test_nearest_code(tmp_path, target):
     expected = nearest_code(table, target)
     assert msb_first_code(table, target) == expected
     asked = []
-    code, trials, periods = trim_search.search(on_demand(table, asked), target, tmp_path)
+    code, trials, periods = trim_search.search(on_demand(table, asked), target, tmp_path, SEED)
     assert code == expected
     assert len(trials) == 5
     assert len(asked) == len(set(asked)) == 5
@@ -72,7 +73,7 @@ def test_neighbour_code(tmp_path, target):
     assert_unambiguous(table, target)
     expected = nearest_code(table, target)
     assert expected == msb_first_code(table, target) + 1
-    code, trials, _ = trim_search.search(on_demand(table, []), target, tmp_path)
+    code, trials, _ = trim_search.search(on_demand(table, []), target, tmp_path, SEED)
     assert code == expected
     assert len(trials) == 5
     assert expected in {trial for trial, _ in trials}
@@ -82,7 +83,7 @@ def test_neighbour_code(tmp_path, target):
 def test_trial_codes(tmp_path):
     table = synthetic_table()
     asked = []
-    code, trials, _ = trim_search.search(on_demand(table, asked), 274, tmp_path)
+    code, trials, _ = trim_search.search(on_demand(table, asked), 274, tmp_path, SEED)
     assert asked[0] == 16
     assert sorted(asked) == sorted({trial for trial, _ in trials})
     count = counts(table)
@@ -95,7 +96,7 @@ def test_trial_codes(tmp_path):
 def test_beyond_reach(tmp_path, target, end_code):
     table = synthetic_table()
     assert nearest_code(table, target) == end_code
-    code, _, _ = trim_search.search(on_demand(table, []), target, tmp_path)
+    code, _, _ = trim_search.search(on_demand(table, []), target, tmp_path, SEED)
     assert code == end_code
 
 
@@ -105,35 +106,93 @@ def test_stopped_loop(tmp_path, first_stopped):
     table = synthetic_table()
     table[first_stopped:] = [STOPPED_NS] * (32 - first_stopped)
     with pytest.raises(trim_search.SearchError, match="fault"):
-        trim_search.search(on_demand(table, []), 200, tmp_path)
+        trim_search.search(on_demand(table, []), 200, tmp_path, SEED)
 
 
-# the found code and its measured neighbour, above and below the target
-def test_bracket_below_target():
-    trials = [(16, 260), (8, 290), (12, 275), (14, 268), (15, 264), (16, 260)]
-    assert trim_search.bracket(15, trials, 265) == (264, 14, 268, pytest.approx(0.25))
+# loop phase drawn a trial from the seed
+def test_phase_moves_the_rounding(tmp_path):
+    # code 16 runs 262.5 ticks over 256 cycles, so its count rounds either way with the phase
+    table = synthetic_table()
+    table[16] = 262.5 * CLOCK_NS / PRESCALE
+    firsts = set()
+    for sample in range(8):
+        seed = trim_search.phase_seed("tt", sample)
+        _, trials, _ = trim_search.search(on_demand(table, []), 274, tmp_path / str(sample), seed)
+        firsts.add(trials[0][1])
+    assert firsts == {262, 263}
 
 
-def test_bracket_above_target():
-    trials = [(16, 260), (8, 290), (12, 275), (14, 268), (15, 262), (15, 262)]
-    assert trim_search.bracket(14, trials, 265) == (268, 15, 262, pytest.approx(0.5))
+def test_same_seed_same_search(tmp_path):
+    table = synthetic_table()
+    table[16] = 262.5 * CLOCK_NS / PRESCALE
+    first = trim_search.search(on_demand(table, []), 274, tmp_path / "a", SEED)
+    again = trim_search.search(on_demand(table, []), 274, tmp_path / "b", SEED)
+    assert first == again
 
 
-def test_bracket_prefers_neighbour_across_target():
-    trials = [(16, 250), (8, 280), (12, 266), (14, 258), (13, 262)]
-    found, neighbour, _, residual = trim_search.bracket(13, trials, 264)
-    assert (found, neighbour) == (262, 12)
-    assert residual == pytest.approx(0.5)
+def test_phase_seed():
+    assert trim_search.phase_seed("tt", "") == trim_search.phase_seed("tt", "")
+    seeds = {trim_search.phase_seed(corner, sample) for corner in ("tt", "ff_hot") for sample in ("", "1", "2")}
+    assert len(seeds) == 6
+    assert all(0 <= seed < 2 ** 31 for seed in seeds)
+    with pytest.raises(ValueError):
+        trim_search.phase_seed("", "1")
+    with pytest.raises(ValueError):
+        trim_search.phase_seed(None, "")
 
 
-def test_bracket_without_trial():
-    with pytest.raises(trim_search.SearchError, match="no trial"):
-        trim_search.bracket(20, [(16, 260), (24, 240)], 265)
+def test_seed_range(tmp_path):
+    with pytest.raises(ValueError):
+        trim_search.Search(259, tmp_path, -1)
 
 
-def test_bracket_without_neighbour():
+# the found code's residual from its periods, in steps to its measured neighbour
+def test_residual_from_periods_not_counts():
+    # both counts round to 262 and 256 around a target of 259, a tie, yet code 5 is the farther
+    periods = {16: 15.9, 8: 18.2, 4: 20.9, 6: 20.0474, 5: 20.4971}
+    neighbour, residual, resolution = trim_search.bracket(5, periods, 259, 256)
+    assert neighbour == 6
+    assert residual == pytest.approx(0.585, abs=0.002)
+    assert resolution == pytest.approx(0.5 + 0.078125 / 0.4497, abs=1e-4)
+    neighbour, residual, _ = trim_search.bracket(6, periods, 259, 256)
+    assert neighbour == 5
+    assert residual == pytest.approx(0.415, abs=0.002)
+
+
+def test_residual_beyond_resolution():
+    periods = {5: 20.60, 6: 20.10}
+    _, residual, resolution = trim_search.bracket(5, periods, 259, 256)
+    assert residual / resolution > 1.1
+
+
+def test_residual_prefers_neighbour_across_target():
+    # target period 20.625 ns; code 12 lies across it, code 14 on the same side
+    periods = {12: 20.90, 13: 20.60, 14: 20.30}
+    assert trim_search.bracket(13, periods, 264, 256)[:2] == (12, pytest.approx(0.025 / 0.30))
+    periods = {12: 20.95, 13: 20.65, 14: 20.35}
+    assert trim_search.bracket(13, periods, 264, 256)[:2] == (14, pytest.approx(0.025 / 0.30))
+
+
+def test_residual_at_an_end_of_the_range():
+    periods = {31: 12.0, 30: 12.3}
+    neighbour, residual, _ = trim_search.bracket(31, periods, 259, 256)
+    assert neighbour == 30
+    assert residual == pytest.approx((20.234375 - 12.0) / 0.3)
+
+
+def test_residual_without_period():
+    with pytest.raises(trim_search.SearchError, match="not simulated"):
+        trim_search.bracket(20, {16: 20.3, 24: 19.0}, 259, 256)
+
+
+def test_residual_without_neighbour():
     with pytest.raises(trim_search.SearchError, match="neighbour"):
-        trim_search.bracket(16, [(16, 260), (24, 240)], 265)
+        trim_search.bracket(16, {16: 20.3, 24: 19.0}, 259, 256)
+
+
+def test_residual_of_equal_periods():
+    with pytest.raises(trim_search.SearchError, match="same period"):
+        trim_search.bracket(16, {16: 20.3, 17: 20.3}, 259, 256)
 
 
 # outputs of the logic simulation
@@ -175,4 +234,4 @@ def test_garbled_table(tmp_path, periods):
 
 def test_target_range(tmp_path):
     with pytest.raises(ValueError):
-        trim_search.Search(0, tmp_path)
+        trim_search.Search(0, tmp_path, SEED)

@@ -128,3 +128,17 @@ The configuration's tolerance was relaxed from 1e-4 to 3e-4, because the free ru
 The trim search kept its code at both steps, and its counts moved by at most one tick (code 15: 264 and 265 ticks, against the target of 259). The largest step of sample 4 moved by a tenth of its margin, where it moved 0.044% at 1e-4, so the trim sweep (benchlib.dead_times) keeps reltol=1e-4 in its own deck, and every other bench runs at 3e-4.
 
 With reltol=1e-4 in the sweep's deck (`signoff sim signoff/snipad.toml trim_sweep --corner tt --samples 4 --at tstep=200p` and `tstep=100p`, build/cpu/ts_200p and ts_100p), the largest step of sample 4 came out 3.1612% at 200 ps and 3.1050% at 100 ps, a move of 0.056%, 7% of its margin of 0.84%. Sample 2 moved 0.033% (2.9025% and 2.9352%), and tt nominal 0.016% (2.9918% and 2.9762%).
+
+## The residual from the periods
+
+The search-residual rows now judge search_residual_ratio, taken from the free-run periods of the found code and its neighbour rather than from whole ticks (doc/notes/search-residual.md), so the halving test applies to it. Its largest value lies at ff_hot, and the trim bench was run there over the supply and temperature ends and samples 1 to 3 at 200 ps and at 100 ps (`signoff sim signoff/snipad.toml trim --corner ff_hot --samples 3`, with `--at tstep=100p` for the second, build/y1_trim_ff_hot and build/y1_trim_ff_hot_100p). Figures from the extracted core:
+
+| Where | Figure | 200 ps | 100 ps | Margin | Moved |
+|---|---|---|---|---|---|
+| ff_hot, supply and temperature ends | search_residual_ratio | 0.5577 | 0.5900 | 0.44 | 0.032 |
+| ff_hot sample 3 | search_residual_ratio | 0.6171 | 0.5811 | 0.38 | 0.036 |
+| ff_hot | free-run period, code 5 | 20.410 ns | 20.418 ns | | 8 ps |
+| ff_hot | free-run period, code 6 | 19.936 ns | 19.951 ns | | 15 ps |
+| ff_hot, 0 C, 1.62 V | dead_time_ns | 21.009 ns | 21.014 ns | 1.39 ns (stretch) | 5 ps |
+
+Every run found the same code at both steps. The ratio at sample 3 moved by 0.036, just inside a tenth of its margin (0.038).
