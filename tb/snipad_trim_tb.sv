@@ -227,6 +227,10 @@ module snipad_trim_tb;
     bit         held;
     int         done_cycle;
 
+    function automatic bit holding();
+        return {done, busy, inj, fault, trim} === {3'b100, found_fault, found};
+    endfunction
+
     task automatic search(input int ticks, input int stop_at, input int again_at,
                           input int again_cycles);
         searches++;
@@ -251,7 +255,7 @@ module snipad_trim_tb;
                 found = trim;
                 found_fault = fault;
             end
-            if (done_cycle >= 0 && {done, busy, inj, fault, trim} !== {3'b100, found_fault, found})
+            if (done_cycle >= 0 && !holding())
                 held = 1'b0;
             if (done_cycle >= 0 && cycle >= done_cycle + HOLD_CYCLES && cycle > again_at + again_cycles)
                 break;
@@ -268,6 +272,11 @@ module snipad_trim_tb;
         require(launched, "no busy after start");
         require(done_cycle >= 0, "no done");
         require(held, "outputs not held after done");
+    endtask
+
+    task automatic check_fault;
+        check_search();
+        require(found_fault === 1'b1, "no fault");
     endtask
 
     task automatic check_code(input int ticks);
@@ -291,8 +300,7 @@ module snipad_trim_tb;
         notes = "";
         next_phase();
         search(ticks, stop_at, -1, 0);
-        check_search();
-        require(found_fault === 1'b1, "no fault");
+        check_fault();
         $display("case %-22s target %4d  loop stops after %0d edges, done after %0d cycles, fault %b  %s",
                  name, ticks, stop_at, done_cycle, found_fault, verdict());
         code_case({name, "_again"}, ticks);
@@ -347,6 +355,79 @@ module snipad_trim_tb;
         code_case({name, "_again"}, ticks);
     endtask
 
+    // photons after done
+    // OUT keeps pulsing after a search, so loop runs at any rate and phase while the
+    // outputs must hold. Each pattern gives the prescaler PHOTON_WRAPS wraps, and its
+    // phase is the delay from a clk rise to the first edge.
+    localparam int PHOTON_WRAPS = 16;
+    localparam int PHOTON_EDGES = PHOTON_WRAPS << PRESCALE_BITS;
+    localparam int PATTERNS     = 10;
+
+    string pattern_name   [PATTERNS] = '{"3ns", "7ns", "20ns_early", "20ns_rise", "20ns_late",
+                                         "40ns_fall", "20ns_drift", "138ns", "300ns", "random"};
+    real   pattern_period [PATTERNS] = '{3.0, 7.3, 20.0, 20.0, 20.0, 40.0, 20.011, 137.7, 300.0, 40.0};
+    real   pattern_high   [PATTERNS] = '{1.0, 2.0, 1.0, 1.0, 1.0, 5.0, 1.0, 3.0, 150.0, 1.0};
+    real   pattern_phase  [PATTERNS] = '{0.4, 0.0, 19.999, 0.0, 0.001, 10.0, 0.0, 3.3, 7.0, 0.0};
+    bit    pattern_random [PATTERNS] = '{0, 0, 0, 0, 0, 0, 0, 0, 0, 1};
+
+    integer photon_seed = 4421;
+    bit     photons_on;
+    bit     still;
+    int     rises;
+    int     watched;
+    real    spacing_ns;
+    int     mean_ps;
+
+    // A random spacing is the pulse and LOW_NS plus an exponential draw, so that the
+    // mean is the pattern's period.
+    task automatic photons(input int pattern);
+        still = 1'b1;
+        rises = 0;
+        watched = 0;
+        photons_on = 1'b1;
+        mean_ps = $rtoi(1000.0 * (pattern_period[pattern] - pattern_high[pattern] - LOW_NS));
+        fork
+            begin
+                @(posedge clk) #(pattern_phase[pattern]);
+                repeat (PHOTON_EDGES) begin
+                    spacing_ns = pattern_period[pattern];
+                    if (pattern_random[pattern])
+                        spacing_ns = pattern_high[pattern] + LOW_NS + $dist_exponential(photon_seed, mean_ps) / 1000.0;
+                    loop = 1'b1;
+                    #(pattern_high[pattern]) loop = 1'b0;
+                    #(spacing_ns - pattern_high[pattern]);
+                end
+                photons_on = 1'b0;
+            end
+            while (photons_on) begin
+                @(negedge clk);
+                watched++;
+                if (!holding()) still = 1'b0;
+                if (dut.rise === 1'b1) rises++;
+            end
+        join
+    endtask
+
+    task automatic photon_case(input string name, input int ticks, input int stop_at);
+        notes = "";
+        next_phase();
+        search(ticks, stop_at, -1, 0);
+        if (stop_at < 0) check_code(ticks);
+        else             check_fault();
+        $display("case %-22s target %4d  found %2d  fault %b  done after %0d cycles  %s",
+                 name, ticks, found, found_fault, done_cycle, verdict());
+
+        for (int pattern = 0; pattern < PATTERNS; pattern++) begin
+            notes = "";
+            photons(pattern);
+            require(still, "outputs moved after done");
+            require(rises >= PHOTON_WRAPS - 1, "too few msb rises");
+            $display("case %-22s period %7.3f ns  high %7.3f ns  phase %6.3f ns  %0d edges, %0d msb rises in %0d cycles  %s",
+                     {name, "_", pattern_name[pattern]}, pattern_period[pattern], pattern_high[pattern],
+                     pattern_phase[pattern], PHOTON_EDGES, rises, watched, verdict());
+        end
+    endtask
+
     // hard tables, on the first tt die
     task automatic hard_cases;
         real scale;
@@ -373,6 +454,12 @@ module snipad_trim_tb;
         busy_case("busy_level", 265, 1'b1);
 
         reset_case("reset_mid", 265, 2500);
+
+        // photons after a found code, at either end and after a fault
+        photon_case("after_code", 265, -1);
+        photon_case("after_end0", $rtoi(count_of(0) + 0.5) + 60, -1);
+        photon_case("after_end31", $rtoi(count_of(31) + 0.5) - 60, -1);
+        photon_case("after_fault", 265, 5 * (1 << PRESCALE_BITS) + 11);
 
         // two codes equally near
         for (int code = 0; code < CODES - 1; code += 15) begin

@@ -42,4 +42,8 @@ A whole run from a clone under /tmp/ciE ran every whole-loop corner for 30 minut
 
 ## Time reversal at reltol 3e-4
 
-In run F (`.ci/run` on d1ee92c) the whole-loop runs at tt and ss_cold stopped at 3.455 us, near the photon after the search, with "time reversal (3.455131e-06->3.45512588e-06) in Icarus Shim VPI", and ff_hot passed (code 7, loop_errors 0). The configuration's tolerance had been relaxed from 1e-4 to 3e-4 for that run, and with it ngspice stepped back across an event of the logic. The whole-loop deck now keeps reltol=1e-4, the setting under which run D passed at every corner. Runs by hand at tt and ss_cold with the change (`signoff sim signoff/snipad.toml whole_loop --corner C -j 1`, build/wl_fix_C) passed: loop_errors 0 at both, kept codes 17 at tt and 27 at ss_cold, as in run D.
+This stays a listed case of the simulator. In run F (`.ci/run` on d1ee92c) the whole-loop runs at tt and ss_cold stopped at 3.455 us, near the photon after the search, with "time reversal (3.455131e-06->3.45512588e-06) in Icarus Shim VPI", and ff_hot passed (code 7, loop_errors 0). The configuration's tolerance had been relaxed from 1e-4 to 3e-4 for that run. At the looser tolerance ngspice rejects more trial points after an avalanche, and a rejected point that lies after an event of the logic sends the shim back in time, which Icarus can not follow. The whole-loop deck keeps reltol=1e-4, the setting under which run D passed at every corner, and the cause is not removed: a deck that relaxes it again can stop the same way. Runs by hand at tt and ss_cold with the change (`signoff sim signoff/snipad.toml whole_loop --corner C -j 1`, build/wl_fix_C) passed: loop_errors 0, kept codes 17 at tt and 27 at ss_cold, as in run D.
+
+## Photons after the search
+
+The fixture's AND gate keeps OUT from the logic once INJ falls, so the whole loop never drives the product's direct OUT-to-loop connection after a search. The logic bench covers that connection instead: after a search that found a code, one that ended at code 0, one at code 31 and one that ended on a watchdog fault, tb/snipad_trim_tb.sv drives the loop input with ten patterns of 4,096 pulses each (periods of 3, 7.3, 20, 20.011, 40, 137.7 and 300 ns, edges 1 ps before, on and 1 ps after a clk edge, and a seeded random train) and checks on every clk cycle that trim, done, busy, inj and fault hold their values at done. Each pattern must also show at least 15 prescaler edges in the clk domain, so a pattern that never reaches the sequencer fails. All 40 cases passed (`signoff sim signoff/snipad.toml logic`, failures 0). Three altered copies of the logic outside the tree (a prescaler edge after done stepping the sequencer, raising inj, or flipping trim[0]) passed the earlier testbench and failed 40, 49 and 40 of the new cases.
