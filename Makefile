@@ -7,7 +7,7 @@ NETLISTS := $(patsubst design/xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist count test pytest signoff cost plots clean layout layout-png timestep target crossings flow whole-loop-full count-rate
+.PHONY: all netlist count test pytest signoff cost plots clean layout layout-png timestep target settling crossings flow whole-loop-full whole-loop-trial count-rate
 
 all: count
 
@@ -106,6 +106,14 @@ target: layout
 	signoff sim benches/target.toml offset --corner tt,ss_cold,ff_hot --samples 0 --out $(BUILD)/target | tee $(BUILD)/target.txt
 	@grep '^offset tt:' $(BUILD)/target.txt
 
+# the trim bench's trial period against the settled free run, at the codes that the
+# search found at 27 C and 1.8 V on ss_cold and ff_hot (doc/notes/trial-settling.md)
+settling: layout
+	signoff sim benches/settling.toml settling --corner ss_cold --samples 0 --at code=25 \
+	  --out $(BUILD)/settling/ss_cold | tee $(BUILD)/settling_ss_cold.txt
+	signoff sim benches/settling.toml settling --corner ff_hot --samples 0 --at code=5 \
+	  --out $(BUILD)/settling/ff_hot | tee $(BUILD)/settling_ff_hot.txt
+
 # each block's shortest bench at the crossings of benches/crossings.toml, and the
 # trim over supply and temperature with the passives against the transistors; the
 # figures are recorded in doc/notes/crossings.md
@@ -131,6 +139,13 @@ flow:
 whole-loop-full: layout
 	signoff sim benches/whole_loop_full.toml whole_loop --corner tt,ss_cold,ff_hot --at prescale_bits=8 \
 	  --out $(BUILD)/whole_loop_full -j 3 | tee $(BUILD)/whole_loop_full.txt
+
+# the first trial of that search alone (code 16, 256 loop cycles settled and 256 counted)
+# at the three process corners, its count held against the trim bench's count for code 16
+# (doc/notes/whole-loop.md)
+whole-loop-trial: layout
+	signoff sim benches/whole_loop_full.toml whole_loop --corner tt,ss_cold,ff_hot --at prescale_bits=8 \
+	  --at trials=1 --out $(BUILD)/whole_loop_trial -j 3 | tee $(BUILD)/whole_loop_trial.txt
 
 # count loss and supply current against photon rate at tt: block figures, transistor
 # photon trains against the event model, and the model's long records; the figures

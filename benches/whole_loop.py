@@ -60,8 +60,12 @@ class Log:
     photon_ns: float
 
 
-def read_log(text):
-    """Start, trials, end of search and photon from the logic's log lines."""
+def read_log(text, trials=0):
+    """Start, trials, end of search and photon from the logic's log lines.
+
+    trials = 0 reads a whole search; trials = N reads a record that ended after N
+    trials, with no end of search and no photon.
+    """
     found = {"start": [], "trial": [], "done": [], "photon": []}
     for number, line in enumerate(text.splitlines(), start=1):
         line = line.strip()
@@ -75,25 +79,39 @@ def read_log(text):
             raise ValueError(f"log line {number}: cannot read {line!r}")
         found[head.group(1)].append(fields.groups())
 
-    for kind in ("start", "done", "photon"):
-        if len(found[kind]) != 1:
-            raise ValueError(f"log: {len(found[kind])} {kind} lines, expected 1")
+    ends = 0 if trials else 1
+    for kind, count in (("start", 1), ("done", ends), ("photon", ends)):
+        if len(found[kind]) != count:
+            raise ValueError(f"log: {len(found[kind])} {kind} lines, expected {count}")
     indices = [int(fields[0]) for fields in found["trial"]]
     if indices != list(range(len(indices))):
         raise ValueError(f"log: trials {indices} are not numbered from 0 in order")
-    if len(indices) not in (5, 6):
-        raise ValueError(f"log: {len(indices)} trials, expected 5 or 6")
+    if len(indices) not in ((trials,) if trials else (5, 6)):
+        raise ValueError(f"log: {len(indices)} trials, expected {trials or '5 or 6'}")
 
     trials = [Trial(int(code), int(ticks), float(time)) for _, code, ticks, time in found["trial"]]
     for trial in trials:
         if not 0 <= trial.code < 32:
             raise ValueError(f"log: trial code {trial.code} outside 0 to 31")
     start_ns, target = found["start"][0]
+    if not ends:
+        return Log(float(start_ns), int(target), trials, None, None, None, None, None)
     code, fault, inj, done_ns = found["done"][0]
     if not 0 <= int(code) < 32:
         raise ValueError(f"log: final code {code} outside 0 to 31")
     return Log(float(start_ns), int(target), trials, int(code), int(fault), int(inj),
                float(done_ns), float(found["photon"][0][0]))
+
+
+def bit_trials(ticks, target):
+    """Codes of the bit trials that the counts lead to, one for each count up to five, and the kept code."""
+    kept = 0
+    codes = []
+    for bit, count in enumerate(ticks[:5]):
+        codes.append(kept | 16 >> bit)
+        if count >= target:
+            kept = codes[-1]
+    return codes, kept
 
 
 def select_code(ticks, target):
@@ -107,15 +125,8 @@ def select_code(ticks, target):
     """
     if len(ticks) < 5:
         raise ValueError(f"{len(ticks)} trial counts, expected at least 5")
-    kept = 0
-    counts = {}
-    codes = []
-    for bit in range(5):
-        code = kept | 16 >> bit
-        codes.append(code)
-        counts[code] = ticks[bit]
-        if ticks[bit] >= target:
-            kept = code
+    codes, kept = bit_trials(ticks, target)
+    counts = dict(zip(codes, ticks))
     if kept == 31:
         return codes, kept
     if not kept:
@@ -147,6 +158,34 @@ def check_search(log, target):
     if log.done_ns <= log.trials[-1].time_ns - 1e-3:
         failures.append("done before the last trial")
     return selected, failures
+
+
+def check_trials(log, target):
+    """Failed checks of a record that ended after its first trials."""
+    codes, _ = bit_trials([trial.ticks for trial in log.trials], target)
+    failures = []
+    if log.target != target:
+        failures.append(f"logic target {log.target}, bench target {target}")
+    for number, (trial, code) in enumerate(zip(log.trials, codes), start=1):
+        if trial.code != code:
+            failures.append(f"trial {number} measured code {trial.code}, the rule gives {code}")
+    return failures
+
+
+def counted_period(log, data, cycles, vdd):
+    """Mean OUT period over the loop cycles that the last trial counted, in ns and in clock ticks.
+
+    A prescaler edge reaches the logic two to three clock periods after the loop edge
+    that makes it, so the window ends on the last OUT edge two clock periods before the
+    trial's clock edge, which may be one loop cycle off the logic's own window.
+    """
+    t = data[:, 0] * 1e9
+    edges = measure.crossings(t, data[:, 1], vdd / 2, "rising")
+    edges = edges[edges < log.trials[-1].time_ns - 2 * CLOCK_NS]
+    if edges.size < cycles + 1:
+        raise benchlib.BenchError(f"{edges.size} OUT edges before the trial's end, expected {cycles + 1}")
+    period = (edges[-1] - edges[-1 - cycles]) / cycles
+    return period, cycles * period / CLOCK_NS
 
 
 def check_pixel(log, data, vdd):
@@ -196,7 +235,18 @@ def prescale_bits():
     return bits
 
 
-def compile_logic(run, bits, target):
+def trials_to_run():
+    text = os.environ.get("SIGNOFF_TRIALS", "0")
+    try:
+        trials = int(float(text))
+    except ValueError:
+        raise ValueError(f"SIGNOFF_TRIALS={text!r} is not a number") from None
+    if trials != float(text) or not 0 <= trials <= 5:
+        raise ValueError(f"SIGNOFF_TRIALS={text!r} is not a whole number from 0 to 5")
+    return trials
+
+
+def compile_logic(run, bits, target, trials=0):
     tool = shutil.which("iverilog")
     if tool is None:
         raise benchlib.BenchError("iverilog not found on PATH")
@@ -205,7 +255,7 @@ def compile_logic(run, bits, target):
     command = [tool, "-g2012", "-s", top, "-o", str(image),
                f"-P{top}.PRESCALE_BITS={bits}", f"-P{top}.TARGET={target}",
                f"-P{top}.RESET_CYCLES={RESET_CYCLES}", f"-P{top}.PHOTON_CYCLES={PHOTON_CYCLES}",
-               f"-P{top}.RECORD_CYCLES={RECORD_CYCLES}",
+               f"-P{top}.RECORD_CYCLES={RECORD_CYCLES}", f"-P{top}.TRIALS={trials}",
                str(ROOT / "tb" / "snipad_trim_cosim.sv"), str(ROOT / "rtl" / "snipad_trim.sv")]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0 or not image.is_file():
@@ -310,21 +360,27 @@ def simulate(run, deck, outputs, timeout):
 def main():
     run = benchlib.Run()
     bits = prescale_bits()
+    trials = trials_to_run()
     target = target_ticks(2 ** bits)
     if not 1 <= target <= 1023:
         raise ValueError(f"target {target} ticks outside 1 to 1023")
 
-    image = compile_logic(run, bits, target)
+    image = compile_logic(run, bits, target, trials)
     start_ns = (RESET_CYCLES + 8) * CLOCK_NS
-    bound_ns = start_ns + RISES * 2 ** bits * LONGEST_PERIOD_NS + (PHOTON_CYCLES + RECORD_CYCLES + 1) * CLOCK_NS
+    rises = 2 * trials + 2 if trials else RISES
+    bound_ns = start_ns + rises * 2 ** bits * LONGEST_PERIOD_NS + (PHOTON_CYCLES + RECORD_CYCLES + 1) * CLOCK_NS
     start = settle(run)
     deck = write_deck(run, image, bound_ns, start)
     simulate(run, deck, ["whole_loop.txt", "trials.log"], timeout=SECONDS_A_CYCLE * 2 ** bits)
 
-    log = read_log((run.dir / "trials.log").read_text())
+    log = read_log((run.dir / "trials.log").read_text(), trials)
     data = measure.read_wrdata(run.dir / "whole_loop.txt", 2 * len(PROBES))
-    selected, failures = check_search(log, target)
-    failures += check_pixel(log, data, SEARCH_VDD)
+    if trials:
+        failures = check_trials(log, target)
+        period, period_ticks = counted_period(log, data, 2 ** bits, SEARCH_VDD)
+    else:
+        selected, failures = check_search(log, target)
+        failures += check_pixel(log, data, SEARCH_VDD)
 
     for line in failures:
         print(f"# {line}")
@@ -333,9 +389,13 @@ def main():
     for number, trial in enumerate(log.trials, start=1):
         print(f"trial_{number}_code = {trial.code}")
         print(f"trial_{number}_ticks = {trial.ticks}")
-    print(f"selected_code = {selected}")
-    print(f"trim_code = {log.code}")
-    print(f"search_us = {(log.done_ns - log.start_ns) / 1000:.4f}")
+    if trials:
+        print(f"counted_period_ns = {period:.4f}")
+        print(f"counted_period_ticks = {period_ticks:.3f}")
+    else:
+        print(f"selected_code = {selected}")
+        print(f"trim_code = {log.code}")
+        print(f"search_us = {(log.done_ns - log.start_ns) / 1000:.4f}")
     print(f"loop_errors = {len(failures)}")
 
 

@@ -5,7 +5,9 @@ module snipad_trim_cosim #(
     parameter int  TARGET          = 16,
     parameter int  RESET_CYCLES    = 4,
     parameter int  PHOTON_CYCLES   = 5,
-    parameter int  RECORD_CYCLES   = 5
+    parameter int  RECORD_CYCLES   = 5,
+    // 0 runs the whole search; N ends the record after the N-th trial
+    parameter int  TRIALS          = 0
 ) (
     input  logic       clk,
     input  logic       loop,
@@ -72,9 +74,11 @@ module snipad_trim_cosim #(
 
     // trials, sampled on the edge that ends each measure phase
     always @(posedge clk)
-        if (dut.reset_n && dut.inj && dut.rise && dut.phase == 2'd2)
+        if (dut.reset_n && dut.inj && dut.rise && dut.phase == 2'd2) begin
             note($sformatf("trial %0d code %0d ticks %0d at %0.3f ns",
                            dut.trial, dut.trim, dut.ticks, $realtime));
+            if (TRIALS != 0 && dut.trial == TRIALS - 1) finish = 1'b1;
+        end
 
     // end of the search, one photon, and the end of the record
     // Every output change follows an input edge, because d_cosim cannot take back an

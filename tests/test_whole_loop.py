@@ -239,3 +239,68 @@ def test_bad_operating_point_raises(tmp_path, kind):
 def test_garbled_log_as_operating_point_raises():
     with pytest.raises(ValueError):
         benchlib.read_operating_point(CASES / "whole_loop_garbled.log")
+
+
+# a record that ends after its first trial
+
+def test_one_trial_log_reads():
+    log = whole_loop.read_log((CASES / "whole_loop_one_trial.log").read_text(), trials=1)
+    assert [(trial.code, trial.ticks) for trial in log.trials] == [(16, 262)]
+    assert log.target == 259 and log.done_ns is None
+    assert whole_loop.check_trials(log, 259) == []
+
+
+def test_one_trial_log_with_wrong_code_fails():
+    log = whole_loop.read_log((CASES / "whole_loop_one_trial.log").read_text(), trials=1)
+    log.trials[0].code = 8
+    failures = whole_loop.check_trials(log, 259)
+    assert len(failures) == 1 and "trial 1" in failures[0]
+    assert len(whole_loop.check_trials(log, 260)) == 2
+
+
+def test_partial_trials_follow_the_counts():
+    log = load("stay")
+    log.trials = log.trials[:3]
+    assert whole_loop.check_trials(log, TARGET) == []
+    log.trials[2].code = 28
+    assert len(whole_loop.check_trials(log, TARGET)) == 1
+
+
+@pytest.mark.parametrize("name, trials", [("stay", 1), ("one_trial", 2), ("one_trial", 0)])
+def test_wrong_record_for_its_trials_raises(name, trials):
+    with pytest.raises(ValueError):
+        whole_loop.read_log((CASES / f"whole_loop_{name}.log").read_text(), trials=trials)
+
+
+def out_record(period_ns, stop_ns, first_ns=3.0):
+    t = np.arange(0.0, stop_ns, 0.05)
+    out = np.where(((t - first_ns) % period_ns < 2.0) & (t >= first_ns), VDD, 0.0)
+    return np.column_stack([t * 1e-9, out])
+
+
+def test_counted_period_of_a_known_loop():
+    log = whole_loop.read_log((CASES / "whole_loop_one_trial.log").read_text(), trials=1)
+    period, ticks = whole_loop.counted_period(log, out_record(20.3, 13600.0), 256, VDD)
+    assert period == pytest.approx(20.3, abs=1e-3)
+    assert ticks == pytest.approx(256 * 20.3 / 20.0, abs=0.02)
+    period, _ = whole_loop.counted_period(log, out_record(40.6, 13600.0), 256, VDD)
+    assert period == pytest.approx(40.6, abs=1e-3)
+
+
+def test_counted_period_of_a_short_record_raises():
+    log = whole_loop.read_log((CASES / "whole_loop_one_trial.log").read_text(), trials=1)
+    with pytest.raises(benchlib.BenchError):
+        whole_loop.counted_period(log, out_record(20.3, 4000.0), 256, VDD)
+
+
+@pytest.mark.parametrize("text, trials", [("0", 0), ("1", 1), ("1.0", 1), ("5", 5)])
+def test_trials_setting(monkeypatch, text, trials):
+    monkeypatch.setenv("SIGNOFF_TRIALS", text)
+    assert whole_loop.trials_to_run() == trials
+
+
+@pytest.mark.parametrize("text", ["1.5", "6", "-1", "one"])
+def test_bad_trials_setting_raises(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_TRIALS", text)
+    with pytest.raises(ValueError):
+        whole_loop.trials_to_run()
