@@ -2,6 +2,7 @@ import os
 import re
 import select
 import subprocess
+import sys
 import time
 from pathlib import Path
 
@@ -42,6 +43,30 @@ ARMED_PROBES = "v(sense) v(xpix.xcore.ramp)"
 
 class BenchError(RuntimeError):
     pass
+
+
+def run_main(main, *errors):
+    """Runs a command bench's main, and ends it with status 1 on any failure of its runs or inputs."""
+    try:
+        main()
+    except (BenchError, ValueError, OSError, *errors) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+def whole_setting(name, low, high, default=None):
+    """A whole-number parameter of the run, from SIGNOFF_NAME as --at NAME=N sets it."""
+    key = f"SIGNOFF_{name.upper()}"
+    text = os.environ.get(key, None if default is None else str(default))
+    if text is None:
+        raise ValueError(f"no {name} given (--at {name}=N)")
+    try:
+        value = int(float(text))
+    except ValueError:
+        raise ValueError(f"{key}={text!r} is not a number") from None
+    if value != float(text) or not low <= value <= high:
+        raise ValueError(f"{key}={text!r} is not a whole number from {low} to {high}")
+    return value
 
 
 def read_operating_point(path):

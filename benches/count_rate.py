@@ -346,8 +346,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (benchlib.BenchError, jitter.NoiseError, ValueError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    benchlib.run_main(main, jitter.NoiseError)

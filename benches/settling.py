@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -19,19 +18,6 @@ TRIAL_CYCLES = 3
 TRIAL_MARGIN = 1.12
 
 
-def settling_code():
-    text = os.environ.get("SIGNOFF_CODE")
-    if text is None:
-        raise ValueError("no code given (--at code=N)")
-    try:
-        code = int(float(text))
-    except ValueError:
-        raise ValueError(f"SIGNOFF_CODE={text!r} is not a number") from None
-    if code != float(text) or code not in range(32):
-        raise ValueError(f"SIGNOFF_CODE={text!r} is not a code from 0 to 31")
-    return code
-
-
 def cycle_periods(edges):
     """Period of each loop cycle, cycle n running from edge n - 1 to edge n."""
     if edges.size < SETTLED_FROM + 2:
@@ -41,7 +27,7 @@ def cycle_periods(edges):
 
 def main():
     run = benchlib.Run()
-    code = settling_code()
+    code = benchlib.whole_setting("code", 0, 31)
     loop = benchlib.LoopSession(run, vdd=SEARCH_VDD, temp=SEARCH_TEMP)
     try:
         data = measure.read_wrdata(loop.record(code, 5.0 + (LONG_CYCLES + 1) * LONGEST_PERIOD_NS), 6)
@@ -66,8 +52,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (benchlib.BenchError, ValueError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    benchlib.run_main(main)

@@ -1,4 +1,3 @@
-import os
 import re
 import shutil
 import subprocess
@@ -225,25 +224,11 @@ def check_pixel(log, data, vdd):
 
 
 def prescale_bits():
-    text = os.environ.get("SIGNOFF_PRESCALE_BITS", str(DEFAULT_PRESCALE_BITS))
-    try:
-        bits = int(float(text))
-    except ValueError:
-        raise ValueError(f"SIGNOFF_PRESCALE_BITS={text!r} is not a number") from None
-    if bits != float(text) or not 1 <= bits <= 8:
-        raise ValueError(f"SIGNOFF_PRESCALE_BITS={text!r} is not a whole number from 1 to 8")
-    return bits
+    return benchlib.whole_setting("prescale_bits", 1, 8, DEFAULT_PRESCALE_BITS)
 
 
 def trials_to_run():
-    text = os.environ.get("SIGNOFF_TRIALS", "0")
-    try:
-        trials = int(float(text))
-    except ValueError:
-        raise ValueError(f"SIGNOFF_TRIALS={text!r} is not a number") from None
-    if trials != float(text) or not 0 <= trials <= 5:
-        raise ValueError(f"SIGNOFF_TRIALS={text!r} is not a whole number from 0 to 5")
-    return trials
+    return benchlib.whole_setting("trials", 0, 5, 0)
 
 
 def compile_logic(run, bits, target, trials=0):
@@ -400,8 +385,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (benchlib.BenchError, ValueError, OSError, subprocess.TimeoutExpired) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    benchlib.run_main(main, subprocess.TimeoutExpired)

@@ -11,20 +11,20 @@ from benches import benchlib, settling  # noqa: E402
 @pytest.mark.parametrize("text, code", [("25", 25), ("5.0", 5), ("0", 0), ("31", 31)])
 def test_code_setting(monkeypatch, text, code):
     monkeypatch.setenv("SIGNOFF_CODE", text)
-    assert settling.settling_code() == code
+    assert benchlib.whole_setting("code", 0, 31) == code
 
 
 @pytest.mark.parametrize("text", ["32", "-1", "2.5", "five"])
 def test_bad_code_setting_raises(monkeypatch, text):
     monkeypatch.setenv("SIGNOFF_CODE", text)
     with pytest.raises(ValueError):
-        settling.settling_code()
+        benchlib.whole_setting("code", 0, 31)
 
 
 def test_missing_code_raises(monkeypatch):
     monkeypatch.delenv("SIGNOFF_CODE", raising=False)
     with pytest.raises(ValueError):
-        settling.settling_code()
+        benchlib.whole_setting("code", 0, 31)
 
 
 def test_cycle_periods_follow_the_edges():

@@ -304,3 +304,10 @@ def test_bad_trials_setting_raises(monkeypatch, text):
     monkeypatch.setenv("SIGNOFF_TRIALS", text)
     with pytest.raises(ValueError):
         whole_loop.trials_to_run()
+
+
+def test_trials_default_to_the_whole_search(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_TRIALS", raising=False)
+    assert whole_loop.trials_to_run() == 0
+    monkeypatch.delenv("SIGNOFF_PRESCALE_BITS", raising=False)
+    assert whole_loop.prescale_bits() == 4
