@@ -313,9 +313,12 @@ def write_deck(run, image, bound_ns, start):
 .options reltol=1e-4"""
     # xtrtol keeps ngspice's usual trtol, which XSPICE devices would lower to 1. The
     # run ends on the logic's finish, and not before 100 ns, since the nodes that uic
-    # leaves at zero kick the kit cells at the start.
+    # leaves at zero kick the kit cells at the start. wrdata's default of 9 digits
+    # prints two time points a few femtoseconds apart at the same time after 10 us, so
+    # the record keeps 12.
     control = f"""save {probes} v(xfix.finished)
 set xtrtol=7
+set numdgt=12
 stop when v(xfix.finished) > {SEARCH_VDD / 2} when time > 100n
 tran {benchlib.tran_step()} {bound_ns:.0f}n uic
 wrdata whole_loop.txt {probes}"""

@@ -242,3 +242,43 @@ The drawn core was reviewed by reading its netlists, layout script and notes, an
      - minor
      - `make timestep` also halves the step of the trim sweep at ff_hot and over the mismatch samples at tt up to the worst one (doc/notes/timestep.md). The schematic figure was measured again: 17.91 ns at tt.
      - make timestep
+
+Review of the search, logic, model and whole loop
+-------------------------------------------------
+
+The search on the loop, the logic, the flow, the whole loop, the model and the datasheet were reviewed by reading their benches, logic and notes and by single-bench runs at one corner. No serious fault was found. Figures are from the extracted core with the bias as a schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y1
+     - The search-residual rows could not fail. The residual came from the same integer counts that the logic used to keep the nearer of two codes, so it was at most half a step by construction. At ff_hot sample 3 code 5 runs 20.4971 ns and code 6 runs 20.0474 ns against a target of 259 ticks (20.234 ns). The fixed loop phase of the trim testbench rounded both counts to a tie (262 and 256), code 5 was kept 0.58 steps from the target, and the row printed 0.50.
+     - moderate
+     - The residual is taken from the simulated periods of the found code and its measured neighbour against the target period. The trim testbench shifts the loop by a phase drawn for each trial from a seed of the corner and the mismatch sample. The rows judge the residual as a share of the resolution of a 256-cycle count, half a step plus one tick (search_residual_ratio, at most 1). At ff_hot sample 3 the seeded search keeps code 6, 0.42 steps from the target, ratio 0.62 (doc/notes/search-residual.md).
+     - tests/test_trim_search.py (20.4971 and 20.0474 ns at 259 ticks give 0.585 steps for code 5); trim bench at ff_hot over the supply and temperature ends and samples 1 to 3, at 200 and 100 ps; rows search_residual and search_residual_mismatch in every whole run
+   * - Y2
+     - Each trial's period is the mean of cycles 2 and 3 of a free run from the armed pixel, while the logic counts after 256 cycles, and the loop has not settled by then.
+     - minor
+     - Recorded at the found codes at 27 C and 1.8 V: ss_cold code 25 runs 20.121 ns in the trial against 20.089 ns from cycle 10 to 48 (+32 ps, 0.41 tick), ff_hot code 5 runs 20.410 against 20.389 ns (+21 ps, 0.27 tick) (doc/notes/trial-settling.md). The cause is the slow recovery of VREF and the comparator tail (W5). It stays open until the analog repairs bring the trial within 5 ps of the settled period.
+     - `make settling`
+   * - Y3
+     - The whole loop's time reversal at reltol 3e-4 (run F) was avoided by keeping reltol 1e-4 in its deck, not removed. The fixture's AND gate keeps OUT from the logic after INJ falls, so photons on the product's direct OUT-to-loop connection after a search were never simulated.
+     - moderate
+     - The time reversal stays a listed case of the simulator with its cause in doc/notes/whole-loop.md, and the deck keeps reltol 1e-4. The logic bench drives the loop input after done with ten patterns (3 to 300 ns, edges on and beside a clk edge, a seeded random train) after a found code, both ends of the range and a watchdog fault, and checks every clk cycle that trim, done, busy, inj and fault hold. Three altered copies of the logic that passed the earlier testbench fail 40 to 49 of these cases.
+     - logic bench (row logic_bench); whole loop at every corner in every whole run
+   * - Y4
+     - The model-agreement figure was mostly in-sample: codes 0 and 16 are rebuilt from their own segments and code 31 lies inside the comparator's fit, and only codes 13 and 15 were out of sample.
+     - minor
+     - error_pct is taken over codes that no parameter is fitted on (3, 7, 11, 13, 21 and 27), and error_in_sample_pct over the fitted codes is printed apart. Out of sample the model meets the free runs within 0.10% at tt, 0.27% at ss_cold and 1.28% at ff_hot, where codes 21 and 27 run short of the model (`signoff sim signoff/snipad.toml model --corner C`). In sample it meets them within 0.47%, 0.55% and 0.24%.
+     - model bench at every corner (row model_agreement); tests/test_model_bench.py
+   * - Y5
+     - The CPU record (341 CPU-minutes for run F) came from a run with other simulations beside it. The 256-cycle search on the whole loop needs hours a corner and was never finished.
+     - moderate
+     - The record comes from a whole run alone on the machine (README.md). The full search stays a make target with its cost (`make whole-loop-full`), and `make whole-loop-trial` runs the whole loop with the production prescaler through its first trial at the three process corners, its count held against the trim bench's count for code 16 (doc/notes/whole-loop.md).
+     - `make whole-loop-trial`, recorded

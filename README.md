@@ -128,7 +128,11 @@ The target is an input of the logic, so one netlist serves every die. It is 259 
 
 The trim bench searches the transistor loop itself. snipad_trim runs in Icarus (tb/trim_search_tb.sv) against a table of periods that starts empty. When the logic sets a code whose period the table lacks, the testbench stops and names it, the bench simulates the pixel free-running at that code on the same netlist and mismatch sample at 27 C and 1.8 V, and the search runs again from the start with the new period (benches/trim_search.py). A search simulates five codes, or six when it ends at code 0 or 1, one for each trial, and every count that a trial makes comes from the loop. The single-photon dead time with the found code is then simulated at the corner's supply and temperature.
 
-The bench prints each trial's code and count, the found code's count and that of the neighbour that the search measured on the other side of the target, and search_residual_steps, the found code's distance from the target in steps between the two. Rows of the project's own (search_residual and search_residual_mismatch) hold it within half a step at every corner, supply and temperature end and mismatch sample.
+A tester meets the loop at any phase against its clock, so tb/trim_search_tb.sv shifts the loop by a phase drawn from a seed for each trial. The seed follows the corner and the mismatch sample, not the supply or temperature, so every run of one die finds the same code.
+
+The bench prints each trial's code and count, the found code's count and that of the neighbour that the search measured, preferably on the other side of the target, and the found code's distance from the target period (259 x 20 ns / 256 = 20.234 ns), taken from the simulated periods of the two codes in steps between them (search_residual_steps). The logic keeps the nearer of two counts, and a count of 256 cycles can be off by one tick at either end, so a correct search keeps a code within half a step plus one tick of the target (search_resolution_steps, about 0.67 steps). Rows of the project's own (search_residual and search_residual_mismatch) hold the residual as a share of that resolution (search_residual_ratio) at 1 at most, at every corner, supply and temperature end and mismatch sample. A residual taken from the counts themselves would be at most half a step by construction (doc/notes/search-residual.md).
+
+Each trial's period is the mean of cycles 2 and 3 of a free run from the armed pixel, while the logic counts after 256 cycles. `make settling` records the difference at the found code: the trial runs 21 ps slow at ff_hot and 32 ps at ss_cold, 0.3 to 0.4 tick (doc/notes/trial-settling.md).
 
 An earlier DAC law, P(k) = P(0) - V(0)/S(0) + V(k)/S(k) with the ramp slope S and the trip level V added up over the bits, missed the loop by up to 0.62 ns at ss_cold, because it held the comparator's delay after the crossing constant while that delay follows the slope. The model of the next section carries that term.
 
@@ -136,7 +140,7 @@ An earlier DAC law, P(k) = P(0) - V(0)/S(0) + V(k)/S(k) with the ramp slope S an
 
 model/deadtime.py gives the dead time D(k) and the free-run period P(k) at every code from the block quantities of one corner. One loop cycle is the sum of its stages: the hold release to the ramp's start, the ramp V(k)/S(k) to the trip level, the comparator's delay after the crossing, the Schmitt trigger, the phase latch, the recharge switch, the recharge pulse, and, in the free run, the injection to the next OUT edge. The slope S(k) and the trip level V(k) add up over the single bits, and the comparator's delay follows t_c = t_0 + a V + V_od / S, so the part of the period that the earlier law held constant now follows the code. D(k) takes the photon's detection (avalanche onset to OUT) in place of the injection.
 
-The model bench (benches/model_bench.py, bench model) simulates free runs at the corner's supply and temperature at codes 0, 1, 2, 4, 8, 16 and 31, which give the model's parameters, and at codes 13 and 15, and one photon at the untrimmed code. Every stage is measured at the nodes of its block (benches/measure.py, loop_segments), none is typed in and no whole-pixel dead time is fitted. The bench prints error_pct, the largest distance of P(k) from the transistor free run at codes 0, 13, 15, 16 and 31 (row model_agreement, at most 5%), the model's dead time beside the photon's, the model's trim steps, and the code that the search logic (in Icarus, benches/trim_search.py) finds on the model's periods. The comparator's law is fitted over the runs at the bit codes and at code 31, because its level term must not be taken beyond the levels it was fitted at (doc/notes/model-comparator-law.md).
+The model bench (benches/model_bench.py, bench model) simulates free runs at the corner's supply and temperature at codes 0, 1, 2, 4, 8, 16 and 31, which give the model's parameters, at codes 3, 7, 11, 13, 21 and 27, on which no parameter is fitted, and one photon at the untrimmed code. Every stage is measured at the nodes of its block (benches/measure.py, loop_segments), none is typed in and no whole-pixel dead time is fitted. The bench prints error_pct, the largest distance of P(k) from the transistor free run over the codes that no parameter was fitted on (row model_agreement, at most 5%), and error_in_sample_pct over the fitted codes apart, since codes 0 and 16 are rebuilt from their own segments and code 31 lies inside the comparator's fit. It also prints the model's dead time beside the photon's, the model's trim steps, and the code that the search logic (in Icarus, benches/trim_search.py) finds on the model's periods. The comparator's law is fitted over the runs at the bit codes and at code 31, because its level term must not be taken beyond the levels it was fitted at (doc/notes/model-comparator-law.md).
 
 The jitter bench (benches/jitter.py) estimates the rms jitter of one hold-off from small-signal noise analyses at the comparator's static trip point, with the ramp held by a bench source, since ngspice's devices make no noise in a transient. It prints holdoff_jitter_ps and its parts, and fails if the res_high_po resistors make no noise or any device's contribution is negative (doc/notes/holdoff-jitter.md). It is an estimate from .noise wherever it is quoted.
 
@@ -154,7 +158,9 @@ signoff/snipad.toml gives the core its layout key, so every bench simulates the 
 
 ## Sign-off and tests
 
-`signoff` is a tool that this project needs. It is installed on the project's machines and is not part of the repository. Only a last line of SIGNOFF PASS from `signoff run` is signed off. While rows stand in signoff/pending the run ends SIGNOFF OPEN, and CI prints that list.
+`signoff` is a tool that this project needs. It is installed on the project's machines and is not part of the repository. Only a last line of SIGNOFF PASS from `signoff run` is signed off.
+
+The verdict covers what the two configurations hold: every row at the corners tt, ss_cold and ff_hot, with the supply and temperature ends and the mismatch samples that each row names, the planted faults, and, in signoff/core.toml, DRC and LVS of the drawn core. A failed item whose key stands in signoff/pending (CONFIG:CHECK:ITEM) turns the verdict into SIGNOFF OPEN. The other rows of that list carry a key without a colon. They name work that no configuration runs, such as the crossings of `make crossings` outside the three corners, and they leave the verdict as it is, so a SIGNOFF PASS says nothing about them. CI prints the list before it runs.
 
 | Command | What it does |
 |---|---|
@@ -163,7 +169,10 @@ signoff/snipad.toml gives the core its layout key, so every bench simulates the 
 | `make layout`, `make layout-png` | draws the core, renews doc/core_layout.png |
 | `make target` | runs the free-run offset bench (benches/target.toml) at the three corners and prints the offset at tt behind the search target |
 | `make timestep` | runs each timing bench at tt at its step and at half of it, and the trim sweep at ff_hot and over mismatch samples 1 to 4 at tt (doc/notes/timestep.md) |
+| `make settling` | runs 48 free-running cycles at the found code at ss_cold and ff_hot beside the trim bench's trial (benches/settling.toml, doc/notes/trial-settling.md) |
 | `make crossings` | runs each block's shortest bench at the crossings of benches/crossings.toml (doc/notes/crossings.md) |
+| `make whole-loop-full` | runs the whole loop with the production prescaler through the whole search at the three process corners, several CPU-hours a corner |
+| `make whole-loop-trial` | runs the whole loop with the production prescaler through its first trial (code 16) at the three process corners (doc/notes/whole-loop.md) |
 | `make flow` | runs snipad_trim through the stock OpenROAD flow in build/flow/orfs |
 | `make count-rate` | runs the count-rate bench at tt (benches/count_rate.toml): block figures, transistor photon trains against the event model, and the model's long records of count loss and supply current against photon rate (doc/notes/count-rate.md) |
 | `make cost` | prints, bench by bench, ngspice's analysis CPU time, time points and iterations of the last whole run (benches/cost.py) |
@@ -192,13 +201,13 @@ rtl/snipad_trim.sv is synthesisable SystemVerilog with the target as an input po
 | busy, done | output | search running, search ended |
 | fault | output | the loop stopped during the search (with done) |
 
-The logic bench (benches/logic.py) runs two Icarus testbenches. tb/snipad_trim_tb.sv builds period tables from the DAC law for several mismatch samples at each corner, and tables made to be hard (the best code at either end, a target beyond reach, two codes equally near, a loop that stops before or during the search, a start while busy, a reset in mid-search). It checks each found code against the nearest code taken directly from the table, either of two codes being accepted where their distances differ by less than two ticks, and prints the failed checks. tb/snipad_trim_reset_tb.sv starts from unknown state and inputs and counts unknown output bits while reset is held, after its release and after a reset in mid-search.
+The logic bench (benches/logic.py) runs two Icarus testbenches. tb/snipad_trim_tb.sv builds period tables from the DAC law for several mismatch samples at each corner, and tables made to be hard (the best code at either end, a target beyond reach, two codes equally near, a loop that stops before or during the search, a start while busy, a reset in mid-search). It checks each found code against the nearest code taken directly from the table, either of two codes being accepted where their distances differ by less than two ticks, and prints the failed checks. In the product OUT drives the loop input directly, so photons keep clocking the prescaler after a search. After a found code, a search that ended at either end of the range and one that ended on a watchdog fault, the testbench drives ten loop patterns of 4,096 pulses (periods from 3 to 300 ns, edges on and 1 ps either side of a clk edge, and a seeded random train) and checks on every clk cycle that trim, done, busy, inj and fault hold. tb/snipad_trim_reset_tb.sv starts from unknown state and inputs and counts unknown output bits while reset is held, after its release and after a reset in mid-search.
 
 The flow script (flow/run_flow.sh with flow/config.mk and flow/constraint.sdc) places and routes snipad_trim on sky130hd with the stock OpenROAD flow. clk is constrained at 20 ns and loop at 10 ns, with the two clocks asynchronous to each other (the prescaler's MSB enters the clk domain through a three-stage synchroniser). The flow repairs and reports timing at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners with a 5% derate on cells and nets, and the flow bench (benches/flow.py) prints the worst setup and hold slack over both corners and the violations left after detailed routing.
 
 ## Whole loop
 
-benches/whole_loop.py runs the pixel with snipad_trim inside ngspice (d_cosim with Icarus) at 27 C and 1.8 V on each process corner: the 50 MHz clock through a kit buffer, OUT through its load buffer and a kit AND gate with INJ into the logic's loop input, and the code and INJ through kit inverters into the pixel. The logic is compiled with a 16-cycle prescaler to fit CI, so a tick is about 6% of the period and the found code need not match the trim bench's. The bench logs every trial's code and count, recomputes from those counts the code that the search rule selects, and passes when the logic keeps that code, INJ falls with fault low, and a photon five clock cycles after the search gives exactly one OUT pulse (row whole_loop). The photon starts on a rising clock edge and ends on the next falling one, while the pixel is still in its hold-off. The transient ends on a finish output of the testbench wrapper and is never paused, because d_cosim loses step with ngspice after a resume. `make whole-loop-full` runs the production prescaler of 256 cycles. It has not been run to completion, because a corner needs about a million time points, about 6 CPU-hours in one ngspice thread. Its last run (benches/whole_loop_full.toml, which stretches the bench's time limit) was stopped after 69 minutes, when ff_hot had counted 201 ticks for code 16 in its first trial and the other corners had not ended theirs (doc/notes/whole-loop.md, listed in signoff/pending).
+benches/whole_loop.py runs the pixel with snipad_trim inside ngspice (d_cosim with Icarus) at 27 C and 1.8 V on each process corner: the 50 MHz clock through a kit buffer, OUT through its load buffer and a kit AND gate with INJ into the logic's loop input, and the code and INJ through kit inverters into the pixel. The logic is compiled with a 16-cycle prescaler to fit CI, so a tick is about 6% of the period and the found code need not match the trim bench's. The bench logs every trial's code and count, recomputes from those counts the code that the search rule selects, and passes when the logic keeps that code, INJ falls with fault low, and a photon five clock cycles after the search gives exactly one OUT pulse (row whole_loop). The photon starts on a rising clock edge and ends on the next falling one, while the pixel is still in its hold-off. The transient ends on a finish output of the testbench wrapper and is never paused, because d_cosim loses step with ngspice after a resume. `make whole-loop-full` runs the production prescaler of 256 cycles through the whole search. It has not been run to completion, because a corner needs about a million time points, about 6 CPU-hours in one ngspice thread. `make whole-loop-trial` runs the same loop through its first trial alone (code 16, 256 cycles settled and 256 counted), which takes 21 to 24 CPU-minutes a corner, and its count checks the trim bench's count on the real loop: 257 against 258 ticks at tt, 318 against 318 at ss_cold and 201 against 201 at ff_hot (doc/notes/whole-loop.md). The full search is carried by the trim bench and the model.
 
 ## Documents
 

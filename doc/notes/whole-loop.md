@@ -30,7 +30,21 @@ A whole-loop run costs about 24 CPU-minutes of analysis at each corner with the 
 
 `make whole-loop-full` runs the search with the production prescaler (256 loop cycles a count) at the three process corners. A trial then settles and counts for 512 loop cycles, so the search covers about 2,800 loop cycles, or 57 us. The short runs above simulate about 17 time points a nanosecond at 20 to 26 ms a time point, so a corner needs about a million time points and 5 to 7 CPU-hours in one ngspice thread, longer than a working session on this machine allows. A run at tt (six-trial logic) had not ended its first trial (about 16 us) after 36 CPU-minutes and was stopped.
 
-The target now runs from benches/whole_loop_full.toml, which stretches the bench's time limit twelvefold. It was run at the three corners side by side (five-trial logic, reltol 1e-4, beside other simulations) and stopped after 69 minutes, 60.6 CPU-minutes a corner. By then ff_hot had counted 201 ticks for code 16 in its first trial, which ended at 10.245 us, and tt and ss_cold had not ended theirs. At about 10 us of the search an hour, a corner needs about 6 CPU-hours. The target has not been run to completion, its found codes are not recorded, and signoff/pending lists it.
+The target runs from benches/whole_loop_full.toml, which stretches the bench's time limit twelvefold. It was run at the three corners side by side (five-trial logic, reltol 1e-4, beside other simulations) and stopped after 69 minutes, 60.6 CPU-minutes a corner. By then ff_hot had counted 201 ticks for code 16 in its first trial, which ended at 10.245 us, and tt and ss_cold had not ended theirs. At about 10 us of the search an hour, a corner needs about 6 CPU-hours. The target has not been run to completion and its found codes are not recorded. The full search is carried by the trim bench, whose counts the first trial below checks on the whole loop, and by the model.
+
+## The first trial at 256 cycles
+
+`make whole-loop-trial` runs the whole loop with the production prescaler through its first trial alone: the logic starts the search, aligns, settles 256 loop cycles and counts ticks over 256 more at code 16, and the wrapper ends the record on that trial's clock edge (parameter TRIALS of tb/snipad_trim_cosim.sv, `--at trials=1`). The bench checks that the trial measured code 16 and prints its count and the mean OUT period over the counted cycles. Its count is held against the count that the trim bench's search made for code 16 at the same corner (`signoff sim signoff/snipad.toml trim --corner C --samples 0`, build/y5_trim_C, and build/y1_trim_ff_hot), both at 27 C and 1.8 V on the extracted core with the bias as a schematic.
+
+| Corner | Whole loop, count | Whole loop, counted period | Trim bench, count | Trim bench, trial period | Count difference | Analysis CPU | Time points |
+|---|---|---|---|---|---|---|---|
+| tt | 257 | 20.1436 ns (257.84 ticks) | 258 | 20.165 ns (258.11 ticks) | 1 tick | 1429 s | 207,857 |
+| ss_cold | 318 | 24.8363 ns (317.91 ticks) | 318 | 24.867 ns (318.30 ticks) | 0 | 1352 s | 229,176 |
+| ff_hot | 201 | 15.6927 ns (200.87 ticks) | 201 | 15.714 ns (201.14 ticks) | 0 | 1242 s | 182,745 |
+
+The counts agree within one tick at every corner. The trim bench's trial period runs 21 ps longer than the settled whole loop at tt and ff_hot and 31 ps longer at ss_cold, because it is taken on cycles 2 and 3 of a free run (doc/notes/trial-settling.md), and the rest of each difference is where the counted window falls against the clock. The runs took 21 to 24 minutes of analysis a corner, three side by side, and the ss_cold run below alone (build/whole_loop_trial and build/whole_loop_trial_ss_cold).
+
+The first run at ss_cold ended its trial (318 ticks logged at 16.085 us), and then the bench failed on its record: wrdata wrote its times with 9 digits, and after 10 us two points 10 fs apart were printed at the same time, which the edge measurement refuses. The deck now sets numdgt=12, and ss_cold was run again alone, with the same 229,176 time points.
 
 ## Step
 
