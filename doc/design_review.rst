@@ -260,7 +260,7 @@ The search on the loop, the logic, the flow, the whole loop, the model and the d
    * - Y1
      - The search-residual rows could not fail. The residual came from the same integer counts that the logic used to keep the nearer of two codes, so it was at most half a step by construction. At ff_hot sample 3 code 5 runs 20.4971 ns and code 6 runs 20.0474 ns against a target of 259 ticks (20.234 ns). The fixed loop phase of the trim testbench rounded both counts to a tie (262 and 256), code 5 was kept 0.58 steps from the target, and the row printed 0.50.
      - moderate
-     - The residual is taken from the simulated periods of the found code and its measured neighbour against the target period. The trim testbench shifts the loop by a phase drawn for each trial from a seed of the corner and the mismatch sample. The rows judge the residual as a share of the resolution of a 256-cycle count, half a step plus one tick (search_residual_ratio, at most 1). At ff_hot sample 3 the seeded search keeps code 6, 0.42 steps from the target, ratio 0.62 (doc/notes/search-residual.md).
+     - The residual is taken from the simulated periods of the found code and its measured neighbour against the target period. The trim testbench shifts the loop by a phase drawn for each trial from a seed of the corner and the mismatch sample. The rows judge the residual as a share of the resolution of a 256-cycle count, half a step plus one tick (search_residual_ratio, at most 1). At ff_hot sample 3 the seeded search keeps code 6, 0.42 steps from the target, ratio 0.62 (doc/notes/search-residual.md). In run G the largest ratio is 0.83 at ss_cold sample 8, where the counts of codes 24 and 25 lay equally near and the longer code was kept.
      - tests/test_trim_search.py (20.4971 and 20.0474 ns at 259 ticks give 0.585 steps for code 5); trim bench at ff_hot over the supply and temperature ends and samples 1 to 3, at 200 and 100 ps; rows search_residual and search_residual_mismatch in every whole run
    * - Y2
      - Each trial's period is the mean of cycles 2 and 3 of a free run from the armed pixel, while the logic counts after 256 cycles, and the loop has not settled by then.
@@ -280,5 +280,5 @@ The search on the loop, the logic, the flow, the whole loop, the model and the d
    * - Y5
      - The CPU record (341 CPU-minutes for run F) came from a run with other simulations beside it. The 256-cycle search on the whole loop needs hours a corner and was never finished.
      - moderate
-     - The record comes from a whole run alone on the machine (README.md). The full search stays a make target with its cost (`make whole-loop-full`), and `make whole-loop-trial` runs the whole loop with the production prescaler through its first trial at the three process corners, its count held against the trim bench's count for code 16 (doc/notes/whole-loop.md).
-     - `make whole-loop-trial`, recorded
+     - The record comes from run G, a whole run alone on the machine: 22.7 minutes on 8 cores, 121.7 CPU-minutes of user time and 108.2 minutes of ngspice analysis (README.md). The full search stays a make target with its cost (`make whole-loop-full`), and `make whole-loop-trial` runs the whole loop with the production prescaler through its first trial at the three process corners. It counted code 16 as 257, 318 and 201 ticks at tt, ss_cold and ff_hot, against 258, 318 and 201 in the trim bench's first trial, in 21 to 24 minutes of analysis a corner (doc/notes/whole-loop.md).
+     - `make whole-loop-trial`, recorded; run G

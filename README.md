@@ -26,67 +26,70 @@ The distinctive part is the compensated hold-off. The ramp current is a number o
 
 Every figure below comes from the extracted core (Magic's extraction of the drawn core, wiring capacitance only) with the bias as a schematic. signoff marks these rows "met on the schematic" because the bias in the same netlist is a schematic; the core in every run is the extraction. Every figure comes from one whole run, except where the table names another:
 
-- F: `.ci/run` on a fresh clone of main with an empty HOME, on 8 cores (build/signoff/snipad/spec/table.md and the run folders). It ended SIGNOFF FAIL on one row: the whole-loop runs at tt and ss_cold stopped on a time reversal of the Icarus shim at 3.455 us. Every other row was met and all four planted faults were caught. The whole-loop deck then kept reltol 1e-4, as in run D, and runs by hand at tt and ss_cold then passed (loop_errors 0, codes 17 and 27, doc/notes/whole-loop.md). No whole run has been made since that change.
+- G: `.ci/run` on a fresh clone of main (4bec184) with an empty HOME and CI=true, alone on an 8-core machine (build/signoff/snipad/spec/table.md and the run folders). Both configurations ended SIGNOFF PASS: 28 of 28 rows met and all four planted faults caught in signoff/snipad.toml, DRC, LVS, its row and its fault in signoff/core.toml.
 - count-rate: `make count-rate` at tt (doc/notes/count-rate.md).
+- trial: `make whole-loop-trial` at the three process corners (doc/notes/whole-loop.md).
 
 | Row | Limit | Worst figure | Where | Source | Status | Run |
 |---|---|---|---|---|---|---|
-| count, 40-photon train | 0 errors | 0 | every corner | extracted | met | F |
-| quench delay | at most 3 ns (stretch 1 ns at tt) | 0.890 ns (0.651 ns at tt) | ss_cold | extracted | met, stretch met | F |
-| reset, 0 to 90% of VDD | at most 3 ns | 0.527 ns | ss_cold | extracted | met | F |
-| dead time after trim, supply and temperature ends | 15 to 25 ns (stretch 17.6 to 22.4 ns) | 18.82 to 21.09 ns | ss_cold, 70 C, 1.98 V | extracted | met, stretch met | F |
-| dead time after trim, 10 samples a corner | 15 to 25 ns | 19.11 to 21.38 ns | ff_hot sample 7 | extracted | met | F |
-| search residual (project row) | at most 0.5 steps | 0.33 steps | ff_hot | extracted | met | F |
-| search residual, samples (project row) | at most 0.5 steps | 0.50 steps (two codes equally near, the longer kept) | ff_hot sample 3 | extracted | met | F |
-| trim step | at most 4% | 3.29% | ff_hot | extracted | met | F |
-| trim step, 10 samples at tt | at most 4% | 3.16% | tt sample 4 | extracted | met | F |
-| trim monotonic | step at least 0 | 1.62% | ss_cold | extracted | met | F |
-| trim monotonic, 10 samples at tt | step at least 0 | 1.69% | tt sample 2 | extracted | met | F |
-| trim span | at least 30% on each side | 33.8% | ss_cold | extracted | met | F |
-| idle supply current | at most 40 uA at tt | 28.5 uA | tt | extracted | met | F |
-| start-up | at most 2 us | 1.81 us | ss_cold | extracted | met | F |
-| model agreement | at most 5% | 0.55% | ss_cold, code 31 | model against extracted | met | F |
-| DAC bit weights (project row) | within 0.25 units | 0.054 units | ff_hot | extracted | met | F |
-| hazards (project row) | 0 errors | 0 | every corner | extracted | met | F |
-| quench release to re-arm (project row) | at most 1.6 ns | 1.379 ns | ss_cold | extracted | met | F |
-| recharge pulse (project row) | 0.6 to 1.5 ns | 0.732 to 1.184 ns | ff_hot, ss_cold | extracted | met | F |
-| quench clamp (project row) | at most 5 mV | 2.51 mV | ff_hot | extracted | met | F |
-| ramp start step (project row) | at most 2% of the trip level | 1.12% | ff_hot, 1.62 V | extracted | met | F |
-| logic bench | 0 failures | 0 | | RTL | met | F |
-| logic reset | 0 unknown outputs | 0 | | RTL | met | F |
-| flow setup slack | at least 0 | 2.327 ns | slow and fast Liberty corners | routed logic | met | F |
-| flow hold slack | at least 0 | 0.102 ns | slow and fast Liberty corners | routed logic | met | F |
-| flow route violations | 0 | 0 | | routed logic | met | F |
-| whole loop (project row) | 0 errors | 0 at ff_hot; no value at tt and ss_cold (time reversal) | every corner | extracted and RTL | missed in F (doc/notes/whole-loop.md) | F |
+| count, 40-photon train | 0 errors | 0 | every corner | extracted | met | G |
+| quench delay | at most 3 ns (stretch 1 ns at tt) | 0.890 ns (0.651 ns at tt) | ss_cold | extracted | met, stretch met | G |
+| reset, 0 to 90% of VDD | at most 3 ns | 0.527 ns | ss_cold | extracted | met | G |
+| dead time after trim, supply and temperature ends | 15 to 25 ns (stretch 17.6 to 22.4 ns) | 18.82 to 21.09 ns | ss_cold, 70 C, 1.98 V | extracted | met, stretch met | G |
+| dead time after trim, 10 samples a corner | 15 to 25 ns | 19.11 to 21.48 ns | ss_cold sample 8 | extracted | met | G |
+| search residual (project row) | at most half a step plus one tick (ratio 1) | 0.371 steps of 0.665 (ratio 0.558) | ff_hot | extracted | met | G |
+| search residual, samples (project row) | at most half a step plus one tick (ratio 1) | 0.540 steps of 0.654 (ratio 0.826, two counts equally near, the longer code kept) | ss_cold sample 8 | extracted | met | G |
+| trim step | at most 4% | 3.29% | ff_hot | extracted | met | G |
+| trim step, 10 samples at tt | at most 4% | 3.16% | tt sample 4 | extracted | met | G |
+| trim monotonic | step at least 0 | 1.62% | ss_cold | extracted | met | G |
+| trim monotonic, 10 samples at tt | step at least 0 | 1.69% | tt sample 2 | extracted | met | G |
+| trim span | at least 30% on each side | 33.8% | ss_cold | extracted | met | G |
+| idle supply current | at most 40 uA at tt | 28.5 uA | tt | extracted | met | G |
+| start-up | at most 2 us | 1.81 us | ss_cold | extracted | met | G |
+| model agreement, codes off the fit | at most 5% | 1.28% (0.55% over the fitted codes, code 31 at ss_cold) | ff_hot, code 27 | model against extracted | met | G |
+| DAC bit weights (project row) | within 0.25 units | 0.054 units | ff_hot | extracted | met | G |
+| hazards (project row) | 0 errors | 0 | every corner | extracted | met | G |
+| quench release to re-arm (project row) | at most 1.6 ns | 1.379 ns | ss_cold | extracted | met | G |
+| recharge pulse (project row) | 0.6 to 1.5 ns | 0.732 to 1.184 ns | ff_hot, ss_cold | extracted | met | G |
+| quench clamp (project row) | at most 5 mV | 2.51 mV | ff_hot | extracted | met | G |
+| ramp start step (project row) | at most 2% of the trip level | 1.12% | ff_hot, 1.62 V | extracted | met | G |
+| logic bench | 0 failures | 0 | | RTL | met | G |
+| logic reset | 0 unknown outputs | 0 | | RTL | met | G |
+| flow setup slack | at least 0 | 2.327 ns | slow and fast Liberty corners | routed logic | met | G |
+| flow hold slack | at least 0 | 0.102 ns | slow and fast Liberty corners | routed logic | met | G |
+| flow route violations | 0 | 0 | | routed logic | met | G |
+| whole loop, 16-cycle prescaler (project row) | 0 errors | 0 | every corner | extracted and RTL | met | G |
+| first trial at 256 cycles, count against the trim bench's (record) | within one tick | 1 tick (257 against 258) | tt | extracted and RTL | met | trial |
 
 The hold-off jitter, an estimate from .noise, is 22.3, 24.2 and 24.1 ps at tt, ss_cold and ff_hot (`signoff sim signoff/snipad.toml jitter --corner C` by hand, since no row uses the jitter bench and `signoff run` leaves it out). The count-rate run gives the count loss and supply current against photon rate from the model, with transistor trains at 10, 30 and 100 Mcps that agree with the model photon by photon (doc/notes/count-rate.md and the datasheet).
 
-The found codes at 27 C and 1.8 V are 16 at tt, 25 at ss_cold and 5 at ff_hot, and range from 4 to 26 over the corners and the samples. At ss_cold the search on the loop finds code 25 (257 ticks, code 24 gives 264) where the search on the law's table found code 26. The whole-loop runs with their 16-cycle prescaler found code 17 at tt, 27 at ss_cold and 7 at ff_hot, each the code that the logic's own counts selected. Each counted its photon after the search once (doc/notes/whole-loop.md).
+The found codes at 27 C and 1.8 V are 16 at tt, 25 at ss_cold and 5 at ff_hot, and range from 4 to 26 over the corners and the samples (run G). At ss_cold sample 8 the seeded counts of codes 24 and 25 lay 3 ticks either side of the target, and the logic kept the longer code, 0.54 steps from the target in period where the resolution of the count allows 0.65. The whole-loop runs with their 16-cycle prescaler found code 17 at tt, 27 at ss_cold and 7 at ff_hot, each the code that the logic's own counts selected, and each counted its photon after the search once (run G). With the production prescaler the whole loop counted code 16 over 256 settled cycles as 257, 318 and 201 ticks at tt, ss_cold and ff_hot, against 258, 318 and 201 ticks in the trim bench's first trial (run trial and run G, doc/notes/whole-loop.md).
 
-The untrimmed dead time (code 13, single photon, trim_sweep bench of run F) is 21.36 ns at tt, 27.65 ns at ss_cold (1.29 times tt) and 15.97 ns at ff_hot (0.75 times tt), and 20.54 to 22.05 ns over the 10 mismatch samples at tt. Codes 0 and 31 reach 37.01 and 18.31 ns at ss_cold and 22.18 and 8.61 ns at ff_hot, so 20 ns lies inside the reach at both ends. At code 13 and tt the dead time moves by +0.2% at 0 C and -2.0% at 70 C against 27 C, and by +4.2% at 1.62 V and -1.6% at 1.98 V against 1.8 V (`signoff sim signoff/snipad.toml reset --corner tt`, with `--at temp=0,70` and `--at vdd=1.62,1.98`, dead_time_ns 21.441, 20.961, 22.303 and 21.047 ns against 21.396 ns in the whole run). The free-run offset at the untrimmed code is 0.26 ns at tt, 0.46 ns at ss_cold and 0.07 ns at ff_hot (`make target`).
+The untrimmed dead time (code 13, single photon, trim_sweep bench of run G) is 21.36 ns at tt, 27.65 ns at ss_cold (1.29 times tt) and 15.97 ns at ff_hot (0.75 times tt), and 20.54 to 22.05 ns over the 10 mismatch samples at tt. Codes 0 and 31 reach 37.01 and 18.31 ns at ss_cold and 22.18 and 8.61 ns at ff_hot, so 20 ns lies inside the reach at both ends. At code 13 and tt the dead time moves by +0.2% at 0 C and -2.0% at 70 C against 27 C, and by +4.2% at 1.62 V and -1.6% at 1.98 V against 1.8 V (`signoff sim signoff/snipad.toml reset --corner tt`, with `--at temp=0,70` and `--at vdd=1.62,1.98`, dead_time_ns 21.441, 20.961, 22.303 and 21.047 ns against 21.396 ns at 27 C and 1.8 V, runs by hand before the configuration's tolerance was relaxed). The free-run offset at the untrimmed code is 0.26 ns at tt, 0.46 ns at ss_cold and 0.07 ns at ff_hot (`make target`).
 
 The schematic without the drawn wiring is faster: 17.91 ns at tt for one photon at the untrimmed code, against 21.40 ns extracted (see Layout). Start-up keeps 0.19 us of margin here and misses by 1 ns at the crossing ff_passives_high outside CI (`make crossings`, doc/notes/crossings.md, listed in signoff/pending); the 448 fF of wiring on PBIAS slows the bias's settling (doc/notes/layout-fifth-cut.md).
 
-A whole run may cost at most 200 CPU-minutes, so that two cores finish it within CI's 100 minutes. Run F took 59.6 minutes on 8 cores and 341 CPU-minutes of user time (run D before it: 85.8 minutes and 524), with eight simulations side by side. benches/cost.py printed this record of ngspice's own work in run F (analysis CPU, which includes each run's operating point):
+A whole run may cost at most 200 CPU-minutes, so that two cores finish it within CI's 100 minutes. Run G took 22.7 minutes on 8 cores with nothing else on the machine, and 121.7 CPU-minutes of user time and 2.5 of system time. benches/cost.py printed this record of ngspice's own work in run G (`make cost`, analysis CPU, which includes each run's operating point):
 
 | Bench | Runs | ngspice processes | Analysis CPU | Time points | Iterations |
 |---|---|---|---|---|---|
-| trim | 42 | 158 | 90.8 min | 195,943 | 801,760 |
-| trim_sweep | 13 | 26 | 84.5 min | 191,006 | 656,774 |
-| whole_loop | 3 | 6 | 49.4 min | 123,539 | 488,477 |
-| hazards | 3 | 9 | 20.6 min | 45,275 | 151,330 |
-| count | 3 | 9 | 18.0 min | 45,913 | 148,896 |
-| ramp_start | 6 | 6 | 10.9 min | 37,812 | 79,945 |
-| model | 3 | 9 | 9.0 min | 18,525 | 70,082 |
-| startup | 3 | 3 | 7.8 min | 24,332 | 52,029 |
-| reset | 3 | 3 | 5.3 min | 21,157 | 45,386 |
-| quench | 3 | 3 | 3.3 min | 12,192 | 27,101 |
-| idle | 1 | 1 | 0.7 min | 3,018 | 6,122 |
-| all | | 233 | 300.2 min | 718,712 | 2,527,902 |
+| trim | 42 | 158 | 33.5 min | 195,935 | 801,799 |
+| trim_sweep | 13 | 26 | 27.5 min | 191,006 | 656,774 |
+| whole_loop | 3 | 6 | 21.6 min | 169,485 | 651,040 |
+| count | 3 | 9 | 6.0 min | 45,913 | 148,896 |
+| hazards | 3 | 9 | 5.7 min | 45,275 | 151,330 |
+| model | 3 | 9 | 3.8 min | 25,290 | 94,942 |
+| ramp_start | 6 | 6 | 3.4 min | 37,812 | 79,945 |
+| startup | 3 | 3 | 2.3 min | 24,332 | 52,029 |
+| reset | 3 | 3 | 2.0 min | 21,157 | 45,386 |
+| quench | 3 | 3 | 1.2 min | 12,192 | 27,101 |
+| idle | 1 | 1 | 0.3 min | 3,018 | 6,122 |
+| core_dead_time (signoff/core.toml) | 3 | 3 | 0.9 min | 10,205 | 23,756 |
+| all | | 236 | 108.2 min | 781,620 | 2,739,120 |
 
-The whole-loop runs at tt and ss_cold stopped at 3.455 us, near their end (see the whole loop row), so that bench's figures are a little short of a full run. The iterations fell by 36% against run D, mostly because every operating point after the first of a run is now Newton's from the settled pixel (doc/notes/cpu-time.md, item 8), and the free runs cost a fifth less at reltol 3e-4. The CPU time a time point takes moves with the machine: a trim bench restricted to two cores took 0.53 times the analysis CPU of the same bench beside seven other simulations (run D). Scaled by that ratio, run F would cost about 180 CPU-minutes on two cores. This is an estimate. No whole run was made on two cores, so the limit of 200 CPU-minutes is not shown to hold.
+Run F's record of 341 CPU-minutes came from a run beside seven other simulations, where a time point cost about three times as much: the benches that both runs finished took the same or nearly the same time points and iterations (trim_sweep 84.5 against 27.5 minutes for 191,006 time points in each). The model bench runs 13 free runs a corner against 9 in run F, and the whole loop now ends its search at every corner. No whole run was made on two cores.
 
-Every timing bench resolves its edges: the configuration sets reltol=3e-4, the trim sweep keeps 1e-4 in its own deck, and `make timestep` repeats each at half its largest step (doc/notes/timestep.md).
+Every timing bench resolves its edges: the configuration sets reltol=3e-4, the trim sweep keeps 1e-4 in its own deck, and `make timestep` repeats each at half its largest step (doc/notes/timestep.md). The search residual, taken from periods, moved by 0.036 at half the step at ff_hot sample 3, just inside a tenth of its margin.
 
 ## Blocks
 
@@ -152,7 +155,7 @@ The same runs judge the DAC's bit weights. Each bit's increment of ramp slope an
 
 layout/core.tcl draws the core in Magic with the kit's device generators. It reads the devices, sizes and nets of each leaf from the netlisted schematic, draws each leaf as its own cell in rows that share wells and tap strips, and joins them with straight wires. The trim units form common-centroid arrays with a dummy at each end of every row. `make layout` writes build/layout/core.gds, and `make layout-png` renews doc/core_layout.png.
 
-signoff/core.toml judges the drawn core alone (kind analog, same three corners). Its last run (`signoff run signoff/core.toml`, SIGNOFF PASS) gives zero DRC errors in both decks, an LVS match, an area of 46,609 um2 (208.9 x 223.1 um, far above the 3,600 um2 planned), 2,567 fF of wiring and the planted layout fault caught. Its row on the extracted core, the single-photon dead time at the untrimmed code (15.4 to 28.6 ns, where a 30% span still reaches 20 ns), is met: 21.40 ns at tt, 27.68 ns at ss_cold and 16.00 ns at ff_hot.
+signoff/core.toml judges the drawn core alone (kind analog, same three corners). Its run in run G (SIGNOFF PASS) gives zero DRC errors in both decks, an LVS match, an area of 46,609 um2 (208.9 x 223.1 um, far above the 3,600 um2 planned), 2,567 fF of wiring and the planted layout fault caught. Its row on the extracted core, the single-photon dead time at the untrimmed code (15.4 to 28.6 ns, where a 30% span still reaches 20 ns), is met: 21.40 ns at tt, 27.68 ns at ss_cold and 16.00 ns at ff_hot.
 
 signoff/snipad.toml gives the core its layout key, so every bench simulates the extracted core (wiring capacitance, parasitics "c") with the bias as a schematic. The leaves carry no wire-load estimates, and the schematic alone is faster than the extraction: one photon at the untrimmed code takes 17.91 ns on the schematic against 21.40 ns extracted at tt, 22.84 against 27.65 ns at ss_cold and 13.51 against 15.97 ns at ff_hot, and the schematic's recharge pulse is 0.54 ns at tt and 0.43 ns at ff_hot (dead_time_ns and reset_pulse_ns of the reset deck, run on the schematic with its inner nets named as the schematic names them, `signoff sim ... --schematic` from a copy outside the project's benches, against the reset bench on the extraction). The benches probe the core's inner nets by their extracted names (xpix.xcore.xsense_rchb, xpix.xcore.xhold_hold), so they run on the extraction only. How the drawn core was brought to time like its design, net by net, is in doc/notes/layout-fifth-cut.md: the quiet nets stand between supply spines, the trim DAC steers at the source side of two shared cascodes so no group line rides the ramp, and the drivers are sized for their drawn wiring.
 

@@ -53,7 +53,7 @@ The corners of the sign-off are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resi
 
 ## Electrical characteristics
 
-Every row of the specification and every row of the project's own, with its limit and its worst figure over the three corners (and over the supply and temperature ends or the 10 mismatch samples where marked). "Extracted" means the extracted core with the bias as a schematic. Every figure comes from run F (see the end of this manual).
+Every row of the specification and every row of the project's own, with its limit and its worst figure over the three corners (and over the supply and temperature ends or the 10 mismatch samples where marked). "Extracted" means the extracted core with the bias as a schematic. Every figure comes from run G (see the end of this manual).
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
@@ -61,21 +61,21 @@ Every row of the specification and every row of the project's own, with its limi
 | quench delay, avalanche onset to diode current below 10 uA | at most 3 ns (stretch 1 ns at tt) | 0.890 ns (0.651 ns at tt) | ss_cold | extracted |
 | reset, SENSE from 0 to 90% of VDD with 150 fF | at most 3 ns | 0.527 ns | ss_cold | extracted |
 | dead time after trim, at the supply and temperature ends | 15 to 25 ns (stretch 17.6 to 22.4 ns) | 18.82 to 21.09 ns | ss_cold, 70 C, 1.98 V | extracted |
-| dead time after trim, 10 mismatch samples a corner | 15 to 25 ns | 19.11 to 21.38 ns | ff_hot sample 7 | extracted |
+| dead time after trim, 10 mismatch samples a corner | 15 to 25 ns | 19.11 to 21.48 ns | ss_cold sample 8 | extracted |
 | trim step before trim, largest | at most 4% of the dead time | 3.29% (3.16% over the samples at tt) | ff_hot | extracted |
 | trim step before trim, smallest (monotonic) | at least 0 | 1.62% (1.69% over the samples at tt) | ss_cold | extracted |
 | trim span on each side of the untrimmed dead time | at least 30% | 33.8% | ss_cold | extracted |
 | supply current, armed and idle | at most 40 uA at tt | 28.5 uA | tt | extracted |
 | start-up after the end of a 10 us supply ramp | at most 2 us | 1.81 us | ss_cold | extracted |
-| model dead time against the transistor free-run period | within 5% | 0.55% | ss_cold, code 31 | model against extracted |
-| search residual, found code from the target (project row) | at most 0.5 steps | 0.50 steps | ff_hot sample 3 | extracted |
+| model period against the transistor free-run period, at codes that no parameter is fitted on | within 5% | 1.28% | ff_hot, code 27 | model against extracted |
+| search residual, found code's period from the target period (project row) | at most half a step plus one tick of the 256-cycle count | 0.540 steps of 0.654 | ss_cold sample 8 | extracted |
 | DAC bit weights (project row) | within 0.25 units of 1, 2, 4, 8 and 16 | 0.054 units | ff_hot | extracted |
 | hazards, photons placed around the hold-off, re-arm and recharge (project row) | 0 errors | 0 | every corner | extracted |
 | quench release to re-arm (project row) | at most 1.6 ns | 1.379 ns | ss_cold | extracted |
 | recharge pulse (project row) | 0.6 to 1.5 ns | 0.732 to 1.184 ns | ff_hot, ss_cold | extracted |
 | quench clamp in mid hold-off (project row) | at most 5 mV | 2.51 mV | ff_hot | extracted |
 | charge step at the ramp's start (project row) | at most 2% of the trip level | 1.12% | ff_hot, 1.62 V | extracted |
-| whole loop, pixel and search logic in one simulation (project row) | 0 errors | 0 at ff_hot; tt and ss_cold stopped on a time reversal of the logic's simulator in run F, not yet rerun whole | every corner | extracted and RTL |
+| whole loop, pixel and search logic in one simulation with a 16-cycle prescaler (project row) | 0 errors | 0 | every corner | extracted and RTL |
 | trim logic, self-checking bench and reset test | 0 failures, 0 unknown outputs | 0, 0 | | RTL |
 | trim logic through the stock OpenROAD flow | no negative slack, no violation | setup 2.327 ns, hold 0.102 ns, 0 violations | slow and fast Liberty corners, 5% derate | routed logic |
 
@@ -83,9 +83,9 @@ At the crossing of ff with resistors and capacitors high, outside CI, the start-
 
 ## Dead time and trim
 
-The hold-off goes as (71 - k)/(80 + k), so each code step takes 1.6 to 3.3% of the untrimmed dead time off, the most at code 0, and each end of the code range reaches more than 30% from the untrimmed code. The figure below shows the single-photon dead time against code at the three corners (trim_sweep bench, extracted core, run F).
+The hold-off goes as (71 - k)/(80 + k), so each code step takes 1.6 to 3.3% of the untrimmed dead time off, the most at code 0, and each end of the code range reaches more than 30% from the untrimmed code. The figure below shows the single-photon dead time against code at the three corners (trim_sweep bench, extracted core, run G).
 
-The untrimmed dead time (code 13, single photon) is 21.36 ns at tt, 27.65 ns at ss_cold and 15.97 ns at ff_hot, and spans 20.54 to 22.05 ns over the 10 mismatch samples at tt (trim_sweep bench, run F). At code 13 and tt the dead time moves by +4.2% at 1.62 V and -1.6% at 1.98 V against 1.8 V, and by +0.2% at 0 C and -2.0% at 70 C against 27 C (reset bench with `--at vdd=...` and `--at temp=...`, in runs by hand before the configuration's tolerance was relaxed). The trim removes the process and mismatch spread, and the supply and temperature terms remain after it.
+The untrimmed dead time (code 13, single photon) is 21.36 ns at tt, 27.65 ns at ss_cold and 15.97 ns at ff_hot, and spans 20.54 to 22.05 ns over the 10 mismatch samples at tt (trim_sweep bench, run G). At code 13 and tt the dead time moves by +4.2% at 1.62 V and -1.6% at 1.98 V against 1.8 V, and by +0.2% at 0 C and -2.0% at 70 C against 27 C (reset bench with `--at vdd=...` and `--at temp=...`, in runs by hand before the configuration's tolerance was relaxed). The trim removes the process and mismatch spread, and the supply and temperature terms remain after it.
 
 ![Dead time against code](dead_time_code.png)
 
@@ -102,7 +102,9 @@ A search takes about 2,800 loop cycles, about 57 us at a 20 ns period.
 
 The target is 259 ticks, a constant of the design: 256 loop cycles of 20 ns plus the free-run offset at the untrimmed code, 0.26 ns at tt (21.623 ns free-running against 21.365 ns for one photon, `make target` on the extracted core). The same offset is 0.46 ns at ss_cold and 0.07 ns at ff_hot, and the trimmed rows carry the spread that the constant leaves.
 
-The trim bench runs this search in Icarus against the transistor loop, each trial's period simulated at the code that the logic asks for, and then simulates the single-photon dead time with the found code at the corner's supply and temperature. The whole-loop bench runs the logic and the pixel together in ngspice with a 16-cycle prescaler, which CI can afford. The 256-cycle search in one simulation needs about 6 CPU-hours a corner and has not been run to completion.
+A 256-cycle count is off by up to one tick (78 ps of period) at either end, so the search keeps a code within half a step plus one tick of the target. Where two counts lie equally near, the longer code is kept.
+
+The trim bench runs this search in Icarus against the transistor loop, each trial's period simulated at the code that the logic asks for and its phase against the clock drawn from a seed, and then simulates the single-photon dead time with the found code at the corner's supply and temperature. The found codes at 27 C and 1.8 V are 16 at tt, 25 at ss_cold and 5 at ff_hot, and 4 to 26 over the corners and mismatch samples (run G). A trial's period is taken on cycles 2 and 3 of a free run and runs 21 to 32 ps longer than the settled loop, 0.3 to 0.4 tick. The whole-loop bench runs the logic and the pixel together in ngspice with a 16-cycle prescaler, which CI can afford. With the production prescaler the whole loop counted code 16 over 256 settled cycles as 257, 318 and 201 ticks at tt, ss_cold and ff_hot, within one tick of the trim bench's 258, 318 and 201 (run trial). The whole 256-cycle search in one simulation needs about 6 CPU-hours a corner and has not been run to completion.
 
 ## Hold-off jitter
 
@@ -140,11 +142,11 @@ The records come from the model with the model's dead time and the jitter estima
 
 ## Start-up
 
-After a 10 us supply ramp the bias settles within 2% and the pixel is armed within 1.81 us at ss_cold, 1.48 us at tt and 1.35 us at ff_hot (run F). A bias detector holds the recharge phase latch clear until PBIAS has moved away from VDD, so the recharge switch stays off while the bias starts. At the crossing of ff with resistors and capacitors high (outside CI) the start-up takes 2.001 us, 1 ns over its limit, because the wiring on PBIAS slows the bias at its lowest current. That case is listed as unmet.
+After a 10 us supply ramp the bias settles within 2% and the pixel is armed within 1.81 us at ss_cold, 1.48 us at tt and 1.35 us at ff_hot (run G). A bias detector holds the recharge phase latch clear until PBIAS has moved away from VDD, so the recharge switch stays off while the bias starts. At the crossing of ff with resistors and capacitors high (outside CI) the start-up takes 2.001 us, 1 ns over its limit, because the wiring on PBIAS slows the bias at its lowest current. That case is listed as unmet.
 
 ## Layout
 
-The core (sense_quench, trim_dac, holdoff, reset_pulse and the two Schmitt triggers) is drawn by layout/core.tcl in Magic and covers 46,609 um2 (208.9 x 223.1 um) with 2,567 fF of wiring. It passes DRC in both decks and LVS against its schematic (signoff/core.toml). The bias is not drawn yet and stays a schematic in every run.
+The core (sense_quench, trim_dac, holdoff, reset_pulse and the two Schmitt triggers) is drawn by layout/core.tcl in Magic and covers 46,609 um2 (208.9 x 223.1 um) with 2,567 fF of wiring (run G). It passes DRC in both decks and LVS against its schematic (signoff/core.toml). The bias is not drawn yet and stays a schematic in every run.
 
 ![Drawn core](core_layout.png)
 
@@ -154,6 +156,7 @@ Every row above is judged on the extracted core with the bias as a schematic, at
 
 | Run | What it is |
 |---|---|
-| F | `.ci/run` on a fresh clone of main with an empty HOME, on 8 cores (build/signoff/snipad/spec/table.md). It ended SIGNOFF FAIL on the whole-loop row alone, at tt and ss_cold, and every other row was met. |
+| G | `.ci/run` on a fresh clone of main with an empty HOME, alone on an 8-core machine (build/signoff/snipad/spec/table.md). Both configurations ended SIGNOFF PASS, with every row met. |
+| trial | `make whole-loop-trial`, the whole loop with the production prescaler through its first trial at tt, ss_cold and ff_hot (doc/notes/whole-loop.md) |
 | count-rate | `make count-rate` at tt (build/count_rate), doc/notes/count-rate.md |
 | target | `make target`, the free-run offset behind the search target |

@@ -1,6 +1,6 @@
 # CPU time of a whole run
 
-A whole run may cost at most 200 CPU-minutes, and 150 after the redraw. It is not shown to hold yet: the last run (run F) took 300 minutes of ngspice analysis and 341 CPU-minutes beside seven other simulations, about 180 at the rate of a run on two cores, an estimate (README.md).
+A whole run may cost at most 200 CPU-minutes, and 150 after the redraw. The last run (run G, `.ci/run` on a fresh clone of 4bec184 alone on the machine) took 121.7 CPU-minutes of user time and 108.2 minutes of ngspice analysis, so the limit holds on this tree. Run F took 341 CPU-minutes for nearly the same time points beside seven other simulations, so a run's CPU time depends as much on what else the machine runs as on the benches (README.md).
 
 | Run | Tree | CPU-minutes (user) | Wall on 8 cores |
 |---|---|---|---|
@@ -10,6 +10,7 @@ A whole run may cost at most 200 CPU-minutes, and 150 after the redraw. It is no
 | `.ci/run`, fresh clone | 73d97f2, Python benches at 200 ps | 168.6 | 24.1 min |
 | `.ci/run`, fresh clone | 9cc55ee, search on the loop, whole-loop and flow benches, sessions | 524.1 | 85.8 min |
 | `.ci/run`, fresh clone | d1ee92c, Newton from the settled pixel, reltol 3e-4, model and jitter benches, DAC fault | 341.1 | 59.6 min |
+| `.ci/run`, fresh clone, alone on the machine | 4bec184, residual from periods, model off the fit, post-done logic cases | 121.7 | 22.7 min |
 
 The same work costs up to half as much again from one run to the next on this machine. In the last run the deck benches, which no change touched, took about 1.8 times as long a run as in the first (ramp_start about 47 s against 26 s, wall time of its run folders), so CPU-minutes of one run do not show a cut of a few tens of percent.
 

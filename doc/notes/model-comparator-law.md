@@ -33,3 +33,15 @@ At ff_hot the first run stopped with no ramp end at code 31 (build/mexp/m2_ff_ho
 | ff_hot | 0.330% | 15 | 0.054 | 15.860 ns, 15.973 ns |
 
 The search logic run on the model's periods at tt finds code 16 (258 ticks), the code that the trim bench finds on the transistor loop.
+
+## Out of sample
+
+The figures above were taken over codes 0, 13, 15, 16 and 31, of which 0, 16 and 31 carry fitted parameters. error_pct is now taken over codes 3, 7, 11, 13, 21 and 27, on which no parameter is fitted, and error_in_sample_pct over the fitted codes apart (run G, extracted core):
+
+| Corner | error_pct | At code | error_in_sample_pct | At code |
+|---|---|---|---|---|
+| tt | 0.099% | 11 | 0.470% | 31 |
+| ss_cold | 0.273% | 27 | 0.552% | 31 |
+| ff_hot | 1.279% | 27 | 0.242% | 16 |
+
+At ff_hot the model falls 0.87% and 1.28% short of the free runs at codes 21 and 27 (12.602 against 12.712 ns and 10.148 against 10.279 ns). Between codes 16 and 31 the comparator trips early at that corner (W6), and its fitted delay law, which meets codes 16 and 31, does not follow it between them. The search logic on the model's periods now draws its loop phase from a seed and finds code 16 at tt with 259 ticks.
