@@ -1,4 +1,5 @@
 import math
+import struct
 import sys
 from pathlib import Path
 
@@ -16,10 +17,60 @@ VDD = 1.8
 FREQ = np.geomspace(1.0, 1e10, 101)
 
 
-# raw files
+# raw files, written here in ngspice's ascii and binary raw forms
 
-def test_ascii_raw_is_read():
-    names, values = jitter.read_raw(CASES / "jitter_raw_ascii.raw")
+ASCII_HEAD = """Title: jitter case
+Date: Thu Dec 24 12:00:00  2026
+Plotname: Transient Analysis
+Flags: {flags}
+No. Variables: 4
+No. Points: 3
+Variables:
+\t0\ttime\ttime
+\t1\tv(xpix.xcore.ramp)\tvoltage
+\t2\tv(xpix.xcore.xhold.#dbody)\tvoltage
+\t3\ti(vhold)\tcurrent
+Values:
+"""
+ASCII_POINTS = [[0.0, 0.01, 0.70, 1.30e-5], [1e-9, 0.04, 0.71, 1.31e-5], [2e-9, 0.07, 0.72, 1.32e-5]]
+BINARY_HEAD = """Title: jitter case
+Date: Thu Dec 24 12:00:00  2026
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 3
+No. Points: 2
+Variables:
+\t0\tfrequency\tfrequency grid=3
+\t1\tinoise_spectrum\tvoltage-density
+\t2\tonoise_spectrum\tvoltage-density
+Binary:
+"""
+BINARY_POINTS = [1.0, 2e-6, 1.6e-3, 10.0, 1e-6, 8e-4]
+
+
+def ascii_raw(tmp_path, kind="good"):
+    lines = []
+    for index, point in enumerate(ASCII_POINTS):
+        values = [f"{value:.15e}" for value in point]
+        if kind == "garbled" and index == 1:
+            values[1] = "four"
+        lines.append(f" {index}\t{values[0]}")
+        lines += [f"\t{value}" for value in values[1:]]
+    if kind == "short":
+        lines.pop()
+    path = tmp_path / "ascii.raw"
+    path.write_text(ASCII_HEAD.format(flags="complex" if kind == "complex" else "real") + "\n".join(lines) + "\n")
+    return path
+
+
+def binary_raw(tmp_path, count=len(BINARY_POINTS)):
+    path = tmp_path / "binary.raw"
+    path.write_bytes(BINARY_HEAD.encode() + struct.pack(f"<{count}d", *BINARY_POINTS[:count]))
+    return path
+
+
+def test_ascii_raw_is_read(tmp_path):
+    names, values = jitter.read_raw(ascii_raw(tmp_path))
     assert names == ["time", "v(xpix.xcore.ramp)", "v(xpix.xcore.xhold.#dbody)", "i(vhold)"]
     assert values.shape == (3, 4)
     assert values[1, 0] == pytest.approx(1e-9)
@@ -27,26 +78,30 @@ def test_ascii_raw_is_read():
     assert values[0, 3] == pytest.approx(1.3e-5)
 
 
-def test_binary_raw_is_read():
-    names, values = jitter.read_raw(CASES / "jitter_raw_binary.raw")
+def test_binary_raw_is_read(tmp_path):
+    names, values = jitter.read_raw(binary_raw(tmp_path))
     assert names == ["frequency", "inoise_spectrum", "onoise_spectrum"]
     np.testing.assert_allclose(values, [[1.0, 2e-6, 1.6e-3], [10.0, 1e-6, 8e-4]])
 
 
-@pytest.mark.parametrize("name", ["jitter_raw_garbled.raw", "jitter_raw_short.raw", "jitter_raw_complex.raw",
-                                  "jitter_raw_binary_truncated.raw"])
-def test_bad_raw_fails(name):
+@pytest.mark.parametrize("kind", ["garbled", "short", "complex"])
+def test_bad_ascii_raw_fails(tmp_path, kind):
     with pytest.raises(NoiseError):
-        jitter.read_raw(CASES / name)
+        jitter.read_raw(ascii_raw(tmp_path, kind))
 
 
-def test_missing_raw_fails():
+def test_truncated_binary_raw_fails(tmp_path):
+    with pytest.raises(NoiseError):
+        jitter.read_raw(binary_raw(tmp_path, count=5))
+
+
+def test_missing_raw_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
-        jitter.read_raw(CASES / "jitter_no_such.raw")
+        jitter.read_raw(tmp_path / "no_such.raw")
 
 
-def test_node_voltages_leave_out_model_nodes_and_currents():
-    names, values = jitter.read_raw(CASES / "jitter_raw_ascii.raw")
+def test_node_voltages_leave_out_model_nodes_and_currents(tmp_path):
+    names, values = jitter.read_raw(ascii_raw(tmp_path))
     assert jitter.node_voltages(names, values[2]) == {"xpix.xcore.ramp": pytest.approx(0.07)}
 
 
