@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -93,7 +92,7 @@ def main():
 
     # the search logic on the model's periods at this corner's supply and temperature
     target = search_target.target_ticks(256)
-    seed = trim_search.phase_seed(os.environ.get("SIGNOFF_CORNER"), os.environ.get("SIGNOFF_SEED", ""))
+    seed = trim_search.run_seed()
     found, trials, _ = trim_search.search(lambda code, periods: deadtime.period(blocks, code), target,
                                           run.dir / "search", seed)
 

@@ -5,17 +5,13 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import benchlib, measure
-from benches.trim import SEARCH_TEMP, SEARCH_VDD
+from benches.trim import SEARCH_TEMP, SEARCH_VDD, stop_for
 
 # a free run long enough for 48 cycles at periods up to 30 ns, and the settled
 # period taken from cycle 10 on
 LONG_CYCLES = 48
 LONGEST_PERIOD_NS = 30.0
 SETTLED_FROM = 10
-
-# the trim bench's trial: three periods after the first, sized with its margin
-TRIAL_CYCLES = 3
-TRIAL_MARGIN = 1.12
 
 
 def cycle_periods(edges):
@@ -38,7 +34,8 @@ def main():
         periods = periods[:LONG_CYCLES]
         settled = periods[SETTLED_FROM - 1:]
         settled_ns = float(np.mean(settled))
-        trial_ns = loop.free_run(code, 5.0 + TRIAL_CYCLES * TRIAL_MARGIN * settled_ns)["period"]
+        # the trim bench's own trial, sized from the settled period
+        trial_ns = loop.free_run(code, stop_for(code, {code: settled_ns}))["period"]
     finally:
         loop.close()
 

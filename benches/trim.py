@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -42,7 +41,7 @@ def main():
                     raise
                 stop *= 2.0
 
-    seed = trim_search.phase_seed(os.environ.get("SIGNOFF_CORNER"), os.environ.get("SIGNOFF_SEED", ""))
+    seed = trim_search.run_seed()
     try:
         code, trials, periods = trim_search.search(loop_period, TARGET_TICKS, run.dir / "search", seed)
     finally:

@@ -1,3 +1,4 @@
+import os
 import re
 import shutil
 import subprocess
@@ -78,6 +79,11 @@ def phase_seed(corner, sample):
     if not corner:
         raise ValueError("no corner name for the loop phase seed")
     return zlib.crc32(f"loop phase {corner} {sample}".encode()) & 0x7FFFFFFF
+
+
+def run_seed():
+    """phase_seed of the corner and sample that signoff hands to this run."""
+    return phase_seed(os.environ.get("SIGNOFF_CORNER"), os.environ.get("SIGNOFF_SEED", ""))
 
 
 class Search:

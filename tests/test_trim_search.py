@@ -141,6 +141,15 @@ def test_phase_seed():
         trim_search.phase_seed(None, "")
 
 
+def test_run_seed_follows_the_run(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_cold")
+    monkeypatch.setenv("SIGNOFF_SEED", "3")
+    assert trim_search.run_seed() == trim_search.phase_seed("ss_cold", "3")
+    monkeypatch.delenv("SIGNOFF_CORNER")
+    with pytest.raises(ValueError):
+        trim_search.run_seed()
+
+
 def test_seed_range(tmp_path):
     with pytest.raises(ValueError):
         trim_search.Search(259, tmp_path, -1)
