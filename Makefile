@@ -7,7 +7,8 @@ NETLISTS := $(patsubst design/xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist count test pytest signoff cost plots clean layout layout-png timestep target settling crossings flow whole-loop-full whole-loop-trial count-rate
+.PHONY: all netlist count test pytest signoff cost plots clean layout layout-png timestep target settling crossings flow whole-loop-full whole-loop-trial count-rate \
+  schematic-extraction
 
 all: count
 
@@ -118,7 +119,7 @@ settling: layout
 # trim over supply and temperature with the passives against the transistors; the
 # figures are recorded in doc/notes/crossings.md
 CROSSING_CORNERS := ss_hot ss_cold_high ff_cold_low ff_hot_low ss_passives_low ff_passives_high
-CROSSING_BENCHES := bias quench reset ramp_start startup hazards
+CROSSING_BENCHES := bias quench reset ramp_start startup startup_fast hazards
 
 CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),$(bench).$(corner))) \
   trim.ss_passives_low trim.ff_passives_high
@@ -153,3 +154,19 @@ whole-loop-trial: layout
 count-rate: layout
 	signoff sim benches/count_rate.toml count_rate --corner tt --samples 0 --out $(BUILD)/count_rate | tee $(BUILD)/count_rate.txt
 	grep -q '^count_disagreements = 0$$' $(BUILD)/count_rate/spec/count_rate/tt/command.log
+
+# the single-photon dead time at the untrimmed code on the schematic and on the extracted
+# core, side by side at the three process corners (doc/notes/schematic-extraction.md);
+# signoff sim fails where the schematic misses the core row, so its status is not used,
+# and the comparison fails instead on any figure that either run left out
+COMPARISON := $(BUILD)/schematic-extraction
+
+schematic-extraction: layout
+	@rm -rf $(COMPARISON) $(COMPARISON).txt && mkdir -p $(COMPARISON)
+	-signoff sim signoff/core.toml core_dead_time --corner tt,ss_cold,ff_hot --schematic -j 2 \
+	  --out $(COMPARISON)/schematic
+	-signoff sim signoff/core.toml core_dead_time --corner tt,ss_cold,ff_hot -j 2 \
+	  --out $(COMPARISON)/extracted
+	$(PYTHON) benches/schematic_extraction.py $(COMPARISON)/schematic/spec/values.csv \
+	  $(COMPARISON)/extracted/spec/values.csv > $(COMPARISON).txt
+	@cat $(COMPARISON).txt

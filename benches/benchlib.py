@@ -225,10 +225,10 @@ def single_photon(run, vdd=None, temp=None, code=UNTRIMMED_CODE, name="single", 
     vdd_value = run.vdd if vdd is None else vdd
     body = f"""{photon_source([photon_ns])}
 .control
-save v(sense) v(out) i(v.xfix.vdiode) v(xpix.xcore.phase) v(xpix.xcore.xsense_q) v(xpix.xcore.xsense_rchb) v(xpix.xcore.ramp)
+save v(sense) v(out) i(v.xfix.vdiode) v(xpix.xcore.phase) v(xpix.xcore.q) v(xpix.xcore.rchb) v(xpix.xcore.ramp)
 tran {tran_step()} {photon_ns + record_ns}n
 {chr(10).join(armed_lines(name))}
-wrdata {name}.txt v(sense) v(out) i(v.xfix.vdiode) v(xpix.xcore.phase) v(xpix.xcore.xsense_q) v(xpix.xcore.xsense_rchb)
+wrdata {name}.txt v(sense) v(out) i(v.xfix.vdiode) v(xpix.xcore.phase) v(xpix.xcore.q) v(xpix.xcore.rchb)
 .endc
 """
     deck = run.deck(name, body, vdd=vdd, temp=temp, code=code)
@@ -420,7 +420,7 @@ def dead_times(run, codes, vdd=None, temp=None, name="dead", photon_ns=5.0, firs
     re-arm of the code before it, so codes must come in order of falling dead time.
     """
     vdd_value = run.vdd if vdd is None else vdd
-    probes = "i(v.xfix.vdiode) v(xpix.xcore.xsense_rchb)"
+    probes = "i(v.xfix.vdiode) v(xpix.xcore.rchb)"
     # the sweep's step figures need a tighter tolerance than the configuration's: at 3e-4
     # halving the step moved the largest step of mismatch sample 4 by a tenth of its margin
     lines = [photon_source([photon_ns]), ".options reltol=1e-4", ".control", f"save {probes} {ARMED_PROBES}",
@@ -428,7 +428,7 @@ def dead_times(run, codes, vdd=None, temp=None, name="dead", photon_ns=5.0, firs
     for code in codes:
         lines += [*code_lines(code), f"tran {tran_step()} $stop", *armed_lines(f"code {code}"),
                   f"wrdata {name}_{code}.txt {probes}",
-                  f"meas tran rearm_{code} when v(xpix.xcore.xsense_rchb)={vdd_value / 2} rise=1 td={photon_ns}n",
+                  f"meas tran rearm_{code} when v(xpix.xcore.rchb)={vdd_value / 2} rise=1 td={photon_ns}n",
                   f"let next = rearm_{code} + {margin_ns}e-9", 'set stop = "$&next"', "destroy all"]
     lines.append(".endc")
     deck = run.deck(name, "\n".join(lines), vdd=vdd, temp=temp, code=codes[0])

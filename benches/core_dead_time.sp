@@ -15,9 +15,9 @@ xfix vdd sense out t4 t3 t2 t1 t0 inj photon fixture
 vph photon 0 pwl(0 0 100n 0 100.05n 1 100.15n 1 100.2n 0)
 
 .control
-save v(vdd) v(sense) v(out) v(xcore.xsense_rchb)
+save v(vdd) v(sense) v(out) v(xcore.rchb)
 tran 50p 160n 60n
-meas tran recharge_off when v(xcore.xsense_rchb)={vdd/2} rise=1 td=101n
+meas tran recharge_off when v(xcore.rchb)={vdd/2} rise=1 td=101n
 let dead_time_ns = (recharge_off - 100n)*1e9
 echo "dead_time_ns = $&dead_time_ns"
 rusage time totiter traniter tranpoints

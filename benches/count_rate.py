@@ -35,7 +35,7 @@ RESTART_SPREAD_NS = 0.1
 IDLE_TOLERANCE = 0.02
 
 TRAINS = ((10.0, 40, 11), (30.0, 40, 12), (100.0, 100, 13))
-PROBES = "v(out) v(xpix.xcore.xsense_rchb) i(vdd)"
+PROBES = "v(out) v(xpix.xcore.rchb) i(vdd)"
 RECORD_FILE = "count_rate_records.txt"
 
 

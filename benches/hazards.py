@@ -16,8 +16,8 @@ PROBE_GAP_NS = 5.0
 FREE_RUN_NS = 110.0
 NEVER_NS = 1e9
 
-PULSE_PROBES = "v(out) v(xpix.xcore.xsense_rchb)"
-INJECTION_PROBES = "v(sense) v(out) v(inj) v(xpix.xcore.xsense_rchb) v(xpix.xcore.xsense_q)"
+PULSE_PROBES = "v(out) v(xpix.xcore.rchb)"
+INJECTION_PROBES = "v(sense) v(out) v(inj) v(xpix.xcore.rchb) v(xpix.xcore.q)"
 
 
 def photon_points(times_ns):

@@ -8,7 +8,7 @@ from benches import benchlib, measure, search_target, trim_search
 from model import deadtime
 
 PROBES = ("v(out) v(xpix.xcore.ramp) v(xpix.xcore.vref) v(xpix.xcore.cmpb) v(xpix.xcore.trip) "
-          "v(xpix.xcore.phase) v(xpix.xcore.xsense_rchb)")
+          "v(xpix.xcore.phase) v(xpix.xcore.rchb)")
 FITTED_CODES = sorted(set(deadtime.BIT_CODES) | set(deadtime.COMPARATOR_CODES))
 # the photon's detection is taken at the untrimmed code, but P(k) puts the injection in
 # its place, so that code stays out of sample for the period.

@@ -15,13 +15,13 @@ xfix vdd sense out t4 t3 t2 t1 t0 inj photon fixture
 vph photon 0 pwl(0 0 100n 0 100.05n 1 100.15n 1 100.2n 0)
 
 .control
-save v(vdd) v(sense) v(xpix.xcore.xsense_rchb) v(xpix.xcore.xsense_q)
+save v(vdd) v(sense) v(xpix.xcore.rchb) v(xpix.xcore.q)
 tran $&tstep 140n 60n
-meas tran recharge_on when v(xpix.xcore.xsense_rchb)={vdd/2} fall=1 td=101n
+meas tran recharge_on when v(xpix.xcore.rchb)={vdd/2} fall=1 td=101n
 meas tran sense_high when v(sense)={0.9*vdd} rise=1 td=101n
-meas tran sense_low find v(sense) when v(xpix.xcore.xsense_rchb)={vdd/2} fall=1 td=101n
-meas tran recharge_off when v(xpix.xcore.xsense_rchb)={vdd/2} rise=1 td=101n
-meas tran release when v(xpix.xcore.xsense_q)={vdd/2} fall=1 td=101n
+meas tran sense_low find v(sense) when v(xpix.xcore.rchb)={vdd/2} fall=1 td=101n
+meas tran recharge_off when v(xpix.xcore.rchb)={vdd/2} rise=1 td=101n
+meas tran release when v(xpix.xcore.q)={vdd/2} fall=1 td=101n
 let reset_ns = (sense_high - recharge_on)*1e9
 let reset_pulse_ns = (recharge_off - recharge_on)*1e9
 let window_ns = (recharge_off - release)*1e9

@@ -14,9 +14,9 @@ xfix vdd sense out t4 t3 t2 t1 t0 inj photon fixture
 vph photon 0 0
 
 .control
-save v(vdd) v(sense) v(out) v(xpix.xcore.vref) v(xpix.xcore.xsense_rchb) v(xpix.xcore.ramp) v(t0) v(inj)
+save v(vdd) v(sense) v(out) v(xpix.xcore.vref) v(xpix.xcore.rchb) v(xpix.xcore.ramp) v(t0) v(inj)
 tran 5n 40u 0 5n uic
-wrdata startup.txt v(vdd) v(sense) v(out) v(xpix.xcore.vref) v(xpix.xcore.xsense_rchb) v(xpix.xcore.ramp) v(t0) v(inj)
+wrdata startup.txt v(vdd) v(sense) v(out) v(xpix.xcore.vref) v(xpix.xcore.rchb) v(xpix.xcore.ramp) v(t0) v(inj)
 rusage time totiter traniter tranpoints
 .endc
 .end

@@ -205,8 +205,8 @@ The drawn core was reviewed by reading its netlists, layout script and notes, an
    * - W2
      - The timing rests on loads that the schematic does not show. One photon at tt takes 17.91 ns on the schematic against 21.40 ns extracted (22.84 against 27.65 ns at ss_cold, 13.51 against 15.97 ns at ff_hot), and the schematic's recharge pulse (0.54 ns at tt, 0.43 ns at ff_hot) misses its 0.6 ns minimum.
      - serious
-     - Open. The intended loads are to be drawn as kit devices.
-     - single-photon runs of the schematic and the extraction side by side (README.md)
+     - In part. The reset ramp rests on a 134 fF MIM, five times its drawn wiring, with thirteen PBIAS units of L = 0.35 um, and the reset trigger's output reaches the phase latch on a short hop instead of the core bus. The recharge pulse meets its row on the schematic (0.65 to 1.08 ns) and on the extraction (0.81 to 1.28 ns), which is about 20% longer. The hold-off ramp capacitor is 13.4 x 13.4 um, and the DAC has 72 base units and 36 fixed reference units (80 and 40 before), which widens the code's span of hold-off from 2.46 to 2.66 to 1, so the schematic alone reaches 20 ns at every corner (code 0 at ff_hot gives 20.76 ns on the schematic, code 31 at ss_cold 18.42 ns on the extraction). The hold-off's logic and comparator nodes still carry the wiring of the present layout, and one photon at the untrimmed code takes 18.61, 23.14 and 14.77 ns on the schematic against 22.35, 28.22 and 17.69 ns extracted at tt, ss_cold and ff_hot, 20% to 22% longer (doc/notes/reset-ramp.md, doc/notes/schematic-extraction.md). The 5% agreement is left to the redraw.
+     - `make schematic-extraction` (doc/notes/schematic-extraction.md); hazards bench on the schematic and the extraction, rows reset_pulse and rearm_window
    * - W3
      - The layout covers 46,609 um2 (46% empty) against 3,600 um2 planned, with 2,567 fF of wiring and 218 dummies for 182 units, drawn by a netlist-driven placer and channel router.
      - serious
@@ -215,18 +215,18 @@ The drawn core was reviewed by reading its netlists, layout script and notes, an
    * - W4
      - PBIAS carries about 5.6 pF of unit gate fed by about 1 uA. With a 0.2 us supply ramp at ss_cold the bias sits in its zero state until 0.6 us, the injector overshoots, and VREF settles to 1% 4.7 us after the ramp.
      - serious
-     - Open. The bias is to start on any supply ramp.
-     - startup bench (10 us ramp only so far)
+     - The loop runs on its own gate line PLOOP, and an output branch at twice the bias current (two copies of M3 fed by a replica of M2 and its resistor) drives the unit gate on PBIAS, so PBIAS keeps the loop's voltage at every corner. A gate capacitor to VDD lifts START with the ramp, the injector into PLOOP is W=0.42 L=4 and lets go once MS2, at eight times the W/L of M1, sees the loop current, and a current-limited injector slews PBIAS until the output line carries a fifth of its current. After a 0.2 us ramp the bias settles within 0.844 us at ss_cold (0.970 us at ss_hot, the worst crossing), after a 10 us ramp before the ramp ends, and the idle current rises to 30.78 uA at tt (doc/notes/bias-startup.md).
+     - startup bench, and startup_fast bench (0.2 us ramp) with its row of the project's own; both at the crossings
    * - W5
      - Each photon kicks VREF by +8.7 mV (1.6%) at the trip and -5.9 mV after re-arm, and the comparator tail floats while idle, so the dead time depends on the time since the last photon.
      - moderate
-     - Open.
-     - none yet
+     - Most of the kick came through PBIAS: the tail source's drain swung each time its switch closed, and its gate-drain capacitance moved every unit current, the reference current among them. The tail source now hangs on a line of its own (PT, a PMOS diode fed from NBIAS), the tail is held at VSS while idle, and CREF is 28 x 28 um. On one photon at the untrimmed code VREF now peaks 1.6, 1.2 and 2.4 mV above idle at tt, ss_cold and ff_hot on the extraction, against 8.7, 5.4 and 11.0 mV (doc/notes/trip-reference-kick.md). The free-run offset fell from 0.26 to 0.12 ns (`make target`). A photon 25 ns after the previous re-arm gets the isolated dead time within the second_photon row at every corner. The row was also run on the design before the change, which met it (0.04% at worst), so the row records the property rather than catching this fault.
+     - second_photon bench (a photon 25 ns after re-arm), its row of the project's own
    * - W6
      - The comparator trips 18 mV before the ramp reaches VREF at ff_hot, and its delay after the crossing follows the slope, an uncompensated part of the dead time.
      - moderate
-     - Open. Because the search now runs on the loop, this delay no longer moves the found code away from the target.
-     - trim bench (W1)
+     - Unmet after three recorded attempts (doc/notes/comparator-delay.md), and listed in signoff/pending. With its tail on its own line the comparator no longer trips early at ff_hot. The delay after the crossing at the untrimmed code is 1.72, 2.66 and 0.79 ns at tt, ss_cold and ff_hot on the extraction (0.73, 1.07 and 0.32 ns on the schematic). A resistor-loaded preamplifier took it to -0.24 to +0.59 ns on the schematic at codes 0, 13 and 31, but the wiring of the present layout on its outputs gave 2.2 to 3.0 ns extracted and put the trim out of reach at ss_cold, so it waits for the compact redraw. Because the search runs on the loop, the delay does not move the found code away from the target.
+     - scratch single-photon probe runs recorded in the note; trim bench (W1)
    * - W7
      - The supply current while counting is stated nowhere: 142 uA during the ramp, 221 uA over a dead time and 258 uA free-running at tt, against 28.5 uA idle.
      - moderate
@@ -235,8 +235,8 @@ The drawn core was reviewed by reading its netlists, layout script and notes, an
    * - W8
      - The ramp is at 6.4 mV at re-arm (1.2% of the trip level against 0.5% planned), because about 15 uA of base and trim current sinks through the discharge and hold switches while idle. NBIAS reaches no device in the core.
      - minor
-     - Open.
-     - ramp_start bench
+     - The base line goes to the ramp cascode only while the ramp runs and to the dump cascode while idle (MSRUN and MSIDLE, with a local inverter of GATEB), so the idle ramp sits at a few nV on the extraction. The ramp at re-arm is still 1.4 to 6.5% of the trip level, because the discharge switch has only the recharge pulse to empty the capacitor; the hold switch keeps it at VSS until the next ramp starts, which the ramp_start row judges. NBIAS now feeds the comparator's tail line.
+     - second_photon bench (idle ramp and ramp at re-arm, recorded); ramp_start bench
    * - W9
      - The step halving ran at tt only, while the largest trim steps are at ff_hot and in one mismatch sample at tt. The README put the schematic's single-photon dead time at about 14 ns.
      - minor

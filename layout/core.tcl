@@ -957,7 +957,7 @@ proc channel_tracks {nets y0} {
 # one leaf: rows bottom up, a channel of metal1 tracks under and over each row, metal2
 # stubs from the terminals to the tracks, and a metal2 spine a net at the right edge that
 # joins its tracks; edge nets leave on their track at the named side instead
-proc build_leaf {leaf ports rows edge_nets no_spine} {
+proc build_leaf {leaf ports rows edge_nets no_spine top_ports} {
     global spine_pitch track_width channel_margin
     edit $leaf
 
@@ -1143,6 +1143,7 @@ proc build_leaf {leaf ports rows edge_nets no_spine} {
     # tracks
     set span [dict create]
     set pins [dict create]
+    set spans [dict create]
     set edge_tracks [dict create]
     set edges [dict create]
     dict for {key xs} $reach {
@@ -1182,13 +1183,14 @@ proc build_leaf {leaf ports rows edge_nets no_spine} {
         set ys [lsort -real [dict get $span $net]]
         set low [lindex $ys 0]
         set high [lindex $ys end]
-        if {$net in $ports} {
-            set high $top
+        if {$net in $ports && $net ni $no_spine} {
+            if {$net in $top_ports} {set high $top}
             dict set pins $net $x
+            dict set spans $net [list $low $high]
         }
         draw metal2 [expr {$x - 0.07}] $low [expr {$x + 0.07}] $high
     }
-    return [dict create width $width height $top pins $pins edges $edges]
+    return [dict create width $width height $top pins $pins spans $spans edges $edges]
 }
 
 proc terminal_channel {row side} {
@@ -1560,6 +1562,57 @@ foreach join $joins {
     if {$all && $net ni $core_ports} {lappend edge_only $net}
 }
 
+# the benches' probe points are core nets on one leaf port alone; they join nothing at this
+# level, so they stay inside their leaf with neither a spine nor a bus track
+set inner_only {RCHB Q}
+set port_uses [dict create]
+foreach instance $order {
+    foreach net [lindex $instance 1] {dict incr port_uses $net}
+}
+foreach net $inner_only {
+    if {![dict exists $port_uses $net] || [dict get $port_uses $net] != 1 || $net in $core_ports} {
+        fail "probe net $net must be on exactly one leaf port"
+    }
+}
+dict for {leaf subckt} $subckts {
+    set skip [dict get $no_spine $leaf]
+    foreach port [dict get $subckt ports] {
+        set all 1
+        foreach instance $order {
+            lassign $instance name nodes kind
+            if {$kind eq $leaf && [lindex $nodes [lsearch -exact [dict get $subckt ports] $port]] ni $inner_only} {set all 0}
+        }
+        if {$all && $port ni $skip} {lappend skip $port}
+    }
+    dict set no_spine $leaf $skip
+}
+
+# the reset trigger's output runs back to its left neighbour on a short metal3 hop over the
+# trigger rather than on the bus (16 fF of wiring against 29 fF), since the delay of this
+# Schmitt output sets the end of the recharge pulse
+set hop_nets {RDB}
+
+set bus_nets $core_ports
+foreach instance $order {
+    foreach net [lindex $instance 1] {
+        if {$net ni $bus_nets && $net ni $edge_only && $net ni $inner_only && $net ni $hop_nets} {lappend bus_nets $net}
+    }
+}
+
+# a spine rises to its leaf's top only where its net takes the bus
+set top_ports [dict create]
+dict for {leaf subckt} $subckts {
+    set rising {}
+    foreach instance $order {
+        lassign $instance name nodes kind
+        if {$kind ne $leaf} continue
+        foreach port [dict get $subckt ports] node $nodes {
+            if {$node in $bus_nets && $port ni $rising} {lappend rising $port}
+        }
+    }
+    dict set top_ports $leaf $rising
+}
+
 set leaves [dict create]
 foreach instance $order {
     set leaf [lindex $instance 2]
@@ -1589,7 +1642,7 @@ foreach instance $order {
             set rows [generic_rows $devices [expr {max(12.0, sqrt($area * 4.0))}]]
         }
     }
-    set info [build_leaf $leaf [dict get $subckt ports] $rows $edge [dict get $no_spine $leaf]]
+    set info [build_leaf $leaf [dict get $subckt ports] $rows $edge [dict get $no_spine $leaf] [dict get $top_ports $leaf]]
     dict set info ports [dict get $subckt ports]
     dict set leaves $leaf $info
     puts [format "core.tcl: %s %d devices in %d rows, %.1f x %.1f um" $leaf [llength $devices] [llength $rows] [dict get $info width] [dict get $info height]]
@@ -1634,12 +1687,6 @@ foreach instance [lrange $order 1 end] {
     dict set places $name [list $px [expr {max(0.0, $height - [dict get [dict get $leaves $leaf] height])}]]
 }
 
-set bus_nets $core_ports
-foreach instance $order {
-    foreach net [lindex $instance 1] {
-        if {$net ni $bus_nets && $net ni $edge_only} {lappend bus_nets $net}
-    }
-}
 set bus_y0 [expr {$height + 2.0}]
 set bus [dict create]
 set k 0
@@ -1685,6 +1732,35 @@ foreach join $joins {
     set y [expr {$ly + [lindex [dict get $left_info edges $left_port] 1]}]
     set x1 [expr {$lx + [dict get $left_info width]}]
     draw metal1 [expr {$x1 - 0.2}] [expr {$y - $track_width / 2.0}] [expr {$rx + 0.2}] [expr {$y + $track_width / 2.0}]
+}
+
+foreach net $hop_nets {
+    set ends {}
+    foreach instance $order {
+        lassign $instance name nodes leaf
+        set info [dict get $leaves $leaf]
+        foreach port [dict get $info ports] node $nodes {
+            if {$node ne $net} continue
+            if {![dict exists [dict get $info pins] $port]} {fail "hop net $net: $name $port has no spine"}
+            lassign [dict get $places $name] px py
+            lassign [dict get [dict get $info spans] $port] low high
+            lappend ends [list [expr {$px + [dict get [dict get $info pins] $port]}] [expr {$py + $low}] [expr {$py + $high}] $name]
+        }
+    }
+    if {[llength $ends] != 2} {fail "hop net $net must join exactly two leaf ports"}
+    lassign [lsort -real -index 0 $ends] left right
+    if {[lsearch -index 0 $order [lindex $right 3]] != [lsearch -index 0 $order [lindex $left 3]] + 1} {
+        fail "hop net $net must join neighbouring leaves"
+    }
+    # the hop runs just over the right-hand leaf, and each spine is carried to it
+    set name [lindex $right 3]
+    set y [expr {[lindex [dict get $places $name] 1] + [dict get [dict get $leaves [lindex [lsearch -inline -index 0 $order $name] 2]] height] + 1.0}]
+    foreach end [list $left $right] {
+        lassign $end x low high
+        draw metal2 [expr {$x - 0.07}] [expr {min($low, $y - 0.2)}] [expr {$x + 0.07}] [expr {max($high, $y + 0.2)}]
+        via2_at $x $y
+    }
+    draw metal3 [lindex $left 0] [expr {$y - 0.15}] [lindex $right 0] [expr {$y + 0.15}]
 }
 
 foreach net $bus_nets {

@@ -47,10 +47,10 @@ N 20 760 80 760 {}
 C {devices/lab_pin.sym} -20 700 0 1 {name=l16 sig_type=std_logic lab=GATEB}
 C {devices/lab_pin.sym} 80 760 0 0 {name=l17 sig_type=std_logic lab=RUN}
 T {ramp} 600 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=CH W=13.6 L=13.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=CH W=13.4 L=13.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l18 sig_type=std_logic lab=RAMP}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l19 sig_type=std_logic lab=VSS}
-T {ramp capacitor, sets the hold-off with the reference resistor} 640 -50 0 0 0.2 0.2 {}
+T {ramp capacitor, sets the hold-off with the reference resistor; sized so the schematic alone reaches 20 ns at code 0 at ff_hot} 640 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=MDIS L=0.15 W=1 nf=1 mult=1 ad="'int((1+1)/2) * 1/1 * 0.29'" pd="'2*int((1+1)/2) * (1/1 + 0.29)'" as="'int((1+2)/2) * 1/1 * 0.29'" ps="'2*int((1+2)/2) * (1/1 + 0.29)'" nrd="'0.29 / 1'" nrs="'0.29 / 1'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 620 200 620 230 {}
 C {devices/lab_pin.sym} 620 170 0 0 {name=l20 sig_type=std_logic lab=RAMP}
@@ -67,23 +67,23 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 1200 200 0 0 {name=RREF2 L=31 model=res_hi
 C {devices/lab_pin.sym} 1200 170 0 0 {name=l26 sig_type=std_logic lab=RRA}
 C {devices/lab_pin.sym} 1200 230 0 0 {name=l27 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1180 200 0 1 {name=l28 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 400 0 0 {name=MREF[39:0] L=8 W=0.42 nf=1 mult=1 ad="'int((1+1)/2) * 0.42/1 * 0.29'" pd="'2*int((1+1)/2) * (0.42/1 + 0.29)'" as="'int((1+2)/2) * 0.42/1 * 0.29'" ps="'2*int((1+2)/2) * (0.42/1 + 0.29)'" nrd="'0.29 / 0.42'" nrs="'0.29 / 0.42'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 400 0 0 {name=MREF[35:0] L=8 W=0.42 nf=1 mult=1 ad="'int((1+1)/2) * 0.42/1 * 0.29'" pd="'2*int((1+1)/2) * (0.42/1 + 0.29)'" as="'int((1+2)/2) * 0.42/1 * 0.29'" ps="'2*int((1+2)/2) * (0.42/1 + 0.29)'" nrd="'0.29 / 0.42'" nrs="'0.29 / 0.42'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 1220 400 1220 370 {}
 C {devices/lab_pin.sym} 1220 430 0 0 {name=l29 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} 1180 400 0 1 {name=l30 sig_type=std_logic lab=PBIAS}
 C {devices/lab_pin.sym} 1220 370 0 0 {name=l31 sig_type=std_logic lab=VDD}
-T {fixed reference units, the trim unit repeated so the ratio holds} 1260 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 600 0 0 {name=CREF W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {36 fixed reference units, the trim unit repeated so the ratio holds; with the 72 base units the code spans 2.66 to 1 in hold-off} 1260 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 600 0 0 {name=CREF W=28 L=28 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 570 0 0 {name=l32 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} 1200 630 0 0 {name=l33 sig_type=std_logic lab=VSS}
-T {holds the reference against comparator kick-back} 1240 550 0 0 0.2 0.2 {}
+T {holds the reference within 0.5% while the comparator pair takes its channel charge at the crossing} 1240 550 0 0 0.2 0.2 {}
 T {trip comparator} 1800 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MTP L=0.5 W=32 nf=1 mult=1 ad="9.28" pd="64.58" as="9.28" ps="64.58" nrd="0.00906" nrs="0.00906" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 -30 0 0 {name=l101 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1780 0 0 1 {name=l102 sig_type=std_logic lab=PBIAS}
-C {devices/lab_pin.sym} 1820 30 0 0 {name=l103 sig_type=std_logic lab=TS}
-C {devices/lab_pin.sym} 1820 0 0 0 {name=l104 sig_type=std_logic lab=VDD}
-T {tail source, about 75 uA at tt while the ramp runs, so the first stage decides within about 1 ns of the crossing with the drawn wiring on its nodes; L=0.5 keeps its gate area, and so the start-up of PBIAS, as it was at 19 uA} 1860 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MTP L=0.5 W=32.0 nf=1 mult=1 ad="'int((1+1)/2) * 32.0/1 * 0.29'" pd="'2*int((1+1)/2) * (32.0/1 + 0.29)'" as="'int((1+2)/2) * 32.0/1 * 0.29'" ps="'2*int((1+2)/2) * (32.0/1 + 0.29)'" nrd="'0.29 / 32.0'" nrs="'0.29 / 32.0'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -30 0 0 {name=l179 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1780 0 0 1 {name=l180 sig_type=std_logic lab=PT}
+C {devices/lab_pin.sym} 1820 30 0 0 {name=l181 sig_type=std_logic lab=TS}
+C {devices/lab_pin.sym} 1820 0 0 0 {name=l182 sig_type=std_logic lab=VDD}
+T {tail source, about 95 uA at tt while the ramp runs, on its own line} 1860 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 200 0 0 {name=MTS L=0.15 W=3.36 nf=1 mult=1 ad="0.9744" pd="7.3" as="0.9744" ps="7.3" nrd="0.08631" nrs="0.08631" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 170 0 0 {name=l105 sig_type=std_logic lab=TS}
 C {devices/lab_pin.sym} 1780 200 0 1 {name=l106 sig_type=std_logic lab=GATEB}
@@ -180,3 +180,22 @@ C {devices/lab_pin.sym} 3380 1000 0 1 {name=l168 sig_type=std_logic lab=HOLD}
 C {devices/lab_pin.sym} 3420 1030 0 0 {name=l169 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3420 1000 0 0 {name=l170 sig_type=std_logic lab=VSS}
 T {holds the ramp at VSS until the discharge switch is off, then lets go slowly, so switch charge drains to VSS} 3460 950 0 0 0.2 0.2 {}
+T {tail bias line} 4200 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 0 0 0 {name=MTN L=4 W=3.0 nf=1 mult=1 ad="'int((1+1)/2) * 3.0/1 * 0.29'" pd="'2*int((1+1)/2) * (3.0/1 + 0.29)'" as="'int((1+2)/2) * 3.0/1 * 0.29'" ps="'2*int((1+2)/2) * (3.0/1 + 0.29)'" nrd="'0.29 / 3.0'" nrs="'0.29 / 3.0'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4220 -30 0 0 {name=l171 sig_type=std_logic lab=PT}
+C {devices/lab_pin.sym} 4180 0 0 1 {name=l172 sig_type=std_logic lab=NBIAS}
+C {devices/lab_pin.sym} 4220 30 0 0 {name=l173 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 4220 0 0 0 {name=l174 sig_type=std_logic lab=VSS}
+T {copy of the multiplier NMOS at three times its current} 4260 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4200 200 0 0 {name=MTPD L=0.5 W=1.0 nf=1 mult=1 ad="'int((1+1)/2) * 1.0/1 * 0.29'" pd="'2*int((1+1)/2) * (1.0/1 + 0.29)'" as="'int((1+2)/2) * 1.0/1 * 0.29'" ps="'2*int((1+2)/2) * (1.0/1 + 0.29)'" nrd="'0.29 / 1.0'" nrs="'0.29 / 1.0'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4220 170 0 0 {name=l175 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 4180 200 0 1 {name=l176 sig_type=std_logic lab=PT}
+C {devices/lab_pin.sym} 4220 230 0 0 {name=l177 sig_type=std_logic lab=PT}
+C {devices/lab_pin.sym} 4220 200 0 0 {name=l178 sig_type=std_logic lab=VDD}
+T {tail line diode, L=0.5 like the tail source; the switched tail kicks this line and not PBIAS, whose kicks moved every unit current} 4260 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 1000 0 0 {name=MTD L=0.15 W=0.42 nf=1 mult=1 ad="'int((1+1)/2) * 0.42/1 * 0.29'" pd="'2*int((1+1)/2) * (0.42/1 + 0.29)'" as="'int((1+2)/2) * 0.42/1 * 0.29'" ps="'2*int((1+2)/2) * (0.42/1 + 0.29)'" nrd="'0.29 / 0.42'" nrs="'0.29 / 0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2220 970 0 0 {name=l183 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 2180 1000 0 1 {name=l184 sig_type=std_logic lab=GATEB}
+C {devices/lab_pin.sym} 2220 1030 0 0 {name=l185 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2220 1000 0 0 {name=l186 sig_type=std_logic lab=VSS}
+T {holds the tail at VSS while idle, so every cycle starts from the same state} 2260 950 0 0 0.2 0.2 {}

@@ -52,58 +52,28 @@ C {devices/lab_pin.sym} -20 1400 0 1 {name=l30 sig_type=std_logic lab=PHASE}
 C {devices/lab_pin.sym} 20 1430 0 0 {name=l31 sig_type=std_logic lab=LN2}
 C {devices/lab_pin.sym} 20 1400 0 0 {name=l32 sig_type=std_logic lab=VSS}
 T {phase latch} 50 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MRS1 L=0.5 W=4 nf=1 mult=1 ad="'int((1+1)/2) * 4/1 * 0.29'" pd="'2*int((1+1)/2) * (4/1 + 0.29)'" as="'int((1+2)/2) * 4/1 * 0.29'" ps="'2*int((1+2)/2) * (4/1 + 0.29)'" nrd="'0.29 / 4'" nrs="'0.29 / 4'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MRS[12:0] L=0.35 W=3 nf=1 mult=1 ad="'int((1+1)/2) * 3/1 * 0.29'" pd="'2*int((1+1)/2) * (3/1 + 0.29)'" as="'int((1+2)/2) * 3/1 * 0.29'" ps="'2*int((1+2)/2) * (3/1 + 0.29)'" nrd="'0.29 / 3'" nrs="'0.29 / 3'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l33 sig_type=std_logic lab=RA}
 C {devices/lab_pin.sym} 380 0 0 1 {name=l34 sig_type=std_logic lab=PBIAS}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l35 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l36 sig_type=std_logic lab=VDD}
-T {reset ramp current, scaled with CR, source on VDD so the gate line sees no swing; L=0.5 keeps the gate area on PBIAS small for its start-up} 450 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=MRS2 L=0.5 W=4 nf=1 mult=1 ad="'int((1+1)/2) * 4/1 * 0.29'" pd="'2*int((1+1)/2) * (4/1 + 0.29)'" as="'int((1+2)/2) * 4/1 * 0.29'" ps="'2*int((1+2)/2) * (4/1 + 0.29)'" nrd="'0.29 / 4'" nrs="'0.29 / 4'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 230 0 0 {name=l37 sig_type=std_logic lab=RA}
-C {devices/lab_pin.sym} 380 200 0 1 {name=l38 sig_type=std_logic lab=PBIAS}
-C {devices/lab_pin.sym} 420 170 0 0 {name=l39 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 420 200 0 0 {name=l40 sig_type=std_logic lab=VDD}
-T {reset ramp current} 450 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=MRS3 L=0.5 W=4 nf=1 mult=1 ad="'int((1+1)/2) * 4/1 * 0.29'" pd="'2*int((1+1)/2) * (4/1 + 0.29)'" as="'int((1+2)/2) * 4/1 * 0.29'" ps="'2*int((1+2)/2) * (4/1 + 0.29)'" nrd="'0.29 / 4'" nrs="'0.29 / 4'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 430 0 0 {name=l41 sig_type=std_logic lab=RA}
-C {devices/lab_pin.sym} 380 400 0 1 {name=l42 sig_type=std_logic lab=PBIAS}
-C {devices/lab_pin.sym} 420 370 0 0 {name=l43 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 420 400 0 0 {name=l44 sig_type=std_logic lab=VDD}
-T {reset ramp current} 450 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MRS4 L=0.5 W=4 nf=1 mult=1 ad="'int((1+1)/2) * 4/1 * 0.29'" pd="'2*int((1+1)/2) * (4/1 + 0.29)'" as="'int((1+2)/2) * 4/1 * 0.29'" ps="'2*int((1+2)/2) * (4/1 + 0.29)'" nrd="'0.29 / 4'" nrs="'0.29 / 4'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 630 0 0 {name=l45 sig_type=std_logic lab=RA}
-C {devices/lab_pin.sym} 380 600 0 1 {name=l46 sig_type=std_logic lab=PBIAS}
-C {devices/lab_pin.sym} 420 570 0 0 {name=l47 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 420 600 0 0 {name=l48 sig_type=std_logic lab=VDD}
-T {reset ramp current} 450 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 800 0 0 {name=MRS5 L=0.5 W=4 nf=1 mult=1 ad="'int((1+1)/2) * 4/1 * 0.29'" pd="'2*int((1+1)/2) * (4/1 + 0.29)'" as="'int((1+2)/2) * 4/1 * 0.29'" ps="'2*int((1+2)/2) * (4/1 + 0.29)'" nrd="'0.29 / 4'" nrs="'0.29 / 4'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 830 0 0 {name=l49 sig_type=std_logic lab=RA}
-C {devices/lab_pin.sym} 380 800 0 1 {name=l50 sig_type=std_logic lab=PBIAS}
-C {devices/lab_pin.sym} 420 770 0 0 {name=l51 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 420 800 0 0 {name=l52 sig_type=std_logic lab=VDD}
-T {reset ramp current} 450 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1000 0 0 {name=MRS6 L=0.5 W=4 nf=1 mult=1 ad="'int((1+1)/2) * 4/1 * 0.29'" pd="'2*int((1+1)/2) * (4/1 + 0.29)'" as="'int((1+2)/2) * 4/1 * 0.29'" ps="'2*int((1+2)/2) * (4/1 + 0.29)'" nrd="'0.29 / 4'" nrs="'0.29 / 4'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 1030 0 0 {name=l53 sig_type=std_logic lab=RA}
-C {devices/lab_pin.sym} 380 1000 0 1 {name=l54 sig_type=std_logic lab=PBIAS}
-C {devices/lab_pin.sym} 420 970 0 0 {name=l55 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 420 1000 0 0 {name=l56 sig_type=std_logic lab=VDD}
-T {reset ramp current} 450 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=MRSW L=0.15 W=2 nf=1 mult=1 ad="'int((1+1)/2) * 2/1 * 0.29'" pd="'2*int((1+1)/2) * (2/1 + 0.29)'" as="'int((1+2)/2) * 2/1 * 0.29'" ps="'2*int((1+2)/2) * (2/1 + 0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {reset ramp current, 13 units of about 20 uA; L=0.35 keeps the PBIAS gate area near 14 um2 and still follows the bias within about 15% at the corners} 450 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=MRSW[1:0] L=0.15 W=3.5 nf=1 mult=1 ad="'int((1+1)/2) * 3.5/1 * 0.29'" pd="'2*int((1+1)/2) * (3.5/1 + 0.29)'" as="'int((1+2)/2) * 3.5/1 * 0.29'" ps="'2*int((1+2)/2) * (3.5/1 + 0.29)'" nrd="'0.29 / 3.5'" nrs="'0.29 / 3.5'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1230 0 0 {name=l57 sig_type=std_logic lab=RR}
 C {devices/lab_pin.sym} 380 1200 0 1 {name=l58 sig_type=std_logic lab=PHASEB}
 C {devices/lab_pin.sym} 420 1170 0 0 {name=l59 sig_type=std_logic lab=RA}
 C {devices/lab_pin.sym} 420 1200 0 0 {name=l60 sig_type=std_logic lab=VDD}
-T {reset ramp switch} 450 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1400 0 0 {name=CR W=3.4 L=3.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {reset ramp switch, two fingers, dropping about 0.2 V at the trip so that the units keep their headroom at ss_cold} 450 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1400 0 0 {name=CR W=8 L=8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 1370 0 0 {name=l61 sig_type=std_logic lab=RR}
 C {devices/lab_pin.sym} 400 1430 0 0 {name=l62 sig_type=std_logic lab=VSS}
-T {reset ramp capacitor; with the drawn wiring on RR, about 1 ns with the trigger} 450 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MRDIS L=0.15 W=0.84 nf=1 mult=1 ad="'int((1+1)/2) * 0.84/1 * 0.29'" pd="'2*int((1+1)/2) * (0.84/1 + 0.29)'" as="'int((1+2)/2) * 0.84/1 * 0.29'" ps="'2*int((1+2)/2) * (0.84/1 + 0.29)'" nrd="'0.29 / 0.84'" nrs="'0.29 / 0.84'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {reset ramp capacitor, 134 fF, five times the drawn wiring on RR} 450 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MRDIS L=0.15 W=3.5 nf=1 mult=1 ad="'int((1+1)/2) * 3.5/1 * 0.29'" pd="'2*int((1+1)/2) * (3.5/1 + 0.29)'" as="'int((1+2)/2) * 3.5/1 * 0.29'" ps="'2*int((1+2)/2) * (3.5/1 + 0.29)'" nrd="'0.29 / 3.5'" nrs="'0.29 / 3.5'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l63 sig_type=std_logic lab=RR}
 C {devices/lab_pin.sym} 780 0 0 1 {name=l64 sig_type=std_logic lab=PHASEB}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l65 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l66 sig_type=std_logic lab=VSS}
-T {discharge, back at zero well within 1 ns of re-arm} 850 -20 0 0 0.2 0.2 {}
+T {discharge, sized with CR} 850 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 200 0 0 {name=MRIP L=0.15 W=3.36 nf=1 mult=1 ad="'int((1+1)/2) * 3.36/1 * 0.29'" pd="'2*int((1+1)/2) * (3.36/1 + 0.29)'" as="'int((1+2)/2) * 3.36/1 * 0.29'" ps="'2*int((1+2)/2) * (3.36/1 + 0.29)'" nrd="'0.29 / 3.36'" nrs="'0.29 / 3.36'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 230 0 0 {name=l67 sig_type=std_logic lab=RDONE}
 C {devices/lab_pin.sym} 780 200 0 1 {name=l68 sig_type=std_logic lab=RDB}

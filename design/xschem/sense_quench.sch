@@ -242,6 +242,8 @@ C {devices/ipin.sym} -300 160 0 0 {name=p5 lab=PHASE}
 C {devices/ipin.sym} -300 200 0 0 {name=p6 lab=PHASEB}
 C {devices/opin.sym} -300 240 0 0 {name=p7 lab=DET}
 C {devices/opin.sym} -300 280 0 0 {name=p8 lab=OUT}
+C {devices/opin.sym} -300 320 0 0 {name=p9 lab=RCHB}
+C {devices/opin.sym} -300 360 0 0 {name=p10 lab=Q}
 T {sense node, quench and recharge switches, quench gate and output buffer} -300 -200 0 0 0.3 0.3 {}
 T {once set, an injection runs until det rises, so releasing inj in mid pull-down can not strand the sense node} -300 -230 0 0 0.3 0.3 {}
 T {DET buffer: the hold-off start leaves on its own driver, so the quench path does not carry the DET wiring} 1600 -1050 0 0 0.2 0.2 {}

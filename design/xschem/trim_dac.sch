@@ -14,13 +14,14 @@ C {devices/ipin.sym} -400 280 0 0 {name=p8 lab=T3}
 C {devices/ipin.sym} -400 320 0 0 {name=p9 lab=T4}
 C {devices/iopin.sym} -400 360 0 0 {name=p10 lab=RAMP}
 C {devices/iopin.sym} -400 400 0 0 {name=p11 lab=VREF}
+C {devices/ipin.sym} -400 420 0 0 {name=p12 lab=GATEB}
 T {base current, always steered to the ramp through its cascode} 0 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MB[79:0] L=8 W=0.42 nf=1 mult=1 ad="'int((1+1)/2) * 0.42/1 * 0.29'" pd="'2*int((1+1)/2) * (0.42/1 + 0.29)'" as="'int((1+2)/2) * 0.42/1 * 0.29'" ps="'2*int((1+2)/2) * (0.42/1 + 0.29)'" nrd="'0.29 / 0.42'" nrs="'0.29 / 0.42'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MB[71:0] L=8 W=0.42 nf=1 mult=1 ad="'int((1+1)/2) * 0.42/1 * 0.29'" pd="'2*int((1+1)/2) * (0.42/1 + 0.29)'" as="'int((1+2)/2) * 0.42/1 * 0.29'" ps="'2*int((1+2)/2) * (0.42/1 + 0.29)'" nrd="'0.29 / 0.42'" nrs="'0.29 / 0.42'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 20 0 20 -30 {}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=UB}
 C {devices/lab_pin.sym} -20 0 0 1 {name=l2 sig_type=std_logic lab=PBIAS}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=VDD}
-T {80 base units, the trim unit repeated so the ratio holds over process and temperature} 60 -50 0 0 0.2 0.2 {}
+T {72 base units, the trim unit repeated so the ratio holds over process and temperature} 60 -50 0 0 0.2 0.2 {}
 T {code bit 0} 1600 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MU0 L=8 W=0.42 nf=1 mult=1 ad="'int((1+1)/2) * 0.42/1 * 0.29'" pd="'2*int((1+1)/2) * (0.42/1 + 0.29)'" as="'int((1+2)/2) * 0.42/1 * 0.29'" ps="'2*int((1+2)/2) * (0.42/1 + 0.29)'" nrd="'0.29 / 0.42'" nrs="'0.29 / 0.42'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 1620 0 1620 -30 {}
@@ -364,7 +365,7 @@ C {devices/lab_pin.sym} 5220 2800 0 0 {name=l293 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -600 0 0 {name=MCB L=0.5 W=4 nf=1 mult=1 ad="'int((1+1)/2) * 4/1 * 0.29'" pd="'2*int((1+1)/2) * (4/1 + 0.29)'" as="'int((1+2)/2) * 4/1 * 0.29'" ps="'2*int((1+2)/2) * (4/1 + 0.29)'" nrd="'0.29 / 4'" nrs="'0.29 / 4'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -570 0 0 {name=l298 sig_type=std_logic lab=RAMP}
 C {devices/lab_pin.sym} -20 -600 0 1 {name=l299 sig_type=std_logic lab=PBIAS}
-C {devices/lab_pin.sym} 20 -630 0 0 {name=l300 sig_type=std_logic lab=UB}
+C {devices/lab_pin.sym} 20 -630 0 0 {name=l300 sig_type=std_logic lab=UR}
 C {devices/lab_pin.sym} 20 -600 0 0 {name=l301 sig_type=std_logic lab=VDD}
 T {ramp cascode, low-threshold on the units' own gate line: the base line UB and every steered group line stay about 0.5 V below VDD, so the units stay saturated and only this drain rides the ramp; 4 um for the base and trim current} 60 -650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 200 0 0 {name=MSR0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((1+1)/2) * 0.42/1 * 0.29'" pd="'2*int((1+1)/2) * (0.42/1 + 0.29)'" as="'int((1+2)/2) * 0.42/1 * 0.29'" ps="'2*int((1+2)/2) * (0.42/1 + 0.29)'" nrd="'0.29 / 0.42'" nrs="'0.29 / 0.42'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -419,9 +420,33 @@ C {devices/lab_pin.sym} 5220 430 0 0 {name=l358 sig_type=std_logic lab=UD}
 C {devices/lab_pin.sym} 5180 400 0 1 {name=l359 sig_type=std_logic lab=S4}
 C {devices/lab_pin.sym} 5220 370 0 0 {name=l360 sig_type=std_logic lab=U4}
 C {devices/lab_pin.sym} 5220 400 0 0 {name=l361 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=MCD L=0.5 W=1 nf=1 mult=1 ad="'int((1+1)/2) * 1/1 * 0.29'" pd="'2*int((1+1)/2) * (1/1 + 0.29)'" as="'int((1+2)/2) * 1/1 * 0.29'" ps="'2*int((1+2)/2) * (1/1 + 0.29)'" nrd="'0.29 / 1'" nrs="'0.29 / 1'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 -270 0 0 {name=l362 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -20 -300 0 1 {name=l363 sig_type=std_logic lab=PBIAS}
-C {devices/lab_pin.sym} 20 -330 0 0 {name=l364 sig_type=std_logic lab=UD}
-C {devices/lab_pin.sym} 20 -300 0 0 {name=l365 sig_type=std_logic lab=VDD}
-T {dump cascode: holds UD at the level of UB, so a group line stays put when its bit changes; 1 um for up to 31 units} 60 -350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=MCD L=0.5 W=4 nf=1 mult=1 ad="'int((1+1)/2) * 4/1 * 0.29'" pd="'2*int((1+1)/2) * (4/1 + 0.29)'" as="'int((1+2)/2) * 4/1 * 0.29'" ps="'2*int((1+2)/2) * (4/1 + 0.29)'" nrd="'0.29 / 4'" nrs="'0.29 / 4'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 -330 0 0 {name=l366 sig_type=std_logic lab=UD}
+C {devices/lab_pin.sym} -20 -300 0 1 {name=l367 sig_type=std_logic lab=PBIAS}
+C {devices/lab_pin.sym} 20 -270 0 0 {name=l368 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 -300 0 0 {name=l369 sig_type=std_logic lab=VDD}
+T {dump cascode: holds UD near the level of UB, so a group line stays put when its bit changes; 4 um like the ramp cascode, since it takes the base current too while idle} 60 -350 0 0 0.2 0.2 {}
+T {run steering} 400 -950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -700 0 0 {name=MSRUN L=0.15 W=2 nf=1 mult=1 ad="'int((1+1)/2) * 2/1 * 0.29'" pd="'2*int((1+1)/2) * (2/1 + 0.29)'" as="'int((1+2)/2) * 2/1 * 0.29'" ps="'2*int((1+2)/2) * (2/1 + 0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 -730 0 0 {name=l370 sig_type=std_logic lab=UB}
+C {devices/lab_pin.sym} 380 -700 0 1 {name=l371 sig_type=std_logic lab=GATEB}
+C {devices/lab_pin.sym} 420 -670 0 0 {name=l372 sig_type=std_logic lab=UR}
+C {devices/lab_pin.sym} 420 -700 0 0 {name=l373 sig_type=std_logic lab=VDD}
+T {base line to the ramp cascode while the ramp runs} 460 -750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -700 0 0 {name=MSIDLE L=0.15 W=2 nf=1 mult=1 ad="'int((1+1)/2) * 2/1 * 0.29'" pd="'2*int((1+1)/2) * (2/1 + 0.29)'" as="'int((1+2)/2) * 2/1 * 0.29'" ps="'2*int((1+2)/2) * (2/1 + 0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 -730 0 0 {name=l374 sig_type=std_logic lab=UB}
+C {devices/lab_pin.sym} 780 -700 0 1 {name=l375 sig_type=std_logic lab=RUNL}
+C {devices/lab_pin.sym} 820 -670 0 0 {name=l376 sig_type=std_logic lab=UD}
+C {devices/lab_pin.sym} 820 -700 0 0 {name=l377 sig_type=std_logic lab=VDD}
+T {base line to the dump while idle, so no unit current sinks through the discharge and hold switches and the idle ramp sits at VSS} 860 -750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -700 0 0 {name=MSIP L=0.15 W=0.84 nf=1 mult=1 ad="'int((1+1)/2) * 0.84/1 * 0.29'" pd="'2*int((1+1)/2) * (0.84/1 + 0.29)'" as="'int((1+2)/2) * 0.84/1 * 0.29'" ps="'2*int((1+2)/2) * (0.84/1 + 0.29)'" nrd="'0.29 / 0.84'" nrs="'0.29 / 0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -730 0 0 {name=l378 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1180 -700 0 1 {name=l379 sig_type=std_logic lab=GATEB}
+C {devices/lab_pin.sym} 1220 -670 0 0 {name=l380 sig_type=std_logic lab=RUNL}
+C {devices/lab_pin.sym} 1220 -700 0 0 {name=l381 sig_type=std_logic lab=VDD}
+T {local inverter for the idle switch, so the run gate line of the hold release carries no extra load} 1260 -750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -500 0 0 {name=MSIN L=0.15 W=0.42 nf=1 mult=1 ad="'int((1+1)/2) * 0.42/1 * 0.29'" pd="'2*int((1+1)/2) * (0.42/1 + 0.29)'" as="'int((1+2)/2) * 0.42/1 * 0.29'" ps="'2*int((1+2)/2) * (0.42/1 + 0.29)'" nrd="'0.29 / 0.42'" nrs="'0.29 / 0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -530 0 0 {name=l382 sig_type=std_logic lab=RUNL}
+C {devices/lab_pin.sym} 1180 -500 0 1 {name=l383 sig_type=std_logic lab=GATEB}
+C {devices/lab_pin.sym} 1220 -470 0 0 {name=l384 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1220 -500 0 0 {name=l385 sig_type=std_logic lab=VSS}

@@ -27,6 +27,7 @@ The distinctive part is the compensated hold-off. The ramp current is a number o
 Every figure below comes from the extracted core (Magic's extraction of the drawn core, wiring capacitance only) with the bias as a schematic. signoff marks these rows "met on the schematic" because the bias in the same netlist is a schematic; the core in every run is the extraction. Every figure comes from one whole run, except where the table names another:
 
 - G: `.ci/run` on a fresh clone of main (4bec184) with an empty HOME and CI=true, alone on an 8-core machine (build/signoff/snipad/spec/table.md and the run folders). Both configurations ended SIGNOFF PASS: 28 of 28 rows met and all four planted faults caught in signoff/snipad.toml, DRC, LVS, its row and its fault in signoff/core.toml.
+- bias: `signoff sim signoff/snipad.toml BENCH --corner tt,ss_cold,ff_hot` of the startup, startup_fast, idle and bias benches after the bias gained its output branch (doc/notes/bias-startup.md), outside a whole run.
 - count-rate: `make count-rate` at tt (doc/notes/count-rate.md).
 - trial: `make whole-loop-trial` at the three process corners (doc/notes/whole-loop.md).
 
@@ -44,8 +45,9 @@ Every figure below comes from the extracted core (Magic's extraction of the draw
 | trim monotonic | step at least 0 | 1.62% | ss_cold | extracted | met | G |
 | trim monotonic, 10 samples at tt | step at least 0 | 1.69% | tt sample 2 | extracted | met | G |
 | trim span | at least 30% on each side | 33.8% | ss_cold | extracted | met | G |
-| idle supply current | at most 40 uA at tt | 28.5 uA | tt | extracted | met | G |
-| start-up | at most 2 us | 1.81 us | ss_cold | extracted | met | G |
+| idle supply current | at most 40 uA at tt | 30.78 uA | tt | extracted | met | bias |
+| start-up | at most 2 us | 0 (settled before the end of the ramp) | every corner | extracted | met | bias |
+| start-up after a 0.2 us ramp (project row) | at most 2 us | 0.844 us | ss_cold | extracted | met | bias |
 | model agreement, codes off the fit | at most 5% | 1.28% (0.55% over the fitted codes, code 31 at ss_cold) | ff_hot, code 27 | model against extracted | met | G |
 | DAC bit weights (project row) | within 0.25 units | 0.054 units | ff_hot | extracted | met | G |
 | hazards (project row) | 0 errors | 0 | every corner | extracted | met | G |
@@ -67,7 +69,7 @@ The found codes at 27 C and 1.8 V are 16 at tt, 25 at ss_cold and 5 at ff_hot, a
 
 The untrimmed dead time (code 13, single photon, trim_sweep bench of run G) is 21.36 ns at tt, 27.65 ns at ss_cold (1.29 times tt) and 15.97 ns at ff_hot (0.75 times tt), and 20.54 to 22.05 ns over the 10 mismatch samples at tt. Codes 0 and 31 reach 37.01 and 18.31 ns at ss_cold and 22.18 and 8.61 ns at ff_hot, so 20 ns lies inside the reach at both ends. At code 13 and tt the dead time moves by +0.2% at 0 C and -2.0% at 70 C against 27 C, and by +4.2% at 1.62 V and -1.6% at 1.98 V against 1.8 V (`signoff sim signoff/snipad.toml reset --corner tt`, with `--at temp=0,70` and `--at vdd=1.62,1.98`, dead_time_ns 21.441, 20.961, 22.303 and 21.047 ns against 21.396 ns at 27 C and 1.8 V, runs by hand before the configuration's tolerance was relaxed). The free-run offset at the untrimmed code is 0.26 ns at tt, 0.46 ns at ss_cold and 0.07 ns at ff_hot (`make target`).
 
-The schematic without the drawn wiring is faster: 17.91 ns at tt for one photon at the untrimmed code, against 21.40 ns extracted (see Layout). Start-up keeps 0.19 us of margin here and misses by 1 ns at the crossing ff_passives_high outside CI (`make crossings`, doc/notes/crossings.md, listed in signoff/pending); the 448 fF of wiring on PBIAS slows the bias's settling (doc/notes/layout-fifth-cut.md).
+The schematic without the drawn wiring is faster: 17.91 ns at tt for one photon at the untrimmed code, against 21.40 ns extracted (see Layout). At the crossing ff_passives_high outside CI the start-up takes 0.055 us after the 10 us ramp and 0.244 us after the 0.2 us ramp, because an output branch of the bias now drives the unit gate on PBIAS outside the bias loop (doc/notes/bias-startup.md, doc/notes/crossings.md).
 
 A whole run may cost at most 200 CPU-minutes, so that two cores finish it within CI's 100 minutes. Run G took 22.7 minutes on 8 cores with nothing else on the machine, and 121.7 CPU-minutes of user time and 2.5 of system time. benches/cost.py printed this record of ngspice's own work in run G (`make cost`, analysis CPU, which includes each run's operating point):
 
@@ -95,10 +97,10 @@ Every timing bench resolves its edges: the configuration sets reltol=3e-4, the t
 
 | Block | Source | Contents |
 |---|---|---|
-| bias | design/xschem/bias.sch | beta multiplier, K = 4, resistor of res_high_po and n+ diffusion, start-up, gate lines PBIAS and NBIAS |
+| bias | design/xschem/bias.sch | beta multiplier, K = 4, resistor of res_high_po and n+ diffusion, start-up, output branch with slew injector on the gate line PBIAS, gate line NBIAS |
 | sense_quench | design/xschem/sense_quench.sch | Rq, MQ, MR, MINJ and its injection latch, sense inverter, quench and recharge gates, OUT buffer, DET buffer to the hold-off |
-| trim_dac | design/xschem/trim_dac.sch | 80 base units on the line UB, 31 trim units whose group lines the code steers to UB or to a dump line UD, two low-threshold cascodes (UB into the ramp, UD into VSS) that hold every unit line still, 31 reference units steered to the trip reference or VSS |
-| holdoff | design/xschem/holdoff.sch | run gate, ramp capacitor, discharge and hold switches with the hold delay, 40-unit trip reference into res_high_po, comparator with a low-threshold PMOS pair and a tail that flows only while the ramp runs |
+| trim_dac | design/xschem/trim_dac.sch | 72 base units on the line UB, 31 trim units whose group lines the code steers to UB or to a dump line UD, two low-threshold cascodes (UB into the ramp, UD into VSS) that hold every unit line still, UB steered to the dump while idle, 31 reference units steered to the trip reference or VSS |
+| holdoff | design/xschem/holdoff.sch | run gate, ramp capacitor, discharge and hold switches with the hold delay, 36-unit trip reference into res_high_po, comparator with a low-threshold PMOS pair and a tail that flows only while the ramp runs, on a tail line of its own from NBIAS and held at VSS while idle |
 | reset_pulse | design/xschem/reset_pulse.sch | recharge phase latch, held clear by a bias detector until PBIAS runs, reset ramp |
 | schmitt | design/xschem/schmitt.sch | six-transistor Schmitt trigger, used by both monostables |
 | core | design/core.spice | sense_quench, trim_dac, holdoff, reset_pulse and two Schmitt triggers, drawn by layout/core.tcl |
@@ -157,7 +159,7 @@ layout/core.tcl draws the core in Magic with the kit's device generators. It rea
 
 signoff/core.toml judges the drawn core alone (kind analog, same three corners). Its run in run G (SIGNOFF PASS) gives zero DRC errors in both decks, an LVS match, an area of 46,609 um2 (208.9 x 223.1 um, far above the 3,600 um2 planned), 2,567 fF of wiring and the planted layout fault caught. Its row on the extracted core, the single-photon dead time at the untrimmed code (15.4 to 28.6 ns, where a 30% span still reaches 20 ns), is met: 21.40 ns at tt, 27.68 ns at ss_cold and 16.00 ns at ff_hot.
 
-signoff/snipad.toml gives the core its layout key, so every bench simulates the extracted core (wiring capacitance, parasitics "c") with the bias as a schematic. The leaves carry no wire-load estimates, and the schematic alone is faster than the extraction: one photon at the untrimmed code takes 17.91 ns on the schematic against 21.40 ns extracted at tt, 22.84 against 27.65 ns at ss_cold and 13.51 against 15.97 ns at ff_hot, and the schematic's recharge pulse is 0.54 ns at tt and 0.43 ns at ff_hot (dead_time_ns and reset_pulse_ns of the reset deck, run on the schematic with its inner nets named as the schematic names them, `signoff sim ... --schematic` from a copy outside the project's benches, against the reset bench on the extraction). The benches probe the core's inner nets by their extracted names (xpix.xcore.xsense_rchb, xpix.xcore.xhold_hold), so they run on the extraction only. How the drawn core was brought to time like its design, net by net, is in doc/notes/layout-fifth-cut.md: the quiet nets stand between supply spines, the trim DAC steers at the source side of two shared cascodes so no group line rides the ramp, and the drivers are sized for their drawn wiring.
+signoff/snipad.toml gives the core its layout key, so every bench simulates the extracted core (wiring capacitance, parasitics "c") with the bias as a schematic. The leaves carry no wire-load estimates, and the schematic alone is faster than the extraction. `make schematic-extraction` prints the single-photon dead time at the untrimmed code on both: 18.22 ns on the schematic against 21.52 ns extracted at tt, 23.23 against 27.81 ns at ss_cold and 13.75 against 16.09 ns at ff_hot (doc/notes/schematic-extraction.md). The recharge pulse rests on a 134 fF reset ramp capacitor and meets its row on both, 0.65 to 1.08 ns on the schematic and 0.81 to 1.28 ns extracted (hazards bench, doc/notes/reset-ramp.md). The benches probe the core by names that the schematic and the extraction share: the recharge gate RCHB and the quench gate Q are ports of sense_quench and nets of the core, so the benches that probe them also run with `--schematic` (hazards, reset, quench and core_dead_time were run so at the three corners). ramp_start still probes the hold-off's inner HOLD by its extracted name (xpix.xcore.xhold_hold). How the drawn core was brought to time like its design, net by net, is in doc/notes/layout-fifth-cut.md: the quiet nets stand between supply spines, the trim DAC steers at the source side of two shared cascodes so no group line rides the ramp, and the drivers are sized for their drawn wiring.
 
 ## Sign-off and tests
 
@@ -178,6 +180,7 @@ The verdict covers what the two configurations hold: every row at the corners tt
 | `make whole-loop-trial` | runs the whole loop with the production prescaler through its first trial (code 16) at the three process corners (doc/notes/whole-loop.md) |
 | `make flow` | runs snipad_trim through the stock OpenROAD flow in build/flow/orfs |
 | `make count-rate` | runs the count-rate bench at tt (benches/count_rate.toml): block figures, transistor photon trains against the event model, and the model's long records of count loss and supply current against photon rate (doc/notes/count-rate.md) |
+| `make schematic-extraction` | runs the core dead-time bench at the three process corners on the schematic and on the extraction and prints the two side by side with their ratio (doc/notes/schematic-extraction.md) |
 | `make cost` | prints, bench by bench, ngspice's analysis CPU time, time points and iterations of the last whole run (benches/cost.py) |
 
 `.ci/run` installs the Python packages in requirements.txt (numpy, pytest, matplotlib) and calls `make test`. The EDA tools (ngspice, xschem, Icarus Verilog, Yosys, OpenROAD and its flow under $FLOW_HOME, Magic, Netgen, KLayout, signoff) come with the machine image, and the script fails when one is missing.

@@ -65,8 +65,9 @@ Every row of the specification and every row of the project's own, with its limi
 | trim step before trim, largest | at most 4% of the dead time | 3.29% (3.16% over the samples at tt) | ff_hot | extracted |
 | trim step before trim, smallest (monotonic) | at least 0 | 1.62% (1.69% over the samples at tt) | ss_cold | extracted |
 | trim span on each side of the untrimmed dead time | at least 30% | 33.8% | ss_cold | extracted |
-| supply current, armed and idle | at most 40 uA at tt | 28.5 uA | tt | extracted |
-| start-up after the end of a 10 us supply ramp | at most 2 us | 1.81 us | ss_cold | extracted |
+| supply current, armed and idle | at most 40 uA at tt | 30.78 uA | tt | extracted |
+| start-up after the end of a 10 us supply ramp | at most 2 us | 0 | every corner | extracted |
+| start-up after the end of a 0.2 us supply ramp (project row) | at most 2 us | 0.844 us | ss_cold | extracted |
 | model period against the transistor free-run period, at codes that no parameter is fitted on | within 5% | 1.28% | ff_hot, code 27 | model against extracted |
 | search residual, found code's period from the target period (project row) | at most half a step plus one tick of the 256-cycle count | 0.540 steps of 0.654 | ss_cold sample 8 | extracted |
 | DAC bit weights (project row) | within 0.25 units of 1, 2, 4, 8 and 16 | 0.054 units | ff_hot | extracted |
@@ -79,7 +80,7 @@ Every row of the specification and every row of the project's own, with its limi
 | trim logic, self-checking bench and reset test | 0 failures, 0 unknown outputs | 0, 0 | | RTL |
 | trim logic through the stock OpenROAD flow | no negative slack, no violation | setup 2.327 ns, hold 0.102 ns, 0 violations | slow and fast Liberty corners, 5% derate | routed logic |
 
-At the crossing of ff with resistors and capacitors high, outside CI, the start-up takes 2.001 us, 1 ns over its limit. That figure is unmet and stays listed.
+The idle and start-up rows come from bench runs after the bias gained its output branch (doc/notes/bias-startup.md), and not from run G. At the crossing of ff with resistors and capacitors high, outside CI, the start-up takes 0.055 us after the 10 us ramp and 0.244 us after the 0.2 us ramp.
 
 ## Dead time and trim
 
@@ -140,9 +141,15 @@ The mean supply current is I = I_idle + Q m, with I_idle the armed idle current 
 
 The records come from the model with the model's dead time and the jitter estimate, 1,000,000 photons a rate from fixed seeds, so each loss is known to better than 0.06 points. Transistor trains at 10, 30 and 100 Mcps (40, 40 and 100 photons) agree with the model photon by photon, and their mean supply current lies within 0.1 uA of I_idle + Q m at their own counted rate. At tt the idle current is 28.5 uA and Q is 4.83 pC, and the model's dead time is 21.37 ns (run count-rate, doc/notes/count-rate.md). The records are model figures at tt only.
 
+## Trip comparator and reference
+
+The comparator's tail source runs on a bias line of its own (PT, set from NBIAS), so switching the tail no longer moves PBIAS and with it the reference current. Its tail is held at VSS while idle. One photon at the untrimmed code moves VREF by at most 1.6, 1.2 and 2.4 mV above its idle level at tt, ss_cold and ff_hot, about 0.3% to 0.5% of the trip level, and a photon 25 ns after the previous re-arm gets the dead time of an isolated photon within 0.2% (second_photon bench, extracted).
+
+The comparator decides 1.72, 2.66 and 0.79 ns after the ramp crosses VREF at tt, ss_cold and ff_hot on the extraction (0.73, 1.07 and 0.32 ns on the schematic), at the untrimmed code. That is over the 0.5 ns aimed at, and the figure stays open in signoff/pending (doc/notes/comparator-delay.md). The trim search runs on the loop, so the delay does not move the found code.
+
 ## Start-up
 
-After a 10 us supply ramp the bias settles within 2% and the pixel is armed within 1.81 us at ss_cold, 1.48 us at tt and 1.35 us at ff_hot (run G). A bias detector holds the recharge phase latch clear until PBIAS has moved away from VDD, so the recharge switch stays off while the bias starts. At the crossing of ff with resistors and capacitors high (outside CI) the start-up takes 2.001 us, 1 ns over its limit, because the wiring on PBIAS slows the bias at its lowest current. That case is listed as unmet.
+The bias loop runs on its own gate line, and an output branch at twice the bias current drives the unit gate on PBIAS, so the 5.6 pF there no longer slows the loop. A gate capacitor to VDD lifts the start-up node with a fast supply ramp, the injector into the loop lets go once the loop carries current, and a second injector slews PBIAS until the output line carries a fifth of its current. After a 10 us supply ramp the bias has settled within 1% before the ramp ends at every corner. After a 0.2 us ramp the bias is settled and the pixel armed within 0.844 us at ss_cold, 0.624 us at tt and 0.226 us at ff_hot, and within 0.970 us at the worst crossing (ss_hot). A bias detector holds the recharge phase latch clear until PBIAS has moved away from VDD, so the recharge switch stays off while the bias starts (startup and startup_fast benches, doc/notes/bias-startup.md).
 
 ## Layout
 

@@ -4,7 +4,7 @@ The pixel counts each detected photon once and then stays dead for about 21.4 ns
 
 ## The pixel at high rate
 
-A photon that arrives on the armed pixel is detected and re-arms the pixel a dead time D later. A photon during the hold-off finds the diode clamped and is lost without changing anything. A photon in the recharge window, from the recharge start (xsense_rchb falling) to the re-arm (xsense_rchb rising), behaves differently. It starts an avalanche while MR recharges the diode, but MR holds SENSE above the sense inverter's threshold, so DET still falls during the recharge. When MR turns off at the re-arm the avalanche pulls SENSE down and DET rises again about 0.58 ns later. The photon therefore gives an OUT pulse of its own, delayed to just after the re-arm, and the hold-off runs again from that pulse. Such a photon is counted, not lost.
+A photon that arrives on the armed pixel is detected and re-arms the pixel a dead time D later. A photon during the hold-off finds the diode clamped and is lost without changing anything. A photon in the recharge window, from the recharge start (RCHB falling) to the re-arm (RCHB rising), behaves differently. It starts an avalanche while MR recharges the diode, but MR holds SENSE above the sense inverter's threshold, so DET still falls during the recharge. When MR turns off at the re-arm the avalanche pulls SENSE down and DET rises again about 0.58 ns later. The photon therefore gives an OUT pulse of its own, delayed to just after the re-arm, and the hold-off runs again from that pulse. Such a photon is counted, not lost.
 
 The re-arm after a photon p in the window, whose old re-arm is r, follows
 

@@ -46,3 +46,14 @@ After the fifth cut (doc/notes/layout-fifth-cut.md) `make crossings` was run aga
 | dead time after trim | 15 to 25 ns (stretch 17.6 to 22.4 ns) | 18.04 to 21.59 ns | ff_passives_high 70 C 1.62 V, ss_passives_low 0 C 1.62 V |
 
 Start-up misses by 1 ns at ff_passives_high, where the bias current is lowest (0.757 uA, bias bench). The slow end of the bias settling comes from the 448 fF of wiring on PBIAS (doc/notes/layout-fifth-cut.md, item 8), and the bias's own settling is slowest at the lowest current. It is not mended yet and stands in signoff/pending under the key crossings with its figure. The re-arm window, which came within 0.14 ns of its limit at ff_passives_high on the schematic, is 1.094 ns there on the extraction.
+
+## With the output branch of the bias
+
+After the bias gained its output branch (doc/notes/bias-startup.md), the startup bench and the new startup_fast bench (0.2 us ramp) were run at the six crossings on the extracted core, outside CI (`signoff sim benches/crossings.toml BENCH --corner ss_hot,ss_cold_high,ff_cold_low,ff_hot_low,ss_passives_low,ff_passives_high --samples 0`). The start-up row is met everywhere, and the entry in signoff/pending was removed.
+
+| Row | Limit | Worst at the crossings | Where |
+|---|---|---|---|
+| start-up, 10 us ramp | at most 2 us | 0.055 us | ff_passives_high |
+| start-up, 0.2 us ramp | at most 2 us | 0.970 us | ss_hot |
+
+At ff_passives_high the startup bench gave 1.999 us with the old bias on the same build of the core, and startup_fast gave 5.469 us. `make crossings` now runs startup_fast beside the other benches.
