@@ -112,7 +112,7 @@ target: layout
 settling: layout
 	signoff sim benches/settling.toml settling --corner ss_cold --samples 0 --at code=25 \
 	  --out $(BUILD)/settling/ss_cold | tee $(BUILD)/settling_ss_cold.txt
-	signoff sim benches/settling.toml settling --corner ff_hot --samples 0 --at code=5 \
+	signoff sim benches/settling.toml settling --corner ff_hot --samples 0 --at code=9 \
 	  --out $(BUILD)/settling/ff_hot | tee $(BUILD)/settling_ff_hot.txt
 
 # each block's shortest bench at the crossings of benches/crossings.toml, and the

@@ -220,7 +220,7 @@ The drawn core was reviewed by reading its netlists, layout script and notes, an
    * - W5
      - Each photon kicks VREF by +8.7 mV (1.6%) at the trip and -5.9 mV after re-arm, and the comparator tail floats while idle, so the dead time depends on the time since the last photon.
      - moderate
-     - Most of the kick came through PBIAS: the tail source's drain swung each time its switch closed, and its gate-drain capacitance moved every unit current, the reference current among them. The tail source now hangs on a line of its own (PT, a PMOS diode fed from NBIAS), the tail is held at VSS while idle, and CREF is 28 x 28 um. On one photon at the untrimmed code VREF now peaks 1.6, 1.2 and 2.4 mV above idle at tt, ss_cold and ff_hot on the extraction, against 8.7, 5.4 and 11.0 mV (doc/notes/trip-reference-kick.md). The free-run offset fell from 0.26 to 0.12 ns (`make target`). A photon 25 ns after the previous re-arm gets the isolated dead time within the second_photon row at every corner. The row was also run on the design before the change, which met it (0.04% at worst), so the row records the property rather than catching this fault.
+     - Most of the kick came through PBIAS: the tail source's drain swung each time its switch closed, and its gate-drain capacitance moved every unit current, the reference current among them. The tail source now hangs on a line of its own (PT, a PMOS diode fed from NBIAS), the tail is held at VSS while idle, and CREF is 28 x 28 um. On one photon at the untrimmed code VREF now peaks 1.6, 1.2 and 2.4 mV above idle at tt, ss_cold and ff_hot on the extraction, against 8.7, 5.4 and 11.0 mV (doc/notes/trip-reference-kick.md). The free-run offset at tt fell from 0.26 to 0.136 ns (`make target`). A photon 25 ns after the previous re-arm gets the isolated dead time within the second_photon row at every corner. The row was also run on the design before the change, which met it (0.04% at worst), so the row records the property rather than catching this fault.
      - second_photon bench (a photon 25 ns after re-arm), its row of the project's own
    * - W6
      - The comparator trips 18 mV before the ramp reaches VREF at ff_hot, and its delay after the crossing follows the slope, an uncompensated part of the dead time.
@@ -265,7 +265,7 @@ The search on the loop, the logic, the flow, the whole loop, the model and the d
    * - Y2
      - Each trial's period is the mean of cycles 2 and 3 of a free run from the armed pixel, while the logic counts after 256 cycles, and the loop has not settled by then.
      - minor
-     - Recorded at the found codes at 27 C and 1.8 V: ss_cold code 25 runs 20.121 ns in the trial against 20.089 ns from cycle 10 to 48 (+32 ps, 0.41 tick), ff_hot code 5 runs 20.410 against 20.389 ns (+21 ps, 0.27 tick) (doc/notes/trial-settling.md). The cause is the slow recovery of VREF and the comparator tail (W5). It stays open until the analog repairs bring the trial within 5 ps of the settled period.
+     - Recorded at the found codes at 27 C and 1.8 V: ss_cold code 25 runs 20.121 ns in the trial against 20.089 ns from cycle 10 to 48 (+32 ps, 0.41 tick), ff_hot code 5 runs 20.410 against 20.389 ns (+21 ps, 0.27 tick) (doc/notes/trial-settling.md). The cause is the slow recovery of VREF and the comparator tail (W5). After the hold-off repairs the trial runs short instead: -91 ps at ss_cold (code 25) and -109 ps at ff_hot (code 9), 1.2 to 1.4 ticks, and the settled cycles spread by about 50 ps. A scratch free run puts the change in the ramp and ties it to the new bias: with the run-G bias the same run gives +4 ps, while steering, the tail's idle state, local bias lines, a stiffer output branch and a held-off injector do not bring it back; the cause has not been found (doc/notes/trial-settling.md). The 5 ps aimed at is not met, and the item stays open.
      - `make settling`
    * - Y3
      - The whole loop's time reversal at reltol 3e-4 (run F) was avoided by keeping reltol 1e-4 in its deck, not removed. The fixture's AND gate keeps OUT from the logic after INJ falls, so photons on the product's direct OUT-to-loop connection after a search were never simulated.

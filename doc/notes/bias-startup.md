@@ -58,3 +58,7 @@ With MS2 at twice the W/L of M1, MS4 held START high through a 0.2 us ramp, beca
 With MO2 at half of the current of M1, the release came too late at the fast corners. PBIAS fell to 0.862 V against 0.897 V at ff_passives_high and recovered from below with the time constant of the output line, about 0.2 us (0.975 us). MO2 at a fifth of the current of M1 lets go about 20 mV above the final value at ss_cold, which the release delay uses up at ff (0.844 us at ss_cold, 0.244 us at ff_passives_high).
 
 The bench figures in the table and at the crossings come from `signoff sim signoff/snipad.toml BENCH` at tt, ss_cold and ff_hot and from `signoff sim benches/crossings.toml BENCH` at the crossings. The waveform figures (START, PBIAS, PLOOP and VREF during the start, the time constants, the injector currents) and the figures of the trial netlists come from ngspice runs by hand of the startup and startup_fast decks on the extracted core, one netlist of the bias at a time, with the same 1% band on the mean of the last microsecond.
+
+## Free-running loop
+
+With this bias the free-running loop drifts over its first ten cycles and its settled cycles spread by about 50 ps, where the bias of run G gave 8 ps (doc/notes/trial-settling.md). The cause has not been found.

@@ -24,3 +24,5 @@ The extraction adds 1 to 1.6 ns, because the first stage's nodes (CMP 31 fF, N1 
 3. A preamplifier with poly resistor loads (pfet_01v8_lvt pair, W = 8 um, L = 0.35 um, 12 kOhm loads, outputs near 0.3 V, a gain of about 3), the first stage on its outputs with a low-threshold mirror, and the trip level lowered to 0.26 to 0.47 V at tt. On the schematic the delay no longer follows the slope and stays within -0.24 to +0.59 ns over codes 0, 13 and 31 at the three corners. On the extraction it was 2.2 to 3.0 ns, since each preamplifier output carried 57 fF of wiring against its 12 kOhm load, and the extracted dead time at ss_cold and code 31 rose to 20.97 ns, out of the trim's reach. It was not kept.
 
 A further cut needs the preamplifier of attempt 3 drawn compactly, with its outputs a few fF each.
+
+A fourth cut lowered the trip level on the kept first stage (reference resistor of 2 x 22 um, ramp capacitor 15.9 um) to give the tail headroom at ss_cold, where the extracted tail node sits at 1.43 to 1.46 V against a 1.62 V supply, and held the first stage's output low and CMPB high until the hold release instead of the run gate. Over four variants of this cut (pair W = 4 or 8 um, tail 32 or 48 um, with and without the later release) the extraction gave 0.69 to 1.89 ns at ss_cold, but at ff_hot the comparator tripped well before the crossing (dead times of 3.5 to 14.3 ns at the untrimmed code instead of about 17.7 ns), because at trip levels near 0.3 V both halves of the pair conduct over most of the ramp and CMP creeps up to the second stage's threshold. It was not kept.

@@ -142,3 +142,7 @@ The search-residual rows now judge search_residual_ratio, taken from the free-ru
 | ff_hot, 0 C, 1.62 V | dead_time_ns | 21.009 ns | 21.014 ns | 1.39 ns (stretch) | 5 ps |
 
 Every run found the same code at both steps. The ratio at sample 3 moved by 0.036, just inside a tenth of its margin (0.038).
+
+## The second photon
+
+The second_photon bench runs at a 20 ps step. At ss_cold, where the repaired hold-off gives its largest shift, `signoff sim signoff/snipad.toml second_photon --corner ss_cold --at tstep=20p` and `--at tstep=10p` on the extracted core gave a shift of -0.1956% and -0.1949%, a move of 0.0007 points against a margin of 0.80 points to the row's -1%. The isolated dead time moved from 28.221 to 28.220 ns.
