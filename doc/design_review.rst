@@ -205,7 +205,7 @@ The drawn core was reviewed by reading its netlists, layout script and notes, an
    * - W2
      - The timing rests on loads that the schematic does not show. One photon at tt takes 17.91 ns on the schematic against 21.40 ns extracted (22.84 against 27.65 ns at ss_cold, 13.51 against 15.97 ns at ff_hot), and the schematic's recharge pulse (0.54 ns at tt, 0.43 ns at ff_hot) misses its 0.6 ns minimum.
      - serious
-     - In part. The reset ramp rests on a 134 fF MIM, five times its drawn wiring, with thirteen PBIAS units of L = 0.35 um, and the reset trigger's output reaches the phase latch on a short hop instead of the core bus. The recharge pulse meets its row on the schematic (0.65 to 1.08 ns) and on the extraction (0.81 to 1.28 ns), which is about 20% longer. The hold-off ramp capacitor is 13.4 x 13.4 um, and the DAC has 72 base units and 36 fixed reference units (80 and 40 before), which widens the code's span of hold-off from 2.46 to 2.66 to 1, so the schematic alone reaches 20 ns at every corner (code 0 at ff_hot gives 20.76 ns on the schematic, code 31 at ss_cold 18.42 ns on the extraction). The hold-off's logic and comparator nodes still carry the wiring of the present layout, and one photon at the untrimmed code takes 18.61, 23.14 and 14.77 ns on the schematic against 22.35, 28.22 and 17.69 ns extracted at tt, ss_cold and ff_hot, 20% to 22% longer (doc/notes/reset-ramp.md, doc/notes/schematic-extraction.md). The 5% agreement is left to the redraw.
+     - In part. The reset ramp rests on a 134 fF MIM, five times its drawn wiring, with thirteen PBIAS units of L = 0.35 um, and the reset trigger's output reaches the phase latch on a short hop instead of the core bus. The recharge pulse meets its row on the schematic (0.65 to 1.08 ns) and on the extraction (0.81 to 1.28 ns), which is about 20% longer. The hold-off ramp capacitor is 12.2 x 12.2 um, and the DAC has 64 base units (80 before) beside its 40 fixed reference units, which widens the code's span of hold-off from 2.46 to 2.63 to 1, so the schematic alone reaches 20 ns at every corner (code 0 at ff_hot gives 20.85 ns on the schematic, code 31 at ss_cold 18.77 ns on the extraction). A cut with 72 base and 36 reference units spanned 2.66 to 1 but gave a 5.14% step at ff_hot between codes 30 and 31 (trim_step row, at most 4%), because the comparator trips early at the lowest trip levels, so the reference kept its 40 units. The hold-off's logic and comparator nodes still carry the wiring of the present layout, and one photon at the untrimmed code takes 18.58, 23.12 and 14.89 ns on the schematic against 22.45, 28.36 and 18.02 ns extracted at tt, ss_cold and ff_hot, 21% to 23% longer (doc/notes/reset-ramp.md, doc/notes/schematic-extraction.md). The 5% agreement is left to the redraw.
      - `make schematic-extraction` (doc/notes/schematic-extraction.md); hazards bench on the schematic and the extraction, rows reset_pulse and rearm_window
    * - W3
      - The layout covers 46,609 um2 (46% empty) against 3,600 um2 planned, with 2,567 fF of wiring and 218 dummies for 182 units, drawn by a netlist-driven placer and channel router.
@@ -220,12 +220,12 @@ The drawn core was reviewed by reading its netlists, layout script and notes, an
    * - W5
      - Each photon kicks VREF by +8.7 mV (1.6%) at the trip and -5.9 mV after re-arm, and the comparator tail floats while idle, so the dead time depends on the time since the last photon.
      - moderate
-     - Most of the kick came through PBIAS: the tail source's drain swung each time its switch closed, and its gate-drain capacitance moved every unit current, the reference current among them. The tail source now hangs on a line of its own (PT, a PMOS diode fed from NBIAS), the tail is held at VSS while idle, and CREF is 28 x 28 um. On one photon at the untrimmed code VREF now peaks 1.6, 1.2 and 2.4 mV above idle at tt, ss_cold and ff_hot on the extraction, against 8.7, 5.4 and 11.0 mV (doc/notes/trip-reference-kick.md). The free-run offset at tt fell from 0.26 to 0.136 ns (`make target`). A photon 25 ns after the previous re-arm gets the isolated dead time within the second_photon row at every corner. The row was also run on the design before the change, which met it (0.04% at worst), so the row records the property rather than catching this fault.
+     - Most of the kick came through PBIAS: the tail source's drain swung each time its switch closed, and its gate-drain capacitance moved every unit current, the reference current among them. The tail source now hangs on a line of its own (PT, a PMOS diode fed from NBIAS), the tail is held at VSS while idle, and CREF is 28 x 28 um. On one photon at the untrimmed code VREF now peaks 1.7, 1.2 and 2.3 mV above idle at tt, ss_cold and ff_hot on the extraction (tree of run H), against 8.7, 5.4 and 11.0 mV (doc/notes/trip-reference-kick.md). The free-run offset at tt fell from 0.26 to 0.10 ns (`make target`). A photon 25 ns after the previous re-arm gets the isolated dead time within the second_photon row at every corner. The row was also run on the design before the change, which met it (0.04% at worst), so the row records the property rather than catching this fault.
      - second_photon bench (a photon 25 ns after re-arm), its row of the project's own
    * - W6
      - The comparator trips 18 mV before the ramp reaches VREF at ff_hot, and its delay after the crossing follows the slope, an uncompensated part of the dead time.
      - moderate
-     - Unmet after three recorded attempts (doc/notes/comparator-delay.md), and listed in signoff/pending. With its tail on its own line the comparator no longer trips early at ff_hot. The delay after the crossing at the untrimmed code is 1.72, 2.66 and 0.79 ns at tt, ss_cold and ff_hot on the extraction (0.73, 1.07 and 0.32 ns on the schematic). A resistor-loaded preamplifier took it to -0.24 to +0.59 ns on the schematic at codes 0, 13 and 31, but the wiring of the present layout on its outputs gave 2.2 to 3.0 ns extracted and put the trim out of reach at ss_cold, so it waits for the compact redraw. Because the search runs on the loop, the delay does not move the found code away from the target.
+     - Unmet after three recorded attempts (doc/notes/comparator-delay.md), and listed in signoff/pending. With its tail on its own line the comparator no longer trips early at ff_hot. The delay after the crossing at the untrimmed code is 1.83, 2.82 and 1.17 ns at tt, ss_cold and ff_hot on the extraction (0.80, 1.17 and 0.51 ns on the schematic). A resistor-loaded preamplifier took it to -0.24 to +0.59 ns on the schematic at codes 0, 13 and 31, but the wiring of the present layout on its outputs gave 2.2 to 3.0 ns extracted and put the trim out of reach at ss_cold, so it waits for the compact redraw. Because the search runs on the loop, the delay does not move the found code away from the target.
      - scratch single-photon probe runs recorded in the note; trim bench (W1)
    * - W7
      - The supply current while counting is stated nowhere: 142 uA during the ramp, 221 uA over a dead time and 258 uA free-running at tt, against 28.5 uA idle.

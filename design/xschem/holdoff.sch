@@ -47,7 +47,7 @@ N 20 760 80 760 {}
 C {devices/lab_pin.sym} -20 700 0 1 {name=l16 sig_type=std_logic lab=GATEB}
 C {devices/lab_pin.sym} 80 760 0 0 {name=l17 sig_type=std_logic lab=RUN}
 T {ramp} 600 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=CH W=13.4 L=13.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=CH W=12.2 L=12.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l18 sig_type=std_logic lab=RAMP}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l19 sig_type=std_logic lab=VSS}
 T {ramp capacitor, sets the hold-off with the reference resistor; sized so the schematic alone reaches 20 ns at code 0 at ff_hot} 640 -50 0 0 0.2 0.2 {}
@@ -67,12 +67,12 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 1200 200 0 0 {name=RREF2 L=31 model=res_hi
 C {devices/lab_pin.sym} 1200 170 0 0 {name=l26 sig_type=std_logic lab=RRA}
 C {devices/lab_pin.sym} 1200 230 0 0 {name=l27 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1180 200 0 1 {name=l28 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 400 0 0 {name=MREF[35:0] L=8 W=0.42 nf=1 mult=1 ad="'int((1+1)/2) * 0.42/1 * 0.29'" pd="'2*int((1+1)/2) * (0.42/1 + 0.29)'" as="'int((1+2)/2) * 0.42/1 * 0.29'" ps="'2*int((1+2)/2) * (0.42/1 + 0.29)'" nrd="'0.29 / 0.42'" nrs="'0.29 / 0.42'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 400 0 0 {name=MREF[39:0] L=8 W=0.42 nf=1 mult=1 ad="'int((1+1)/2) * 0.42/1 * 0.29'" pd="'2*int((1+1)/2) * (0.42/1 + 0.29)'" as="'int((1+2)/2) * 0.42/1 * 0.29'" ps="'2*int((1+2)/2) * (0.42/1 + 0.29)'" nrd="'0.29 / 0.42'" nrs="'0.29 / 0.42'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 1220 400 1220 370 {}
 C {devices/lab_pin.sym} 1220 430 0 0 {name=l29 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} 1180 400 0 1 {name=l30 sig_type=std_logic lab=PBIAS}
 C {devices/lab_pin.sym} 1220 370 0 0 {name=l31 sig_type=std_logic lab=VDD}
-T {36 fixed reference units, the trim unit repeated so the ratio holds; with the 72 base units the code spans 2.66 to 1 in hold-off} 1260 350 0 0 0.2 0.2 {}
+T {40 fixed reference units, the trim unit repeated so the ratio holds; with the 64 base units the code spans 2.63 to 1 in hold-off} 1260 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 600 0 0 {name=CREF W=28 L=28 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 570 0 0 {name=l32 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} 1200 630 0 0 {name=l33 sig_type=std_logic lab=VSS}

@@ -16,12 +16,12 @@ C {devices/iopin.sym} -400 360 0 0 {name=p10 lab=RAMP}
 C {devices/iopin.sym} -400 400 0 0 {name=p11 lab=VREF}
 C {devices/ipin.sym} -400 420 0 0 {name=p12 lab=GATEB}
 T {base current, always steered to the ramp through its cascode} 0 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MB[71:0] L=8 W=0.42 nf=1 mult=1 ad="'int((1+1)/2) * 0.42/1 * 0.29'" pd="'2*int((1+1)/2) * (0.42/1 + 0.29)'" as="'int((1+2)/2) * 0.42/1 * 0.29'" ps="'2*int((1+2)/2) * (0.42/1 + 0.29)'" nrd="'0.29 / 0.42'" nrs="'0.29 / 0.42'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MB[63:0] L=8 W=0.42 nf=1 mult=1 ad="'int((1+1)/2) * 0.42/1 * 0.29'" pd="'2*int((1+1)/2) * (0.42/1 + 0.29)'" as="'int((1+2)/2) * 0.42/1 * 0.29'" ps="'2*int((1+2)/2) * (0.42/1 + 0.29)'" nrd="'0.29 / 0.42'" nrs="'0.29 / 0.42'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 20 0 20 -30 {}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=UB}
 C {devices/lab_pin.sym} -20 0 0 1 {name=l2 sig_type=std_logic lab=PBIAS}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=VDD}
-T {72 base units, the trim unit repeated so the ratio holds over process and temperature} 60 -50 0 0 0.2 0.2 {}
+T {64 base units, the trim unit repeated so the ratio holds over process and temperature} 60 -50 0 0 0.2 0.2 {}
 T {code bit 0} 1600 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MU0 L=8 W=0.42 nf=1 mult=1 ad="'int((1+1)/2) * 0.42/1 * 0.29'" pd="'2*int((1+1)/2) * (0.42/1 + 0.29)'" as="'int((1+2)/2) * 0.42/1 * 0.29'" ps="'2*int((1+2)/2) * (0.42/1 + 0.29)'" nrd="'0.29 / 0.42'" nrs="'0.29 / 0.42'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 1620 0 1620 -30 {}

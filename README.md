@@ -99,8 +99,8 @@ Every timing bench resolves its edges: the configuration sets reltol=3e-4, the t
 |---|---|---|
 | bias | design/xschem/bias.sch | beta multiplier, K = 4, resistor of res_high_po and n+ diffusion, start-up, output branch with slew injector on the gate line PBIAS, gate line NBIAS |
 | sense_quench | design/xschem/sense_quench.sch | Rq, MQ, MR, MINJ and its injection latch, sense inverter, quench and recharge gates, OUT buffer, DET buffer to the hold-off |
-| trim_dac | design/xschem/trim_dac.sch | 72 base units on the line UB, 31 trim units whose group lines the code steers to UB or to a dump line UD, two low-threshold cascodes (UB into the ramp, UD into VSS) that hold every unit line still, UB steered to the dump while idle, 31 reference units steered to the trip reference or VSS |
-| holdoff | design/xschem/holdoff.sch | run gate, ramp capacitor, discharge and hold switches with the hold delay, 36-unit trip reference into res_high_po, comparator with a low-threshold PMOS pair and a tail that flows only while the ramp runs, on a tail line of its own from NBIAS and held at VSS while idle |
+| trim_dac | design/xschem/trim_dac.sch | 64 base units on the line UB, 31 trim units whose group lines the code steers to UB or to a dump line UD, two low-threshold cascodes (UB into the ramp, UD into VSS) that hold every unit line still, UB steered to the dump while idle, 31 reference units steered to the trip reference or VSS |
+| holdoff | design/xschem/holdoff.sch | run gate, ramp capacitor, discharge and hold switches with the hold delay, 40-unit trip reference into res_high_po, comparator with a low-threshold PMOS pair and a tail that flows only while the ramp runs, on a tail line of its own from NBIAS and held at VSS while idle |
 | reset_pulse | design/xschem/reset_pulse.sch | recharge phase latch, held clear by a bias detector until PBIAS runs, reset ramp |
 | schmitt | design/xschem/schmitt.sch | six-transistor Schmitt trigger, used by both monostables |
 | core | design/core.spice | sense_quench, trim_dac, holdoff, reset_pulse and two Schmitt triggers, drawn by layout/core.tcl |
@@ -129,7 +129,7 @@ With INJ high, an injection latch is set on each re-arm and drives MINJ, which p
 
 The search (rtl/snipad_trim.sv) runs with INJ high at 27 C and 1.8 V. An 8-bit prescaler clocked by OUT divides the loop by 256, its MSB is synchronised into the 50 MHz clock domain, and a 10-bit counter counts ticks between two of its rising edges. The code is set MSB first, keeping a bit while the count is at or above the target, and the nearer of the result and the next code up is kept. The next code up is the trial of the lowest dropped bit, so its count is already known, and a sixth trial runs only to count code 0 when no bit was kept. A watchdog raises fault when the loop stops.
 
-The target is an input of the logic, so one netlist serves every die. It is 258 ticks, that is 256 loop cycles of 20 ns plus the free-run offset (free-run period less single-photon dead time at the untrimmed code) of 0.14 ns, a constant of the design (benches/search_target.py). `make target` derives it at tt on the extracted core: the loop runs 22.459 ns free at code 13 against 22.323 ns for one photon, an offset of 0.136 ns. The same run gives 0.304 ns at ss_cold and 0.106 ns at ff_hot, and the trimmed rows judge the spread that the constant leaves. Before the repairs it was 0.26 ns (259 ticks), most of the difference being the slow recovery of VREF and of the comparator tail after each photon (doc/notes/trip-reference-kick.md). An earlier target of 265 ticks (0.71 ns) came from a period table that the DAC law built from the single-bit runs, and most of that offset was the law's own error (doc/design_review.rst, W1).
+The target is an input of the logic, so one netlist serves every die. It is 257 ticks, that is 256 loop cycles of 20 ns plus the free-run offset (free-run period less single-photon dead time at the untrimmed code) of 0.10 ns, a constant of the design (benches/search_target.py). `make target` derives it at tt on the extracted core: the loop runs 22.534 ns free at code 13 against 22.432 ns for one photon, an offset of 0.101 ns (offset bench at tt on the tree of run H). On the tree before the 64-unit base the same bench gave 0.304 ns at ss_cold and 0.106 ns at ff_hot against 0.136 ns at tt, and the trimmed rows judge the spread that the constant leaves. Before the repairs it was 0.26 ns (259 ticks), most of the difference being the slow recovery of VREF and of the comparator tail after each photon (doc/notes/trip-reference-kick.md). An earlier target of 265 ticks (0.71 ns) came from a period table that the DAC law built from the single-bit runs, and most of that offset was the law's own error (doc/design_review.rst, W1).
 
 The trim bench searches the transistor loop itself. snipad_trim runs in Icarus (tb/trim_search_tb.sv) against a table of periods that starts empty. When the logic sets a code whose period the table lacks, the testbench stops and names it, the bench simulates the pixel free-running at that code on the same netlist and mismatch sample at 27 C and 1.8 V, and the search runs again from the start with the new period (benches/trim_search.py). A search simulates five codes, or six when it ends at code 0 or 1, one for each trial, and every count that a trial makes comes from the loop. The single-photon dead time with the found code is then simulated at the corner's supply and temperature.
 
@@ -159,7 +159,7 @@ layout/core.tcl draws the core in Magic with the kit's device generators. It rea
 
 signoff/core.toml judges the drawn core alone (kind analog, same three corners). Its run in run G (SIGNOFF PASS) gives zero DRC errors in both decks, an LVS match, an area of 46,609 um2 (208.9 x 223.1 um, far above the 3,600 um2 planned), 2,567 fF of wiring and the planted layout fault caught. Its row on the extracted core, the single-photon dead time at the untrimmed code (15.4 to 28.6 ns, where a 30% span still reaches 20 ns), is met: 21.40 ns at tt, 27.68 ns at ss_cold and 16.00 ns at ff_hot.
 
-signoff/snipad.toml gives the core its layout key, so every bench simulates the extracted core (wiring capacitance, parasitics "c") with the bias as a schematic. The leaves carry no wire-load estimates, and the schematic alone is faster than the extraction. `make schematic-extraction` prints the single-photon dead time at the untrimmed code on both: 18.61 ns on the schematic against 22.35 ns extracted at tt, 23.14 against 28.22 ns at ss_cold and 14.77 against 17.69 ns at ff_hot, 20% to 22% longer extracted (doc/notes/schematic-extraction.md). The schematic alone reaches 20 ns at every corner (code 0 gives 20.76 ns at ff_hot on the schematic). The recharge pulse rests on a 134 fF reset ramp capacitor and meets its row on both, 0.65 to 1.08 ns on the schematic and 0.81 to 1.28 ns extracted (hazards bench, doc/notes/reset-ramp.md). The benches probe the core by names that the schematic and the extraction share: the recharge gate RCHB and the quench gate Q are ports of sense_quench and nets of the core, so the benches that probe them also run with `--schematic` (hazards, reset, quench and core_dead_time were run so at the three corners). ramp_start still probes the hold-off's inner HOLD by its extracted name (xpix.xcore.xhold_hold). How the drawn core was brought to time like its design, net by net, is in doc/notes/layout-fifth-cut.md: the quiet nets stand between supply spines, the trim DAC steers at the source side of two shared cascodes so no group line rides the ramp, and the drivers are sized for their drawn wiring.
+signoff/snipad.toml gives the core its layout key, so every bench simulates the extracted core (wiring capacitance, parasitics "c") with the bias as a schematic. The leaves carry no wire-load estimates, and the schematic alone is faster than the extraction. `make schematic-extraction` prints the single-photon dead time at the untrimmed code on both: 18.58 ns on the schematic against 22.45 ns extracted at tt, 23.12 against 28.36 ns at ss_cold and 14.89 against 18.02 ns at ff_hot, 21% to 23% longer extracted (doc/notes/schematic-extraction.md). The schematic alone reaches 20 ns at every corner (code 0 gives 20.85 ns at ff_hot on the schematic, and code 31 gives 18.77 ns at ss_cold on the extraction). The recharge pulse rests on a 134 fF reset ramp capacitor and meets its row on both, 0.65 to 1.08 ns on the schematic and 0.81 to 1.28 ns extracted (hazards bench, doc/notes/reset-ramp.md). The benches probe the core by names that the schematic and the extraction share: the recharge gate RCHB and the quench gate Q are ports of sense_quench and nets of the core, so the benches that probe them also run with `--schematic` (hazards, reset, quench and core_dead_time were run so at the three corners). ramp_start still probes the hold-off's inner HOLD by its extracted name (xpix.xcore.xhold_hold). How the drawn core was brought to time like its design, net by net, is in doc/notes/layout-fifth-cut.md: the quiet nets stand between supply spines, the trim DAC steers at the source side of two shared cascodes so no group line rides the ramp, and the drivers are sized for their drawn wiring.
 
 ## Sign-off and tests
 

@@ -143,9 +143,9 @@ The records come from the model with the model's dead time and the jitter estima
 
 ## Trip comparator and reference
 
-The comparator's tail source runs on a bias line of its own (PT, set from NBIAS), so switching the tail no longer moves PBIAS and with it the reference current. Its tail is held at VSS while idle. One photon at the untrimmed code moves VREF by at most 1.6, 1.2 and 2.4 mV above its idle level at tt, ss_cold and ff_hot, about 0.3% to 0.5% of the trip level, and a photon 25 ns after the previous re-arm gets the dead time of an isolated photon within 0.2% (second_photon bench, extracted).
+The comparator's tail source runs on a bias line of its own (PT, set from NBIAS), so switching the tail no longer moves PBIAS and with it the reference current. Its tail is held at VSS while idle. One photon at the untrimmed code moves VREF by at most 1.7, 1.2 and 2.3 mV above its idle level at tt, ss_cold and ff_hot, about 0.2% to 0.5% of the trip level (scratch probe runs on the extraction, doc/notes/trip-reference-kick.md), and a photon 25 ns after the previous re-arm gets the dead time of an isolated photon within 0.2% (second_photon bench, extracted).
 
-The comparator decides 1.72, 2.66 and 0.79 ns after the ramp crosses VREF at tt, ss_cold and ff_hot on the extraction (0.73, 1.07 and 0.32 ns on the schematic), at the untrimmed code. That is over the 0.5 ns aimed at, and the figure stays open in signoff/pending (doc/notes/comparator-delay.md). The trim search runs on the loop, so the delay does not move the found code.
+The comparator decides 1.83, 2.82 and 1.17 ns after the ramp crosses VREF at tt, ss_cold and ff_hot on the extraction (0.80, 1.17 and 0.51 ns on the schematic), at the untrimmed code. That is over the 0.5 ns aimed at, and the figure stays open in signoff/pending (doc/notes/comparator-delay.md). The trim search runs on the loop, so the delay does not move the found code.
 
 ## Start-up
 

@@ -12,10 +12,10 @@ The first stage is unchanged in its pair and mirror. Its tail moved to its own b
 |---|---|---|---|
 | before, schematic, code 13 | 0.57 | 1.28 | -0.42 |
 | before, extracted, code 13 | 1.33 | 2.65 | -0.28 |
-| after, schematic, code 13 | 0.73 | 1.07 | 0.32 |
-| after, extracted, code 13 | 1.72 | 2.66 | 0.79 |
+| after, schematic, code 13 | 0.80 | 1.17 | 0.51 |
+| after, extracted, code 13 | 1.83 | 2.82 | 1.17 |
 
-The extraction adds 1 to 1.6 ns, because the first stage's nodes (CMP 31 fF, N1 32 fF, TAIL 42 fF) carry the wiring of the netlist-driven layout. The figure stays open in signoff/pending.
+The after rows are from the tree of run H (ramp capacitor 12.2 um, 64 base and 40 reference units). The extraction adds 0.7 to 1.6 ns, because the first stage's nodes (CMP, N1 and TAIL, each about 30 to 40 fF) carry the wiring of the netlist-driven layout. The figure stays open in signoff/pending.
 
 ## Attempts
 

@@ -21,17 +21,17 @@ largest difference: +19.7% at ss_cold
 
 The same bench on 9406f4a itself gave 17.913 ns on the schematic against 21.396 ns extracted at tt (ratio 1.194). The schematic misses the core row at ff_hot (13.75 against at least 15.4 ns), while the extraction meets it at every corner.
 
-With the repaired hold-off (doc/notes/trip-reference-kick.md, 13.4 um ramp capacitor, 72 base and 36 reference units) and the bias of doc/notes/bias-startup.md, on the tree that follows 9406f4a:
+With the repaired hold-off (doc/notes/trip-reference-kick.md, a 12.2 um ramp capacitor and 64 base units) and the bias of doc/notes/bias-startup.md, on the tree that follows 9406f4a:
 
 | Corner | Schematic (ns) | Extracted (ns) | Extracted / schematic |
 |---|---|---|---|
-| tt | 18.608 | 22.352 | 1.201 |
-| ss_cold | 23.144 | 28.219 | 1.219 |
-| ff_hot | 14.774 | 17.687 | 1.197 |
+| tt | 18.579 | 22.452 | 1.208 |
+| ss_cold | 23.118 | 28.361 | 1.227 |
+| ff_hot | 14.889 | 18.017 | 1.210 |
 
-largest difference: +21.9% at ss_cold
+largest difference: +22.7% at ss_cold
 
-At code 0 the schematic gives 20.762 ns at ff_hot, and at code 31 the extraction gives 18.420 ns at ss_cold (core_dead_time with `--at code=0 --schematic` and `--at code=31`), so the trim reaches 20 ns on either netlist.
+At code 0 the schematic gives 20.852 ns at ff_hot, and at code 31 the extraction gives 18.767 ns at ss_cold (core_dead_time with `--at code=0 --schematic` and `--at code=31`), so the trim reaches 20 ns on either netlist.
 
 ## What is left
 

@@ -12,6 +12,7 @@ The tail source now hangs on a line of its own, PT, set by a small PMOS diode (M
 | VREF peak above idle during a cycle, schematic, after (mV) | 1.2 | 1.0 | 1.7 |
 | VREF peak above idle during a cycle, extracted, before (mV) | 8.7 | 5.4 | 11.0 |
 | VREF peak above idle during a cycle, extracted, after (mV) | 1.6 | 1.2 | 2.4 |
+| the same on the tree of run H, extracted (mV) | 1.7 | 1.2 | 2.3 |
 
 These come from a scratch single-photon deck with probes on the ramp, VREF, the comparator nodes and PBIAS, run with `signoff sim` on the schematic (`--schematic`) and on the extraction at a 20 ps step; the deck is not kept. The second_photon bench records the swing of VREF over the whole cycle (peak to trough, as a share of its idle level) with the row's figures.
 
