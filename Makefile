@@ -110,7 +110,7 @@ target: layout
 # the trim bench's trial period against the settled free run, at the codes that the
 # search found at 27 C and 1.8 V on ss_cold and ff_hot (doc/notes/trial-settling.md)
 settling: layout
-	signoff sim benches/settling.toml settling --corner ss_cold --samples 0 --at code=25 \
+	signoff sim benches/settling.toml settling --corner ss_cold --samples 0 --at code=26 \
 	  --out $(BUILD)/settling/ss_cold | tee $(BUILD)/settling_ss_cold.txt
 	signoff sim benches/settling.toml settling --corner ff_hot --samples 0 --at code=9 \
 	  --out $(BUILD)/settling/ff_hot | tee $(BUILD)/settling_ff_hot.txt

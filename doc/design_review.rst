@@ -215,12 +215,12 @@ The drawn core was reviewed by reading its netlists, layout script and notes, an
    * - W4
      - PBIAS carries about 5.6 pF of unit gate fed by about 1 uA. With a 0.2 us supply ramp at ss_cold the bias sits in its zero state until 0.6 us, the injector overshoots, and VREF settles to 1% 4.7 us after the ramp.
      - serious
-     - The loop runs on its own gate line PLOOP, and an output branch at twice the bias current (two copies of M3 fed by a replica of M2 and its resistor) drives the unit gate on PBIAS, so PBIAS keeps the loop's voltage at every corner. A gate capacitor to VDD lifts START with the ramp, the injector into PLOOP is W=0.42 L=4 and lets go once MS2, at eight times the W/L of M1, sees the loop current, and a current-limited injector slews PBIAS until the output line carries a fifth of its current. After a 0.2 us ramp the bias settles within 0.844 us at ss_cold (0.970 us at ss_hot, the worst crossing), after a 10 us ramp before the ramp ends, and the idle current rises to 30.78 uA at tt (doc/notes/bias-startup.md).
+     - The loop runs on its own gate line PLOOP, and an output branch at twice the bias current (two copies of M3 fed by a replica of M2 and its resistor) drives the unit gate on PBIAS, so PBIAS keeps the loop's voltage at every corner. A gate capacitor to VDD lifts START with the ramp, the injector into PLOOP is W=0.42 L=4 and lets go once MS2, at eight times the W/L of M1, sees the loop current, and a current-limited injector slews PBIAS until the output line carries a fifth of its current. After a 0.2 us ramp the bias settles within 0.844 us at ss_cold on the core as it was (0.970 us at ss_hot, the worst crossing), after a 10 us ramp before the ramp ends, and the idle current rises to 30.78 uA at tt. With the repaired hold-off, whose tail line adds about 3 uA, run H gives 1.062 us at ss_cold and 32.00 uA idle at tt, and the crossings give at most 1.192 us (ss_hot) (doc/notes/bias-startup.md).
      - startup bench, and startup_fast bench (0.2 us ramp) with its row of the project's own; both at the crossings
    * - W5
      - Each photon kicks VREF by +8.7 mV (1.6%) at the trip and -5.9 mV after re-arm, and the comparator tail floats while idle, so the dead time depends on the time since the last photon.
      - moderate
-     - Most of the kick came through PBIAS: the tail source's drain swung each time its switch closed, and its gate-drain capacitance moved every unit current, the reference current among them. The tail source now hangs on a line of its own (PT, a PMOS diode fed from NBIAS), the tail is held at VSS while idle, and CREF is 28 x 28 um. On one photon at the untrimmed code VREF now peaks 1.7, 1.2 and 2.3 mV above idle at tt, ss_cold and ff_hot on the extraction (tree of run H), against 8.7, 5.4 and 11.0 mV (doc/notes/trip-reference-kick.md). The free-run offset at tt fell from 0.26 to 0.10 ns (`make target`). A photon 25 ns after the previous re-arm gets the isolated dead time within the second_photon row at every corner. The row was also run on the design before the change, which met it (0.04% at worst), so the row records the property rather than catching this fault.
+     - Most of the kick came through PBIAS: the tail source's drain swung each time its switch closed, and its gate-drain capacitance moved every unit current, the reference current among them. The tail source now hangs on a line of its own (PT, a PMOS diode fed from NBIAS), the tail is held at VSS while idle, and CREF is 28 x 28 um. On one photon at the untrimmed code VREF now peaks 1.7, 1.2 and 2.3 mV above idle at tt, ss_cold and ff_hot on the extraction (tree of run H), against 8.7, 5.4 and 11.0 mV (doc/notes/trip-reference-kick.md). The free-run offset at tt fell from 0.26 to 0.10 ns (`make target`). A photon 25 ns after the previous re-arm gets the isolated dead time within 0.21% to 0.35% at the three corners (run H, row second_photon, at most 1%). The row was also run on the design before the change, which met it (0.07% at worst), so the row records the property rather than catching this fault; the slower drift over ten cycles of a free run is the open item Y2.
      - second_photon bench (a photon 25 ns after re-arm), its row of the project's own
    * - W6
      - The comparator trips 18 mV before the ramp reaches VREF at ff_hot, and its delay after the crossing follows the slope, an uncompensated part of the dead time.
@@ -265,7 +265,7 @@ The search on the loop, the logic, the flow, the whole loop, the model and the d
    * - Y2
      - Each trial's period is the mean of cycles 2 and 3 of a free run from the armed pixel, while the logic counts after 256 cycles, and the loop has not settled by then.
      - minor
-     - Recorded at the found codes at 27 C and 1.8 V: ss_cold code 25 runs 20.121 ns in the trial against 20.089 ns from cycle 10 to 48 (+32 ps, 0.41 tick), ff_hot code 5 runs 20.410 against 20.389 ns (+21 ps, 0.27 tick) (doc/notes/trial-settling.md). The cause is the slow recovery of VREF and the comparator tail (W5). After the hold-off repairs the trial runs short instead: -91 ps at ss_cold (code 25) and -109 ps at ff_hot (code 9), 1.2 to 1.4 ticks, and the settled cycles spread by about 50 ps. A scratch free run puts the change in the ramp and ties it to the new bias: with the run-G bias the same run gives +4 ps, while steering, the tail's idle state, local bias lines, a stiffer output branch and a held-off injector do not bring it back; the cause has not been found (doc/notes/trial-settling.md). The 5 ps aimed at is not met, and the item stays open.
+     - Recorded at the found codes at 27 C and 1.8 V: ss_cold code 25 runs 20.121 ns in the trial against 20.089 ns from cycle 10 to 48 (+32 ps, 0.41 tick), ff_hot code 5 runs 20.410 against 20.389 ns (+21 ps, 0.27 tick) (doc/notes/trial-settling.md). The cause is the slow recovery of VREF and the comparator tail (W5). After the hold-off repairs the trial runs short instead: -71 ps at ss_cold (code 26) and -101 ps at ff_hot (code 9), 0.9 to 1.3 ticks, on the tree of run H, and the settled cycles spread by about 50 ps. A scratch free run puts the change in the ramp and ties it to the new bias: with the run-G bias the same run gives +4 ps, while steering, the tail's idle state, local bias lines, a stiffer output branch and a held-off injector do not bring it back; the cause has not been found (doc/notes/trial-settling.md). The 5 ps aimed at is not met, and the item stays open.
      - `make settling`
    * - Y3
      - The whole loop's time reversal at reltol 3e-4 (run F) was avoided by keeping reltol 1e-4 in its deck, not removed. The fixture's AND gate keeps OUT from the logic after INJ falls, so photons on the product's direct OUT-to-loop connection after a search were never simulated.

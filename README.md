@@ -20,76 +20,76 @@ SENSE o------+-------------+------------+-------------+                        |
                                                    reset ramp, Schmitt
 ```
 
-The distinctive part is the compensated hold-off. The ramp current is a number of unit current sources and the trip level is a number of the same units in a res_high_po reference, so the hold-off goes as Rref x Ch times a ratio of unit counts, and neither mobility nor VDD enters it. The code adds units to the ramp (80 base units plus k) and takes units out of the reference (40 fixed units plus 31 - k), so the hold-off goes as (71 - k)/(80 + k). The falling trip level cancels the part of the dead time that does not scale with the ramp current, which flattens the law enough for a 4% step limit and a 30% span on each side.
+The distinctive part is the compensated hold-off. The ramp current is a number of unit current sources and the trip level is a number of the same units in a res_high_po reference, so the hold-off goes as Rref x Ch times a ratio of unit counts, and neither mobility nor VDD enters it. The code adds units to the ramp (64 base units plus k) and takes units out of the reference (40 fixed units plus 31 - k), so the hold-off goes as (71 - k)/(64 + k). The falling trip level cancels the part of the dead time that does not scale with the ramp current, which flattens the law enough for a 4% step limit and a 30% span on each side.
 
 ## Results
 
 Every figure below comes from the extracted core (Magic's extraction of the drawn core, wiring capacitance only) with the bias as a schematic. signoff marks these rows "met on the schematic" because the bias in the same netlist is a schematic; the core in every run is the extraction. Every figure comes from one whole run, except where the table names another:
 
-- G: `.ci/run` on a fresh clone of main (4bec184) with an empty HOME and CI=true, alone on an 8-core machine (build/signoff/snipad/spec/table.md and the run folders). Both configurations ended SIGNOFF PASS: 28 of 28 rows met and all four planted faults caught in signoff/snipad.toml, DRC, LVS, its row and its fault in signoff/core.toml.
-- bias: `signoff sim signoff/snipad.toml BENCH --corner tt,ss_cold,ff_hot` of the startup, startup_fast, idle and bias benches after the bias gained its output branch (doc/notes/bias-startup.md), outside a whole run.
-- count-rate: `make count-rate` at tt (doc/notes/count-rate.md).
-- trial: `make whole-loop-trial` at the three process corners (doc/notes/whole-loop.md).
+- H: `.ci/run` on a fresh clone of main (cb23e8b) with an empty HOME and CI=true, alone on an 8-core machine (build/signoff/snipad/spec/table.md and the run folders). Both configurations ended SIGNOFF PASS: 30 of 30 rows met and all four planted faults caught in signoff/snipad.toml, DRC, LVS, its row and its fault in signoff/core.toml.
+- count-rate: `make count-rate` at tt on an earlier tree (run G's), not run again (doc/notes/count-rate.md).
+- trial: `make whole-loop-trial` at the three process corners on run G's tree, not run again (doc/notes/whole-loop.md).
 
 | Row | Limit | Worst figure | Where | Source | Status | Run |
 |---|---|---|---|---|---|---|
-| count, 40-photon train | 0 errors | 0 | every corner | extracted | met | G |
-| quench delay | at most 3 ns (stretch 1 ns at tt) | 0.890 ns (0.651 ns at tt) | ss_cold | extracted | met, stretch met | G |
-| reset, 0 to 90% of VDD | at most 3 ns | 0.527 ns | ss_cold | extracted | met | G |
-| dead time after trim, supply and temperature ends | 15 to 25 ns (stretch 17.6 to 22.4 ns) | 18.82 to 21.09 ns | ss_cold, 70 C, 1.98 V | extracted | met, stretch met | G |
-| dead time after trim, 10 samples a corner | 15 to 25 ns | 19.11 to 21.48 ns | ss_cold sample 8 | extracted | met | G |
-| search residual (project row) | at most half a step plus one tick (ratio 1) | 0.371 steps of 0.665 (ratio 0.558) | ff_hot | extracted | met | G |
-| search residual, samples (project row) | at most half a step plus one tick (ratio 1) | 0.540 steps of 0.654 (ratio 0.826, two counts equally near, the longer code kept) | ss_cold sample 8 | extracted | met | G |
-| trim step | at most 4% | 3.29% | ff_hot | extracted | met | G |
-| trim step, 10 samples at tt | at most 4% | 3.16% | tt sample 4 | extracted | met | G |
-| trim monotonic | step at least 0 | 1.62% | ss_cold | extracted | met | G |
-| trim monotonic, 10 samples at tt | step at least 0 | 1.69% | tt sample 2 | extracted | met | G |
-| trim span | at least 30% on each side | 33.8% | ss_cold | extracted | met | G |
-| idle supply current | at most 40 uA at tt | 30.78 uA | tt | extracted | met | bias |
-| start-up | at most 2 us | 0 (settled before the end of the ramp) | every corner | extracted | met | bias |
-| start-up after a 0.2 us ramp (project row) | at most 2 us | 0.844 us | ss_cold | extracted | met | bias |
-| model agreement, codes off the fit | at most 5% | 1.28% (0.55% over the fitted codes, code 31 at ss_cold) | ff_hot, code 27 | model against extracted | met | G |
-| DAC bit weights (project row) | within 0.25 units | 0.054 units | ff_hot | extracted | met | G |
-| hazards (project row) | 0 errors | 0 | every corner | extracted | met | G |
-| quench release to re-arm (project row) | at most 1.6 ns | 1.379 ns | ss_cold | extracted | met | G |
-| recharge pulse (project row) | 0.6 to 1.5 ns | 0.732 to 1.184 ns | ff_hot, ss_cold | extracted | met | G |
-| quench clamp (project row) | at most 5 mV | 2.51 mV | ff_hot | extracted | met | G |
-| ramp start step (project row) | at most 2% of the trip level | 1.12% | ff_hot, 1.62 V | extracted | met | G |
-| logic bench | 0 failures | 0 | | RTL | met | G |
-| logic reset | 0 unknown outputs | 0 | | RTL | met | G |
-| flow setup slack | at least 0 | 2.327 ns | slow and fast Liberty corners | routed logic | met | G |
-| flow hold slack | at least 0 | 0.102 ns | slow and fast Liberty corners | routed logic | met | G |
-| flow route violations | 0 | 0 | | routed logic | met | G |
-| whole loop, 16-cycle prescaler (project row) | 0 errors | 0 | every corner | extracted and RTL | met | G |
+| count, 40-photon train | 0 errors | 0 | every corner | extracted | met | H |
+| quench delay | at most 3 ns (stretch 1 ns at tt) | 0.890 ns (0.651 ns at tt) | ss_cold | extracted | met, stretch met | H |
+| reset, 0 to 90% of VDD | at most 3 ns | 0.526 ns | ss_cold | extracted | met | H |
+| dead time after trim, supply and temperature ends | 15 to 25 ns (stretch 17.6 to 22.4 ns) | 19.20 to 21.05 ns | ss_cold, 0 C, 1.62 V | extracted | met, stretch met | H |
+| dead time after trim, 10 samples a corner | 15 to 25 ns | 19.64 to 21.17 ns | ss_cold sample 2 | extracted | met | H |
+| search residual (project row) | at most half a step plus one tick (ratio 1) | ratio 0.208 | tt, 0 C, 1.62 V | extracted | met | H |
+| search residual, samples (project row) | at most half a step plus one tick (ratio 1) | 0.494 steps of 0.681 (ratio 0.725) | tt sample 1 | extracted | met | H |
+| trim step | at most 4% | 3.27% | ss_cold | extracted | met | H |
+| trim step, 10 samples at tt | at most 4% | 3.30% | tt sample 10 | extracted | met | H |
+| trim monotonic | step at least 0 | 1.60% | ss_cold | extracted | met | H |
+| trim monotonic, 10 samples at tt | step at least 0 | 1.54% | tt sample 2 | extracted | met | H |
+| trim span | at least 30% on each side | 33.9% | ss_cold | extracted | met | H |
+| idle supply current | at most 40 uA at tt | 32.00 uA | tt | extracted | met | H |
+| start-up | at most 2 us | 0 (settled before the end of the ramp) | every corner | extracted | met | H |
+| start-up after a 0.2 us ramp (project row) | at most 2 us | 1.062 us | ss_cold | extracted | met | H |
+| model agreement, codes off the fit | at most 5% | 0.90% | ff_hot | model against extracted | met | H |
+| DAC bit weights (project row) | within 0.25 units | 0.097 units | ff_hot | extracted | met | H |
+| hazards (project row) | 0 errors | 0 | every corner | extracted | met | H |
+| quench release to re-arm (project row) | at most 1.6 ns | 1.480 ns | ss_cold | extracted | met | H |
+| recharge pulse (project row) | 0.6 to 1.5 ns | 0.801 to 1.275 ns | ff_hot, ss_cold | extracted | met | H |
+| quench clamp (project row) | at most 5 mV | 2.51 mV | ff_hot | extracted | met | H |
+| ramp start step (project row) | at most 2% of the trip level | 1.48% | ff_hot, 1.98 V | extracted | met | H |
+| second photon 25 ns after re-arm (project row) | within 1% of the isolated dead time | -0.35% | ff_hot | extracted | met | H |
+| logic bench | 0 failures | 0 | | RTL | met | H |
+| logic reset | 0 unknown outputs | 0 | | RTL | met | H |
+| flow setup slack | at least 0 | 2.327 ns | slow and fast Liberty corners | routed logic | met | H |
+| flow hold slack | at least 0 | 0.102 ns | slow and fast Liberty corners | routed logic | met | H |
+| flow route violations | 0 | 0 | | routed logic | met | H |
+| whole loop, 16-cycle prescaler (project row) | 0 errors | 0 | every corner | extracted and RTL | met | H |
 | first trial at 256 cycles, count against the trim bench's (record) | within one tick | 1 tick (257 against 258) | tt | extracted and RTL | met | trial |
 
-The hold-off jitter, an estimate from .noise, is 22.3, 24.2 and 24.1 ps at tt, ss_cold and ff_hot (`signoff sim signoff/snipad.toml jitter --corner C` by hand, since no row uses the jitter bench and `signoff run` leaves it out). The count-rate run gives the count loss and supply current against photon rate from the model, with transistor trains at 10, 30 and 100 Mcps that agree with the model photon by photon (doc/notes/count-rate.md and the datasheet).
+Two figures of the project's own are not met and stand in signoff/pending: the comparator's delay after the crossing (1.83, 2.82 and 1.17 ns at tt, ss_cold and ff_hot at the untrimmed code, against 0.5 ns, scratch probe runs on this tree, doc/notes/comparator-delay.md) and the trial period's settling (doc/notes/trial-settling.md). The whole-loop trial and the count-rate records were not run again on this tree.
 
-The found codes at 27 C and 1.8 V are 16 at tt, 25 at ss_cold and 5 at ff_hot, and range from 4 to 26 over the corners and the samples (run G). At ss_cold sample 8 the seeded counts of codes 24 and 25 lay 3 ticks either side of the target, and the logic kept the longer code, 0.54 steps from the target in period where the resolution of the count allows 0.65. The whole-loop runs with their 16-cycle prescaler found code 17 at tt, 27 at ss_cold and 7 at ff_hot, each the code that the logic's own counts selected, and each counted its photon after the search once (run G). With the production prescaler the whole loop counted code 16 over 256 settled cycles as 257, 318 and 201 ticks at tt, ss_cold and ff_hot, against 258, 318 and 201 ticks in the trim bench's first trial (run trial and run G, doc/notes/whole-loop.md).
+The hold-off jitter, an estimate from .noise, was 22.3, 24.2 and 24.1 ps at tt, ss_cold and ff_hot on run G's tree (`signoff sim signoff/snipad.toml jitter --corner C` by hand, since no row uses the jitter bench and `signoff run` leaves it out); it was not run again after the hold-off repairs. The count-rate run gives the count loss and supply current against photon rate from the model, with transistor trains at 10, 30 and 100 Mcps that agree with the model photon by photon (doc/notes/count-rate.md and the datasheet).
 
-The untrimmed dead time (code 13, single photon, trim_sweep bench of run G) is 21.36 ns at tt, 27.65 ns at ss_cold (1.29 times tt) and 15.97 ns at ff_hot (0.75 times tt), and 20.54 to 22.05 ns over the 10 mismatch samples at tt. Codes 0 and 31 reach 37.01 and 18.31 ns at ss_cold and 22.18 and 8.61 ns at ff_hot, so 20 ns lies inside the reach at both ends. At code 13 and tt the dead time moves by +0.2% at 0 C and -2.0% at 70 C against 27 C, and by +4.2% at 1.62 V and -1.6% at 1.98 V against 1.8 V (`signoff sim signoff/snipad.toml reset --corner tt`, with `--at temp=0,70` and `--at vdd=1.62,1.98`, dead_time_ns 21.441, 20.961, 22.303 and 21.047 ns against 21.396 ns at 27 C and 1.8 V, runs by hand before the configuration's tolerance was relaxed). The free-run offset at the untrimmed code is 0.26 ns at tt, 0.46 ns at ss_cold and 0.07 ns at ff_hot (`make target`).
+The found codes at 27 C and 1.8 V are 18 at tt, 26 at ss_cold and 9 at ff_hot, and range from 7 to 28 over the corners and the samples (run H). The whole-loop runs with their 16-cycle prescaler found code 19 at tt, 28 at ss_cold and 10 at ff_hot, each the code that the logic's own counts selected, and each counted its photon after the search once (run H).
 
-The schematic without the drawn wiring is faster: 17.91 ns at tt for one photon at the untrimmed code, against 21.40 ns extracted (see Layout). At the crossing ff_passives_high outside CI the start-up takes 0.055 us after the 10 us ramp and 0.244 us after the 0.2 us ramp, because an output branch of the bias now drives the unit gate on PBIAS outside the bias loop (doc/notes/bias-startup.md, doc/notes/crossings.md).
+The untrimmed dead time (code 13, single photon, trim_sweep bench of run H) is 22.41 ns at tt, 28.33 ns at ss_cold (1.26 times tt) and 17.99 ns at ff_hot (0.80 times tt), and 21.40 to 23.25 ns over the 10 mismatch samples at tt. Codes 0 and 31 reach 38.61 and 18.74 ns at ss_cold and 24.55 and 10.52 ns at ff_hot, so 20 ns lies inside the reach at both ends. The supply and temperature terms at the untrimmed code were measured by hand on an earlier tree and were not run again.
 
-A whole run may cost at most 200 CPU-minutes, so that two cores finish it within CI's 100 minutes. Run G took 22.7 minutes on 8 cores with nothing else on the machine, and 121.7 CPU-minutes of user time and 2.5 of system time. benches/cost.py printed this record of ngspice's own work in run G (`make cost`, analysis CPU, which includes each run's operating point):
+A whole run may cost at most 200 CPU-minutes, so that two cores finish it within CI's 100 minutes. Run H took 21.7 minutes on 8 cores with nothing else on the machine, and 117.3 CPU-minutes of user time and 2.2 of system time. benches/cost.py printed this record of ngspice's own work in run H (`make cost`, analysis CPU, which includes each run's operating point):
 
 | Bench | Runs | ngspice processes | Analysis CPU | Time points | Iterations |
 |---|---|---|---|---|---|
-| trim | 42 | 158 | 33.5 min | 195,935 | 801,799 |
-| trim_sweep | 13 | 26 | 27.5 min | 191,006 | 656,774 |
-| whole_loop | 3 | 6 | 21.6 min | 169,485 | 651,040 |
-| count | 3 | 9 | 6.0 min | 45,913 | 148,896 |
-| hazards | 3 | 9 | 5.7 min | 45,275 | 151,330 |
-| model | 3 | 9 | 3.8 min | 25,290 | 94,942 |
-| ramp_start | 6 | 6 | 3.4 min | 37,812 | 79,945 |
-| startup | 3 | 3 | 2.3 min | 24,332 | 52,029 |
-| reset | 3 | 3 | 2.0 min | 21,157 | 45,386 |
-| quench | 3 | 3 | 1.2 min | 12,192 | 27,101 |
-| idle | 1 | 1 | 0.3 min | 3,018 | 6,122 |
-| core_dead_time (signoff/core.toml) | 3 | 3 | 0.9 min | 10,205 | 23,756 |
-| all | | 236 | 108.2 min | 781,620 | 2,739,120 |
-
-Run F's record of 341 CPU-minutes came from a run beside seven other simulations, where a time point cost about three times as much: the benches that both runs finished took the same or nearly the same time points and iterations (trim_sweep 84.5 against 27.5 minutes for 191,006 time points in each). The model bench runs 13 free runs a corner against 9 in run F, and the whole loop now ends its search at every corner. No whole run was made on two cores.
+| trim | 42 | 158 | 30.9 min | 194,587 | 795,060 |
+| trim_sweep | 13 | 26 | 23.0 min | 197,869 | 680,900 |
+| whole_loop | 3 | 6 | 21.0 min | 174,600 | 671,924 |
+| count | 3 | 9 | 6.2 min | 45,794 | 148,477 |
+| hazards | 3 | 9 | 5.8 min | 46,285 | 153,106 |
+| second_photon | 3 | 3 | 4.8 min | 55,608 | 121,038 |
+| model | 3 | 9 | 3.6 min | 25,610 | 96,256 |
+| ramp_start | 6 | 6 | 3.1 min | 37,807 | 81,913 |
+| reset | 3 | 3 | 2.1 min | 21,152 | 47,253 |
+| quench | 3 | 3 | 1.4 min | 12,186 | 28,970 |
+| startup | 3 | 3 | 1.4 min | 24,328 | 52,048 |
+| startup_fast | 3 | 3 | 0.9 min | 12,951 | 29,480 |
+| idle | 1 | 1 | 0.2 min | 3,018 | 7,190 |
+| core_dead_time (signoff/core.toml) | 3 | 3 | 0.8 min | 10,247 | 26,037 |
+| all | | 242 | 105.1 min | 862,042 | 2,939,652 |
 
 Every timing bench resolves its edges: the configuration sets reltol=3e-4, the trim sweep keeps 1e-4 in its own deck, and `make timestep` repeats each at half its largest step (doc/notes/timestep.md). The search residual, taken from periods, moved by 0.036 at half the step at ff_hot sample 3, just inside a tenth of its margin.
 
@@ -137,7 +137,7 @@ A tester meets the loop at any phase against its clock, so tb/trim_search_tb.sv 
 
 The bench prints each trial's code and count, the found code's count and that of the neighbour that the search measured, preferably on the other side of the target, and the found code's distance from the target period (259 x 20 ns / 256 = 20.234 ns), taken from the simulated periods of the two codes in steps between them (search_residual_steps). The logic keeps the nearer of two counts, and a count of 256 cycles can be off by one tick at either end, so a correct search keeps a code within half a step plus one tick of the target (search_resolution_steps, about 0.67 steps). Rows of the project's own (search_residual and search_residual_mismatch) hold the residual as a share of that resolution (search_residual_ratio) at 1 at most, at every corner, supply and temperature end and mismatch sample. A residual taken from the counts themselves would be at most half a step by construction (doc/notes/search-residual.md).
 
-Each trial's period is the mean of cycles 2 and 3 of a free run from the armed pixel, while the logic counts after 256 cycles. `make settling` records the difference at the found code: after the hold-off repairs the trial runs 91 ps short at ss_cold and 109 ps short at ff_hot, 1.2 to 1.4 ticks, against the 5 ps aimed at, a drift of the ramp over the first ten cycles that comes with the new bias and whose cause has not been found (doc/notes/trial-settling.md, listed in signoff/pending).
+Each trial's period is the mean of cycles 2 and 3 of a free run from the armed pixel, while the logic counts after 256 cycles. `make settling` records the difference at the found code: after the hold-off repairs the trial runs 71 ps short at ss_cold (code 26) and 101 ps short at ff_hot (code 9), 0.9 to 1.3 ticks, against the 5 ps aimed at, a drift of the ramp over the first ten cycles that comes with the new bias and whose cause has not been found (doc/notes/trial-settling.md, listed in signoff/pending).
 
 An earlier DAC law, P(k) = P(0) - V(0)/S(0) + V(k)/S(k) with the ramp slope S and the trip level V added up over the bits, missed the loop by up to 0.62 ns at ss_cold, because it held the comparator's delay after the crossing constant while that delay follows the slope. The model of the next section carries that term.
 
@@ -157,7 +157,7 @@ The same runs judge the DAC's bit weights. Each bit's increment of ramp slope an
 
 layout/core.tcl draws the core in Magic with the kit's device generators. It reads the devices, sizes and nets of each leaf from the netlisted schematic, draws each leaf as its own cell in rows that share wells and tap strips, and joins them with straight wires. The trim units form common-centroid arrays with a dummy at each end of every row. `make layout` writes build/layout/core.gds, and `make layout-png` renews doc/core_layout.png.
 
-signoff/core.toml judges the drawn core alone (kind analog, same three corners). Its run in run G (SIGNOFF PASS) gives zero DRC errors in both decks, an LVS match, an area of 46,609 um2 (208.9 x 223.1 um, far above the 3,600 um2 planned), 2,567 fF of wiring and the planted layout fault caught. Its row on the extracted core, the single-photon dead time at the untrimmed code (15.4 to 28.6 ns, where a 30% span still reaches 20 ns), is met: 21.40 ns at tt, 27.68 ns at ss_cold and 16.00 ns at ff_hot.
+signoff/core.toml judges the drawn core alone (kind analog, same three corners). Its run in run H (SIGNOFF PASS) gives zero DRC errors in both decks, an LVS match, an area of 47,754 um2 (222.2 x 214.9 um, far above the 3,600 um2 planned), 2,642 fF of wiring (sum of the extracted capacitors) and the planted layout fault caught. Its row on the extracted core, the single-photon dead time at the untrimmed code (15.4 to 28.6 ns, where a 30% span still reaches 20 ns), is met: 22.45 ns at tt, 28.36 ns at ss_cold and 18.02 ns at ff_hot.
 
 signoff/snipad.toml gives the core its layout key, so every bench simulates the extracted core (wiring capacitance, parasitics "c") with the bias as a schematic. The leaves carry no wire-load estimates, and the schematic alone is faster than the extraction. `make schematic-extraction` prints the single-photon dead time at the untrimmed code on both: 18.58 ns on the schematic against 22.45 ns extracted at tt, 23.12 against 28.36 ns at ss_cold and 14.89 against 18.02 ns at ff_hot, 21% to 23% longer extracted (doc/notes/schematic-extraction.md). The schematic alone reaches 20 ns at every corner (code 0 gives 20.85 ns at ff_hot on the schematic, and code 31 gives 18.77 ns at ss_cold on the extraction). The recharge pulse rests on a 134 fF reset ramp capacitor and meets its row on both, 0.65 to 1.08 ns on the schematic and 0.81 to 1.28 ns extracted (hazards bench, doc/notes/reset-ramp.md). The benches probe the core by names that the schematic and the extraction share: the recharge gate RCHB and the quench gate Q are ports of sense_quench and nets of the core, so the benches that probe them also run with `--schematic` (hazards, reset, quench and core_dead_time were run so at the three corners). ramp_start still probes the hold-off's inner HOLD by its extracted name (xpix.xcore.xhold_hold). How the drawn core was brought to time like its design, net by net, is in doc/notes/layout-fifth-cut.md: the quiet nets stand between supply spines, the trim DAC steers at the source side of two shared cascodes so no group line rides the ramp, and the drivers are sized for their drawn wiring.
 

@@ -24,7 +24,7 @@ SENSE o------+-------------+------------+-------------+                        |
                                                    reset ramp, Schmitt
 ```
 
-The hold-off ramp is charged by 80 base units plus k trim units, and the trip level is 40 fixed plus 31 - k reference units in a res_high_po reference, so the hold-off goes as Rref x Ch x (71 - k)/(80 + k). Neither mobility nor VDD enters that ratio.
+The hold-off ramp is charged by 64 base units plus k trim units, and the trip level is 40 fixed plus 31 - k reference units in a res_high_po reference, so the hold-off goes as Rref x Ch x (71 - k)/(64 + k). Neither mobility nor VDD enters that ratio.
 
 ## Pins
 
@@ -53,40 +53,41 @@ The corners of the sign-off are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resi
 
 ## Electrical characteristics
 
-Every row of the specification and every row of the project's own, with its limit and its worst figure over the three corners (and over the supply and temperature ends or the 10 mismatch samples where marked). "Extracted" means the extracted core with the bias as a schematic. Every figure comes from run G (see the end of this manual).
+Every row of the specification and every row of the project's own, with its limit and its worst figure over the three corners (and over the supply and temperature ends or the 10 mismatch samples where marked). "Extracted" means the extracted core with the bias as a schematic. Every figure comes from run H (see the end of this manual).
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
 | count, a 40-photon train with spacings of 5 to 80 ns | 0 photons miscounted | 0 | every corner | extracted |
 | quench delay, avalanche onset to diode current below 10 uA | at most 3 ns (stretch 1 ns at tt) | 0.890 ns (0.651 ns at tt) | ss_cold | extracted |
-| reset, SENSE from 0 to 90% of VDD with 150 fF | at most 3 ns | 0.527 ns | ss_cold | extracted |
-| dead time after trim, at the supply and temperature ends | 15 to 25 ns (stretch 17.6 to 22.4 ns) | 18.82 to 21.09 ns | ss_cold, 70 C, 1.98 V | extracted |
-| dead time after trim, 10 mismatch samples a corner | 15 to 25 ns | 19.11 to 21.48 ns | ss_cold sample 8 | extracted |
-| trim step before trim, largest | at most 4% of the dead time | 3.29% (3.16% over the samples at tt) | ff_hot | extracted |
-| trim step before trim, smallest (monotonic) | at least 0 | 1.62% (1.69% over the samples at tt) | ss_cold | extracted |
-| trim span on each side of the untrimmed dead time | at least 30% | 33.8% | ss_cold | extracted |
-| supply current, armed and idle | at most 40 uA at tt | 30.78 uA | tt | extracted |
+| reset, SENSE from 0 to 90% of VDD with 150 fF | at most 3 ns | 0.526 ns | ss_cold | extracted |
+| dead time after trim, at the supply and temperature ends | 15 to 25 ns (stretch 17.6 to 22.4 ns) | 19.20 to 21.05 ns | ss_cold, 0 C, 1.62 V | extracted |
+| dead time after trim, 10 mismatch samples a corner | 15 to 25 ns | 19.64 to 21.17 ns | ss_cold sample 2 | extracted |
+| trim step before trim, largest | at most 4% of the dead time | 3.27% (3.30% over the samples at tt) | ss_cold | extracted |
+| trim step before trim, smallest (monotonic) | at least 0 | 1.60% (1.54% over the samples at tt) | ss_cold | extracted |
+| trim span on each side of the untrimmed dead time | at least 30% | 33.9% | ss_cold | extracted |
+| supply current, armed and idle | at most 40 uA at tt | 32.00 uA | tt | extracted |
 | start-up after the end of a 10 us supply ramp | at most 2 us | 0 | every corner | extracted |
-| start-up after the end of a 0.2 us supply ramp (project row) | at most 2 us | 0.844 us | ss_cold | extracted |
-| model period against the transistor free-run period, at codes that no parameter is fitted on | within 5% | 1.28% | ff_hot, code 27 | model against extracted |
-| search residual, found code's period from the target period (project row) | at most half a step plus one tick of the 256-cycle count | 0.540 steps of 0.654 | ss_cold sample 8 | extracted |
-| DAC bit weights (project row) | within 0.25 units of 1, 2, 4, 8 and 16 | 0.054 units | ff_hot | extracted |
+| start-up after the end of a 0.2 us supply ramp (project row) | at most 2 us | 1.062 us | ss_cold | extracted |
+| model period against the transistor free-run period, at codes that no parameter is fitted on | within 5% | 0.90% | ff_hot | model against extracted |
+| search residual, found code's period from the target period (project row) | at most half a step plus one tick of the 256-cycle count | 0.494 steps of 0.681 | tt sample 1 | extracted |
+| DAC bit weights (project row) | within 0.25 units of 1, 2, 4, 8 and 16 | 0.097 units | ff_hot | extracted |
 | hazards, photons placed around the hold-off, re-arm and recharge (project row) | 0 errors | 0 | every corner | extracted |
-| quench release to re-arm (project row) | at most 1.6 ns | 1.379 ns | ss_cold | extracted |
-| recharge pulse (project row) | 0.6 to 1.5 ns | 0.732 to 1.184 ns | ff_hot, ss_cold | extracted |
+| quench release to re-arm (project row) | at most 1.6 ns | 1.480 ns | ss_cold | extracted |
+| recharge pulse (project row) | 0.6 to 1.5 ns | 0.801 to 1.275 ns | ff_hot, ss_cold | extracted |
 | quench clamp in mid hold-off (project row) | at most 5 mV | 2.51 mV | ff_hot | extracted |
-| charge step at the ramp's start (project row) | at most 2% of the trip level | 1.12% | ff_hot, 1.62 V | extracted |
+| charge step at the ramp's start (project row) | at most 2% of the trip level | 1.48% | ff_hot, 1.98 V | extracted |
+| second photon 25 ns after the previous re-arm (project row) | within 1% of the isolated dead time | -0.35% | ff_hot | extracted |
 | whole loop, pixel and search logic in one simulation with a 16-cycle prescaler (project row) | 0 errors | 0 | every corner | extracted and RTL |
 | trim logic, self-checking bench and reset test | 0 failures, 0 unknown outputs | 0, 0 | | RTL |
 | trim logic through the stock OpenROAD flow | no negative slack, no violation | setup 2.327 ns, hold 0.102 ns, 0 violations | slow and fast Liberty corners, 5% derate | routed logic |
 
-The idle and start-up rows come from bench runs after the bias gained its output branch (doc/notes/bias-startup.md), and not from run G. At the crossing of ff with resistors and capacitors high, outside CI, the start-up takes 0.055 us after the 10 us ramp and 0.244 us after the 0.2 us ramp.
+At the crossings outside CI (benches/crossings.toml, doc/notes/crossings.md) the start-up takes at most 0.127 us after the 10 us ramp and 1.192 us after the 0.2 us ramp, on run H's tree.
 
 ## Dead time and trim
 
-The hold-off goes as (71 - k)/(80 + k), so each code step takes 1.6 to 3.3% of the untrimmed dead time off, the most at code 0, and each end of the code range reaches more than 30% from the untrimmed code. The figure below shows the single-photon dead time against code at the three corners (trim_sweep bench, extracted core, run G).
+The hold-off goes as (71 - k)/(64 + k), so each code step takes 1.5 to 3.3% of the untrimmed dead time off, and each end of the code range reaches more than 30% from the untrimmed code. The figure below shows the single-photon dead time against code at the three corners (trim_sweep bench, extracted core, run H, drawn by benches/plot_dead_time.py as `make plots` does).
 
-The untrimmed dead time (code 13, single photon) is 21.36 ns at tt, 27.65 ns at ss_cold and 15.97 ns at ff_hot, and spans 20.54 to 22.05 ns over the 10 mismatch samples at tt (trim_sweep bench, run G). At code 13 and tt the dead time moves by +4.2% at 1.62 V and -1.6% at 1.98 V against 1.8 V, and by +0.2% at 0 C and -2.0% at 70 C against 27 C (reset bench with `--at vdd=...` and `--at temp=...`, in runs by hand before the configuration's tolerance was relaxed). The trim removes the process and mismatch spread, and the supply and temperature terms remain after it.
+The untrimmed dead time (code 13, single photon) is 22.41 ns at tt, 28.33 ns at ss_cold and 17.99 ns at ff_hot, and spans 21.40 to 23.25 ns over the 10 mismatch samples at tt (trim_sweep bench, run H). Codes 0 and 31 reach 38.61 and 18.74 ns at ss_cold and 24.55 and 10.52 ns at ff_hot. The supply and temperature terms at code 13 were measured by hand before the hold-off repairs and were not run again.
 
 ![Dead time against code](dead_time_code.png)
 
@@ -101,11 +102,11 @@ The code is found once at test, at 27 C and 1.8 V, and held in the logic over su
 
 A search takes about 2,800 loop cycles, about 57 us at a 20 ns period.
 
-The target is 259 ticks, a constant of the design: 256 loop cycles of 20 ns plus the free-run offset at the untrimmed code, 0.26 ns at tt (21.623 ns free-running against 21.365 ns for one photon, `make target` on the extracted core). The same offset is 0.46 ns at ss_cold and 0.07 ns at ff_hot, and the trimmed rows carry the spread that the constant leaves.
+The target is 257 ticks, a constant of the design: 256 loop cycles of 20 ns plus the free-run offset at the untrimmed code, 0.10 ns at tt (22.534 ns free-running against 22.432 ns for one photon, `make target` on the extracted core). The offset fell from 0.26 ns when the comparator's tail left PBIAS, and the trimmed rows carry the spread that the constant leaves.
 
 A 256-cycle count is off by up to one tick (78 ps of period) at either end, so the search keeps a code within half a step plus one tick of the target. Where two counts lie equally near, the longer code is kept.
 
-The trim bench runs this search in Icarus against the transistor loop, each trial's period simulated at the code that the logic asks for and its phase against the clock drawn from a seed, and then simulates the single-photon dead time with the found code at the corner's supply and temperature. The found codes at 27 C and 1.8 V are 16 at tt, 25 at ss_cold and 5 at ff_hot, and 4 to 26 over the corners and mismatch samples (run G). A trial's period is taken on cycles 2 and 3 of a free run and runs 21 to 32 ps longer than the settled loop, 0.3 to 0.4 tick. The whole-loop bench runs the logic and the pixel together in ngspice with a 16-cycle prescaler, which CI can afford. With the production prescaler the whole loop counted code 16 over 256 settled cycles as 257, 318 and 201 ticks at tt, ss_cold and ff_hot, within one tick of the trim bench's 258, 318 and 201 (run trial). The whole 256-cycle search in one simulation needs about 6 CPU-hours a corner and has not been run to completion.
+The trim bench runs this search in Icarus against the transistor loop, each trial's period simulated at the code that the logic asks for and its phase against the clock drawn from a seed, and then simulates the single-photon dead time with the found code at the corner's supply and temperature. The found codes at 27 C and 1.8 V are 18 at tt, 26 at ss_cold and 9 at ff_hot, and 7 to 28 over the corners and samples (run H). A trial's period is taken on cycles 2 and 3 of a free run and runs 21 to 32 ps longer than the settled loop, 0.3 to 0.4 tick. The whole-loop bench runs the logic and the pixel together in ngspice with a 16-cycle prescaler, which CI can afford. With the production prescaler the whole loop counted code 16 over 256 settled cycles as 257, 318 and 201 ticks at tt, ss_cold and ff_hot, within one tick of the trim bench's 258, 318 and 201 (run trial). The whole 256-cycle search in one simulation needs about 6 CPU-hours a corner and has not been run to completion.
 
 ## Hold-off jitter
 
@@ -143,17 +144,17 @@ The records come from the model with the model's dead time and the jitter estima
 
 ## Trip comparator and reference
 
-The comparator's tail source runs on a bias line of its own (PT, set from NBIAS), so switching the tail no longer moves PBIAS and with it the reference current. Its tail is held at VSS while idle. One photon at the untrimmed code moves VREF by at most 1.7, 1.2 and 2.3 mV above its idle level at tt, ss_cold and ff_hot, about 0.2% to 0.5% of the trip level (scratch probe runs on the extraction, doc/notes/trip-reference-kick.md), and a photon 25 ns after the previous re-arm gets the dead time of an isolated photon within 0.2% (second_photon bench, extracted).
+The comparator's tail source runs on a bias line of its own (PT, set from NBIAS), so switching the tail no longer moves PBIAS and with it the reference current. Its tail is held at VSS while idle. One photon at the untrimmed code moves VREF by at most 1.7, 1.2 and 2.3 mV above its idle level at tt, ss_cold and ff_hot, about 0.2% to 0.5% of the trip level (scratch probe runs on the extraction, doc/notes/trip-reference-kick.md), and a photon 25 ns after the previous re-arm gets the dead time of an isolated photon within 0.35% (second_photon bench, extracted, run H).
 
 The comparator decides 1.83, 2.82 and 1.17 ns after the ramp crosses VREF at tt, ss_cold and ff_hot on the extraction (0.80, 1.17 and 0.51 ns on the schematic), at the untrimmed code. That is over the 0.5 ns aimed at, and the figure stays open in signoff/pending (doc/notes/comparator-delay.md). The trim search runs on the loop, so the delay does not move the found code.
 
 ## Start-up
 
-The bias loop runs on its own gate line, and an output branch at twice the bias current drives the unit gate on PBIAS, so the 5.6 pF there no longer slows the loop. A gate capacitor to VDD lifts the start-up node with a fast supply ramp, the injector into the loop lets go once the loop carries current, and a second injector slews PBIAS until the output line carries a fifth of its current. After a 10 us supply ramp the bias has settled within 1% before the ramp ends at every corner. After a 0.2 us ramp the bias is settled and the pixel armed within 0.844 us at ss_cold, 0.624 us at tt and 0.226 us at ff_hot, and within 0.970 us at the worst crossing (ss_hot). A bias detector holds the recharge phase latch clear until PBIAS has moved away from VDD, so the recharge switch stays off while the bias starts (startup and startup_fast benches, doc/notes/bias-startup.md).
+The bias loop runs on its own gate line, and an output branch at twice the bias current drives the unit gate on PBIAS, so the 5.6 pF there no longer slows the loop. A gate capacitor to VDD lifts the start-up node with a fast supply ramp, the injector into the loop lets go once the loop carries current, and a second injector slews PBIAS until the output line carries a fifth of its current. After a 10 us supply ramp the bias has settled within 1% before the ramp ends at every corner. After a 0.2 us ramp the bias is settled and the pixel armed within 1.062 us at ss_cold, 0.832 us at tt and 0.497 us at ff_hot (run H), and within 1.192 us at the worst crossing (ss_hot). A bias detector holds the recharge phase latch clear until PBIAS has moved away from VDD, so the recharge switch stays off while the bias starts (startup and startup_fast benches, doc/notes/bias-startup.md).
 
 ## Layout
 
-The core (sense_quench, trim_dac, holdoff, reset_pulse and the two Schmitt triggers) is drawn by layout/core.tcl in Magic and covers 46,609 um2 (208.9 x 223.1 um) with 2,567 fF of wiring (run G). It passes DRC in both decks and LVS against its schematic (signoff/core.toml). The bias is not drawn yet and stays a schematic in every run.
+The core (sense_quench, trim_dac, holdoff, reset_pulse and the two Schmitt triggers) is drawn by layout/core.tcl in Magic and covers 47,754 um2 (222.2 x 214.9 um) with 2,642 fF of wiring (run H). It passes DRC in both decks and LVS against its schematic (signoff/core.toml). The bias is not drawn yet and stays a schematic in every run.
 
 ![Drawn core](core_layout.png)
 
@@ -163,7 +164,8 @@ Every row above is judged on the extracted core with the bias as a schematic, at
 
 | Run | What it is |
 |---|---|
-| G | `.ci/run` on a fresh clone of main with an empty HOME, alone on an 8-core machine (build/signoff/snipad/spec/table.md). Both configurations ended SIGNOFF PASS, with every row met. |
+| H | `.ci/run` on a fresh clone of main (cb23e8b) with an empty HOME, alone on an 8-core machine (build/signoff/snipad/spec/table.md). Both configurations ended SIGNOFF PASS, with every row met. |
+| G | the same on an earlier tree, before the hold-off repairs; the jitter estimate still comes from it |
 | trial | `make whole-loop-trial`, the whole loop with the production prescaler through its first trial at tt, ss_cold and ff_hot (doc/notes/whole-loop.md) |
 | count-rate | `make count-rate` at tt (build/count_rate), doc/notes/count-rate.md |
 | target | `make target`, the free-run offset behind the search target |

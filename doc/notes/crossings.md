@@ -60,18 +60,20 @@ At ff_passives_high the startup bench gave 1.999 us with the old bias on the sam
 
 ## After the hold-off repairs
 
-`make crossings` was run again on the extracted core with the repaired hold-off, the reset ramp of doc/notes/reset-ramp.md and the bias with its output branch, outside CI (the same runs as the target, five at a time, build/crossings/). Every row is met.
+`make crossings` was run again on the extracted core of run H's tree (the repaired hold-off with 64 base units, the reset ramp of doc/notes/reset-ramp.md and the bias with its output branch), outside CI, five runs at a time (build/crossings/). Every row is met.
 
 | Row | Limit | Worst at the crossings | Where |
 |---|---|---|---|
 | quench delay | at most 3 ns (stretch 1 ns) | 0.890 ns | ss_passives_low |
 | quench clamp | at most 5 mV | 2.69 mV | ss_passives_low |
 | reset, 0 to 90% of VDD | at most 3 ns | 0.526 ns | ss_passives_low |
-| ramp start step | at most 2% | 1.21% | ff_passives_high, 1.98 V |
-| start-up, 10 us ramp | at most 2 us | 0.132 us | ff_passives_high |
-| start-up, 0.2 us ramp | at most 2 us | 1.214 us | ss_hot |
+| ramp start step | at most 2% | 1.48% | ff_passives_high, 1.98 V |
+| start-up, 10 us ramp | at most 2 us | 0.127 us | ff_passives_high |
+| start-up, 0.2 us ramp | at most 2 us | 1.192 us | ss_hot |
 | hazards | 0 errors | 0 | every crossing |
-| quench release to re-arm | at most 1.6 ns | 1.387 ns | ss_hot |
-| recharge pulse | 0.6 to 1.5 ns | 0.788 to 1.256 ns | ff_hot_low, ss_cold_high |
-| dead time after trim | 15 to 25 ns (stretch 17.6 to 22.4 ns) | 18.84 to 21.25 ns | ff_passives_high 70 C 1.62 V, ss_passives_low 0 C 1.62 V |
-| search residual | ratio at most 1 | 0.483 | ff_passives_high |
+| quench release to re-arm | at most 1.6 ns | 1.385 ns | ss_hot |
+| recharge pulse | 0.6 to 1.5 ns | 0.787 to 1.255 ns | ff_hot_low, ss_cold_high |
+| dead time after trim | 15 to 25 ns (stretch 17.6 to 22.4 ns) | 18.80 to 20.95 ns | ss_passives_low 0 C 1.98 V, ss_passives_low 0 C 1.62 V |
+| search residual | ratio at most 1 | 0.722 | ss_passives_low |
+
+A run on the tree with 72 base and 36 reference units, made just before, met every row too.

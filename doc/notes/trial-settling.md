@@ -15,16 +15,18 @@ The cause is the slow recovery of VREF and of the comparator tail after each cyc
 
 ## After the hold-off repairs
 
-The same target on the repaired hold-off, at the codes that the search now finds at 27 C and 1.8 V (25 at ss_cold, 9 at ff_hot), with the bias of doc/notes/bias-startup.md:
+The same target on the repaired hold-off, with the bias of doc/notes/bias-startup.md, at the codes that the search found at 27 C and 1.8 V on each tree (72 base and 36 reference units first, then the tree of run H with 64 base and 40 reference units):
 
 | Corner, code | Cycle 1 | Cycle 2 | Cycle 3 | Cycle 5 | Settled | Spread, cycles 10 to 48 | Trial period | Trial less settled |
 |---|---|---|---|---|---|---|---|---|
 | ss_cold, 25 | 20.533 ns | 20.347 ns | 20.343 ns | 20.342 ns | 20.436 ns | 49.4 ps | 20.345 ns | -91.2 ps (1.17 tick) |
 | ff_hot, 9 | 20.097 ns | 19.958 ns | 19.948 ns | 19.964 ns | 20.063 ns | 51.1 ps | 19.953 ns | -109.2 ps (1.40 ticks) |
+| ss_cold, 26, run H's tree | 20.277 ns | 20.084 ns | 20.079 ns | 20.077 ns | 20.153 ns | 56.3 ps | 20.082 ns | -71.4 ps (0.92 tick) |
+| ff_hot, 9, run H's tree | 20.235 ns | 20.065 ns | 20.058 ns | 20.070 ns | 20.163 ns | 60.7 ps | 20.062 ns | -101.4 ps (1.30 ticks) |
 
 The 5 ps aimed at is not met, and the error now has the other sign and three to four times the size: the loop runs short in its first cycles and slows over about ten, and its settled cycles spread by about 50 ps against 8 ps before.
 
-A scratch free run (not kept) at the ss process, 27 C and 1.8 V, code 25, on the extracted core, with probes on every stage, puts the whole change in the ramp: the time from the run gate to the crossing falls by about 100 ps over twenty cycles, while the comparator, the trip-to-recharge path and the recharge pulse keep their times. Over the same cycles PBIAS falls by 0.7 mV and VREF by 1.5 mV. Variants of the same run, each against the tree as committed:
+The scratch runs below were made on the first tree. A scratch free run (not kept) at the ss process, 27 C and 1.8 V, code 25, on the extracted core, with probes on every stage, puts the whole change in the ramp: the time from the run gate to the crossing falls by about 100 ps over twenty cycles, while the comparator, the trip-to-recharge path and the recharge pulse keep their times. Over the same cycles PBIAS falls by 0.7 mV and VREF by 1.5 mV. Variants of the same run, each against the tree as committed:
 
 | Variant | Trial less settled | Settled spread |
 |---|---|---|
