@@ -368,9 +368,14 @@ class Session:
             self.log.close()
 
 
+BASE_UNITS = 64
+REFERENCE_UNITS = 71
+
+
 def nominal_ratio(code, other):
-    """Hold-off of code over that of other on the DAC's unit counts, (71 - k)/(80 + k)."""
-    return (71 - code) * (80 + other) / ((80 + code) * (71 - other))
+    """Hold-off of code over that of other on the DAC's unit counts, (71 - k)/(64 + k)."""
+    return ((REFERENCE_UNITS - code) * (BASE_UNITS + other)
+            / ((BASE_UNITS + code) * (REFERENCE_UNITS - other)))
 
 
 def stop_for(code, periods, first_stop_ns, cycles, margin):

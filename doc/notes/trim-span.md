@@ -57,3 +57,7 @@ The tt row comes from `signoff sim signoff/snipad.toml trim_sweep --corner tt --
 At ss_cold, code 24 alone first came out 1.6 ns short, and 3 of 10 mismatch samples at tt stopped in the bench, because the operating point of a few codes was a false one (sweep-operating-point.md). With the operating point taken from a transient settling instead, the last whole sign-off run (`signoff run signoff/snipad.toml`, schematic) gives a largest step of 3.51% at ss_cold, 2.96% at tt and 2.95% at ff_hot, a smallest step of at least 1.49%, a span of at least 32.1%, and over 10 mismatch samples at tt a largest step of 2.89 to 3.16% and a smallest of 1.48 to 1.53%. The step and span rows are met at every corner and sample.
 
 The ramp_start row stays met at 0.03 to 0.94% (`signoff sim signoff/snipad.toml ramp_start --corner CORNER --at vdd=1.62,1.98`), and the idle current at tt is 28.7 uA (`signoff sim signoff/snipad.toml idle --corner tt`), since the reference and the base now draw 182 units.
+
+## Unit counts after the hold-off repairs
+
+The schematic alone must reach 20 ns at code 0 at ff_hot, while the extraction, about 21% slower, must still reach it at code 31 at ss_cold with room for mismatch, so the code must span more than the 2.46 to 1 of 80 base and 40 reference units. A first cut with 72 base and 36 reference units (2.66 to 1, ramp capacitor 13.4 um) met both ends, but the whole run on it failed trim_step at ff_hot: 5.14% between codes 30 and 31 against at most 4%. At ff_hot the comparator trips early at the lowest trip levels, which 36 reference units reach at the top codes. The reference keeps its 40 units and the base went to 64 instead (2.63 to 1). The ramp capacitor first went to 12.3 um, which put the extracted single-photon dead time at ss_cold at 28.67 ns, over the 28.6 ns of signoff/core.toml, and then to 12.2 um (28.36 ns). Run H meets every step row, 3.27% at worst (ss_cold).

@@ -23,3 +23,7 @@ While idle, about 15 uA of base and trim current ran into the ramp and down thro
 Steering at the cascode's drain instead, with NMOS switches to the ramp and to VSS, was tried first. It doubled the swing of VREF (1.1 to 2.3% of its level) and put the second photon at ss_cold 1.47% short, so it was not kept.
 
 The ramp at the moment of re-arm is still 1.4 to 6.5% of the trip level (second_photon bench, extracted), because the discharge switch has only the recharge pulse to empty the ramp capacitor. The hold switch keeps the ramp at VSS until the next run settles, so this level does not reach the next hold-off; the ramp_start row judges that start.
+
+## A probe net on the core bus
+
+HOLD was first brought out as a port of the hold-off, so that a bench could probe it on the schematic and the extraction alike. The layout script then routed it as a core net along the bus, and its extra wiring slowed the deliberately slow fall of HOLD: the hold release at ss_cold moved from about 2.1 to 2.4 ns after the photon on the extraction, enough to push the extracted dead time at ss_cold over the core row. HOLD stays inside the hold-off, and ramp_start probes it by its extracted name. RCHB and Q, brought out later, are kept off the bus by the layout script (doc/notes/reset-ramp.md).
