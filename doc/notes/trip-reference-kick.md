@@ -26,4 +26,4 @@ The ramp at the moment of re-arm is still 1.4 to 6.5% of the trip level (second_
 
 ## A probe net on the core bus
 
-HOLD was first brought out as a port of the hold-off, so that a bench could probe it on the schematic and the extraction alike. The layout script then routed it as a core net along the bus, and its extra wiring slowed the deliberately slow fall of HOLD: the hold release at ss_cold moved from about 2.1 to 2.4 ns after the photon on the extraction, enough to push the extracted dead time at ss_cold over the core row. HOLD stays inside the hold-off, and ramp_start probes it by its extracted name. RCHB and Q, brought out later, are kept off the bus by the layout script (doc/notes/reset-ramp.md).
+HOLD was first brought out as a port of the hold-off, so that a bench could probe it on the schematic and the extraction alike. The layout script then routed it as a core net along the bus, and its extra wiring slowed the deliberately slow fall of HOLD: on the extraction at ss_cold the hold release came 2.45 ns after the photon against 2.37 ns with HOLD kept inside (scratch probe runs at the untrimmed code). HOLD stays inside the hold-off, and ramp_start probes it by its extracted name. RCHB and Q, brought out later, are kept off the bus by the layout script (doc/notes/reset-ramp.md).
