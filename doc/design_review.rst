@@ -282,3 +282,8 @@ The search on the loop, the logic, the flow, the whole loop, the model and the d
      - moderate
      - The record comes from run G, a whole run alone on the machine: 22.7 minutes on 8 cores, 121.7 CPU-minutes of user time and 108.2 minutes of ngspice analysis (README.md). The full search stays a make target with its cost (`make whole-loop-full`), and `make whole-loop-trial` runs the whole loop with the production prescaler through its first trial at the three process corners. It counted code 16 as 257, 318 and 201 ticks at tt, ss_cold and ff_hot, against 258, 318 and 201 in the trim bench's first trial, in 21 to 24 minutes of analysis a corner (doc/notes/whole-loop.md).
      - `make whole-loop-trial`, recorded; run G
+   * - Y6
+     - quench_delay ends where MQ reverses the diode's terminal current, while the avalanche still runs, so it understates the delay.
+     - minor
+     - Open; README.md and the datasheet say so and give the avalanche current's figure.
+     - run probe

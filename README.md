@@ -24,16 +24,17 @@ The distinctive part is the compensated hold-off. The ramp current is a number o
 
 ## Results
 
-Every figure below comes from the extracted core (Magic's extraction of the drawn core, wiring capacitance only) with the bias as a schematic. signoff marks these rows "met on the schematic" because the bias in the same netlist is a schematic; the core in every run is the extraction. Every figure comes from one whole run, except where the table names another:
+Every figure below comes from the extracted core (Magic's extraction of the drawn core, wiring capacitance only) with the bias as a schematic. signoff marks these rows "met on the schematic" because the bias in the same netlist is a schematic; the core in every run is the extraction. Every figure comes from one whole run, except where the table or the text names another:
 
 - H: `.ci/run` on a fresh clone of main (cb23e8b) with an empty HOME and CI=true, alone on an 8-core machine (build/signoff/snipad/spec/table.md and the run folders). Both configurations ended SIGNOFF PASS: 30 of 30 rows met and all four planted faults caught in signoff/snipad.toml, DRC, LVS, its row and its fault in signoff/core.toml.
 - count-rate: `make count-rate` at tt on an earlier tree (run G's), not run again (doc/notes/count-rate.md).
 - trial: `make whole-loop-trial` at the three process corners on run G's tree, not run again (doc/notes/whole-loop.md).
+- probe: the quench bench's deck as `signoff sim signoff/snipad.toml quench --corner C` writes it at tt, ss_cold and ff_hot, run by hand in ngspice on the design of run H with the diode bench model's avalanche state and current saved. It gives the same terminal-current figures as run H, and halving its step at tt moved the avalanche-current figure by 2.3 ps. Its files were not kept, and CI does not run it.
 
 | Row | Limit | Worst figure | Where | Source | Status | Run |
 |---|---|---|---|---|---|---|
 | count, 40-photon train | 0 errors | 0 | every corner | extracted | met | H |
-| quench delay | at most 3 ns (stretch 1 ns at tt) | 0.890 ns (0.651 ns at tt) | ss_cold | extracted | met, stretch met | H |
+| quench delay, avalanche onset until MQ reverses the diode's terminal current (understates the delay, see below) | at most 3 ns (stretch 1 ns at tt) | 0.890 ns (0.651 ns at tt) | ss_cold | extracted | met, stretch met, on this figure | H |
 | reset, 0 to 90% of VDD | at most 3 ns | 0.526 ns | ss_cold | extracted | met | H |
 | dead time after trim, supply and temperature ends | 15 to 25 ns (stretch 17.6 to 22.4 ns) | 19.20 to 21.05 ns | ss_cold, 0 C, 1.62 V | extracted | met, stretch met | H |
 | dead time after trim, 10 samples a corner | 15 to 25 ns | 19.64 to 21.17 ns | ss_cold sample 2 | extracted | met | H |
@@ -63,9 +64,11 @@ Every figure below comes from the extracted core (Magic's extraction of the draw
 | whole loop, 16-cycle prescaler (project row) | 0 errors | 0 | every corner | extracted and RTL | met | H |
 | first trial at 256 cycles, count against the trim bench's (record) | within one tick | 1 tick (257 against 258) | tt | extracted and RTL | met | trial |
 
+The quench bench takes the diode's terminal current from its rise through 10 uA to its fall below 10 uA, and the rows quench_delay and quench_delay_stretch judge that figure. The terminal current falls there when MQ turns on and pulls the diode's 150 fF down, which reverses the terminal current while the avalanche still runs. The avalanche current itself falls below 10 uA later, so the figure understates the quench delay. Taken on the avalanche current of the diode bench model (state x pot) from its rise through 10 uA to its fall below 10 uA, the quench delay is 0.889 ns at tt, 1.107 ns at ss_cold and 0.788 ns at ff_hot (run probe), within the 3 ns limit and, at tt, within the 1 ns stretch by 0.11 ns.
+
 Two figures of the project's own are not met and stand in signoff/pending: the comparator's delay after the crossing (1.83, 2.82 and 1.17 ns at tt, ss_cold and ff_hot at the untrimmed code, against 0.5 ns, scratch probe runs on this tree, doc/notes/comparator-delay.md) and the trial period's settling (doc/notes/trial-settling.md). The whole-loop trial and the count-rate records were not run again on this tree.
 
-The hold-off jitter, an estimate from .noise, was 22.3, 24.2 and 24.1 ps at tt, ss_cold and ff_hot on run G's tree (`signoff sim signoff/snipad.toml jitter --corner C` by hand, since no row uses the jitter bench and `signoff run` leaves it out); it was not run again after the hold-off repairs. The count-rate run gives the count loss and supply current against photon rate from the model, with transistor trains at 10, 30 and 100 Mcps that agree with the model photon by photon (doc/notes/count-rate.md and the datasheet).
+The hold-off jitter, an estimate from .noise, was 22.3, 24.2 and 24.1 ps at tt, ss_cold and ff_hot on run G's tree (`signoff sim signoff/snipad.toml jitter --corner C` by hand, since no row uses the jitter bench and `signoff run` leaves it out); it was not run again after the hold-off repairs. The count-rate run, on the tree before the hold-off repairs, gives the count loss and supply current against photon rate from the model, with transistor trains at 10, 30 and 100 Mcps that agree with the model photon by photon (doc/notes/count-rate.md and the datasheet).
 
 The found codes at 27 C and 1.8 V are 18 at tt, 26 at ss_cold and 9 at ff_hot, and range from 7 to 28 over the corners and the samples (run H). The whole-loop runs with their 16-cycle prescaler found code 19 at tt, 28 at ss_cold and 10 at ff_hot, each the code that the logic's own counts selected, and each counted its photon after the search once (run H).
 
@@ -135,7 +138,7 @@ The trim bench searches the transistor loop itself. snipad_trim runs in Icarus (
 
 A tester meets the loop at any phase against its clock, so tb/trim_search_tb.sv shifts the loop by a phase drawn from a seed for each trial. The seed follows the corner and the mismatch sample, not the supply or temperature, so every run of one die finds the same code.
 
-The bench prints each trial's code and count, the found code's count and that of the neighbour that the search measured, preferably on the other side of the target, and the found code's distance from the target period (259 x 20 ns / 256 = 20.234 ns), taken from the simulated periods of the two codes in steps between them (search_residual_steps). The logic keeps the nearer of two counts, and a count of 256 cycles can be off by one tick at either end, so a correct search keeps a code within half a step plus one tick of the target (search_resolution_steps, about 0.67 steps). Rows of the project's own (search_residual and search_residual_mismatch) hold the residual as a share of that resolution (search_residual_ratio) at 1 at most, at every corner, supply and temperature end and mismatch sample. A residual taken from the counts themselves would be at most half a step by construction (doc/notes/search-residual.md).
+The bench prints each trial's code and count, the found code's count and that of the neighbour that the search measured, preferably on the other side of the target, and the found code's distance from the target period (257 x 20 ns / 256 = 20.078 ns), taken from the simulated periods of the two codes in steps between them (search_residual_steps). The logic keeps the nearer of two counts, and a count of 256 cycles can be off by one tick at either end, so a correct search keeps a code within half a step plus one tick of the target (search_resolution_steps, about 0.67 steps). Rows of the project's own (search_residual and search_residual_mismatch) hold the residual as a share of that resolution (search_residual_ratio) at 1 at most, at every corner, supply and temperature end and mismatch sample. A residual taken from the counts themselves would be at most half a step by construction (doc/notes/search-residual.md).
 
 Each trial's period is the mean of cycles 2 and 3 of a free run from the armed pixel, while the logic counts after 256 cycles. `make settling` records the difference at the found code: after the hold-off repairs the trial runs 71 ps short at ss_cold (code 26) and 101 ps short at ff_hot (code 9), 0.9 to 1.3 ticks, against the 5 ps aimed at, a drift of the ramp over the first ten cycles that comes with the new bias and whose cause has not been found (doc/notes/trial-settling.md, listed in signoff/pending).
 
@@ -201,7 +204,7 @@ rtl/snipad_trim.sv is synthesisable SystemVerilog with the target as an input po
 | rst_n | input | asserted asynchronously, released through a two-stage synchroniser |
 | start | input | a rising edge starts a search, ignored while busy |
 | loop | input | the pixel's OUT, asynchronous, clocks the prescaler |
-| target[9:0] | input | ticks over 2^PRESCALE_BITS loop cycles, 259 in production |
+| target[9:0] | input | ticks over 2^PRESCALE_BITS loop cycles, 257 in production |
 | trim[4:0] | output | the code, held after the search |
 | inj | output | the pixel's INJ, high during the search |
 | busy, done | output | search running, search ended |

@@ -53,12 +53,12 @@ The corners of the sign-off are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resi
 
 ## Electrical characteristics
 
-Every row of the specification and every row of the project's own, with its limit and its worst figure over the three corners (and over the supply and temperature ends or the 10 mismatch samples where marked). "Extracted" means the extracted core with the bias as a schematic. Every figure comes from run H (see the end of this manual).
+Every row of the specification and every row of the project's own, with its limit and its worst figure over the three corners (and over the supply and temperature ends or the 10 mismatch samples where marked). "Extracted" means the extracted core with the bias as a schematic. Every figure in the table comes from run H (see the end of this manual).
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
 | count, a 40-photon train with spacings of 5 to 80 ns | 0 photons miscounted | 0 | every corner | extracted |
-| quench delay, avalanche onset to diode current below 10 uA | at most 3 ns (stretch 1 ns at tt) | 0.890 ns (0.651 ns at tt) | ss_cold | extracted |
+| quench delay, avalanche onset until MQ reverses the diode's terminal current (understates the delay, see below the table) | at most 3 ns (stretch 1 ns at tt) | 0.890 ns (0.651 ns at tt) | ss_cold | extracted |
 | reset, SENSE from 0 to 90% of VDD with 150 fF | at most 3 ns | 0.526 ns | ss_cold | extracted |
 | dead time after trim, at the supply and temperature ends | 15 to 25 ns (stretch 17.6 to 22.4 ns) | 19.20 to 21.05 ns | ss_cold, 0 C, 1.62 V | extracted |
 | dead time after trim, 10 mismatch samples a corner | 15 to 25 ns | 19.64 to 21.17 ns | ss_cold sample 2 | extracted |
@@ -80,6 +80,8 @@ Every row of the specification and every row of the project's own, with its limi
 | whole loop, pixel and search logic in one simulation with a 16-cycle prescaler (project row) | 0 errors | 0 | every corner | extracted and RTL |
 | trim logic, self-checking bench and reset test | 0 failures, 0 unknown outputs | 0, 0 | | RTL |
 | trim logic through the stock OpenROAD flow | no negative slack, no violation | setup 2.327 ns, hold 0.102 ns, 0 violations | slow and fast Liberty corners, 5% derate | routed logic |
+
+The quench-delay row takes the diode's terminal current from its rise through 10 uA to its fall below 10 uA. That fall comes when MQ turns on and pulls the diode's 150 fF down, which reverses the terminal current while the avalanche still runs. The avalanche current itself falls below 10 uA later, so this figure understates the quench delay. On the avalanche current of the diode bench model the quench delay is 0.889 ns at tt, 1.107 ns at ss_cold and 0.788 ns at ff_hot (run probe, extracted), within the 3 ns limit and, at tt, within the 1 ns stretch by 0.11 ns.
 
 At the crossings outside CI (benches/crossings.toml, doc/notes/crossings.md) the start-up takes at most 0.127 us after the 10 us ramp and 1.192 us after the 0.2 us ramp, on run H's tree.
 
@@ -140,7 +142,7 @@ The mean supply current is I = I_idle + Q m, with I_idle the armed idle current 
 
 ![Count loss and supply current against photon rate](count_rate.png)
 
-The records come from the model with the model's dead time and the jitter estimate, 1,000,000 photons a rate from fixed seeds, so each loss is known to better than 0.06 points. Transistor trains at 10, 30 and 100 Mcps (40, 40 and 100 photons) agree with the model photon by photon, and their mean supply current lies within 0.1 uA of I_idle + Q m at their own counted rate. At tt the idle current is 28.5 uA and Q is 4.83 pC, and the model's dead time is 21.37 ns (run count-rate, doc/notes/count-rate.md). The records are model figures at tt only.
+The records come from the model with the model's dead time and the jitter estimate, 1,000,000 photons a rate from fixed seeds, so each loss is known to better than 0.06 points. Transistor trains at 10, 30 and 100 Mcps (40, 40 and 100 photons) agree with the model photon by photon, and their mean supply current lies within 0.1 uA of I_idle + Q m at their own counted rate. The records are model figures at tt only. The records, the table, the plot, the recharge-window figures above and the parameters behind them (an idle current of 28.5 uA, a Q of 4.83 pC and a model dead time of 21.37 ns at the untrimmed code) come from run count-rate on the tree before the hold-off repairs (doc/notes/count-rate.md), and were not made again. Run H's macro draws 32.00 uA armed and idle and has a 22.41 ns untrimmed dead time at tt. The idle part of its mean supply current is therefore 3.47 uA above the table's at every rate. Q was not measured on run H's tree, so the table's mean supply current is not that of the present macro, and its loss columns belong to a 21.37 ns dead time; the plain law gives the loss for another dead time.
 
 ## Trip comparator and reference
 
@@ -167,5 +169,6 @@ Every row above is judged on the extracted core with the bias as a schematic, at
 | H | `.ci/run` on a fresh clone of main (cb23e8b) with an empty HOME, alone on an 8-core machine (build/signoff/snipad/spec/table.md). Both configurations ended SIGNOFF PASS, with every row met. |
 | G | the same on an earlier tree, before the hold-off repairs; the jitter estimate still comes from it |
 | trial | `make whole-loop-trial`, the whole loop with the production prescaler through its first trial at tt, ss_cold and ff_hot (doc/notes/whole-loop.md) |
-| count-rate | `make count-rate` at tt (build/count_rate), doc/notes/count-rate.md |
+| count-rate | `make count-rate` at tt (build/count_rate) on the tree of run G, before the hold-off repairs, doc/notes/count-rate.md |
+| probe | the quench bench's deck as `signoff sim signoff/snipad.toml quench --corner C` writes it at tt, ss_cold and ff_hot, run by hand in ngspice on the design of run H with the diode bench model's avalanche state and current saved; it gives the same terminal-current figures as run H, halving its step at tt moved the avalanche-current figure by 2.3 ps, its files were not kept and CI does not run it |
 | target | `make target`, the free-run offset behind the search target |
