@@ -286,4 +286,4 @@ The search on the loop, the logic, the flow, the whole loop, the model and the d
      - quench_delay ends where MQ reverses the diode's terminal current, while the avalanche still runs, so it understates the delay.
      - minor
      - Open; README.md and the datasheet say so and give the avalanche current's figure.
-     - run probe
+     - run probe (README.md)

@@ -64,7 +64,7 @@ Every figure below comes from the extracted core (Magic's extraction of the draw
 | whole loop, 16-cycle prescaler (project row) | 0 errors | 0 | every corner | extracted and RTL | met | H |
 | first trial at 256 cycles, count against the trim bench's (record) | within one tick | 1 tick (257 against 258) | tt | extracted and RTL | met | trial |
 
-The quench bench takes the diode's terminal current from its rise through 10 uA to its fall below 10 uA, and the rows quench_delay and quench_delay_stretch judge that figure. The terminal current falls there when MQ turns on and pulls the diode's 150 fF down, which reverses the terminal current while the avalanche still runs. The avalanche current itself falls below 10 uA later, so the figure understates the quench delay. Taken on the avalanche current of the diode bench model (state x pot) from its rise through 10 uA to its fall below 10 uA, the quench delay is 0.889 ns at tt, 1.107 ns at ss_cold and 0.788 ns at ff_hot (run probe), within the 3 ns limit and, at tt, within the 1 ns stretch by 0.11 ns.
+The quench bench takes the diode's terminal current from its rise through 10 uA to its fall below 10 uA, and the rows quench_delay and quench_delay_stretch judge that figure. The terminal current falls there when MQ turns on and pulls the diode's 150 fF down, which reverses the terminal current while the avalanche still runs. The avalanche current itself falls below 10 uA later, so the figure understates the quench delay. Taken the same way on the avalanche current of the diode bench model (state x pot), the quench delay on the extracted core is 0.889 ns at tt, 1.107 ns at ss_cold and 0.788 ns at ff_hot (run probe), within the 3 ns limit and, at tt, within the 1 ns stretch by 0.11 ns.
 
 Two figures of the project's own are not met and stand in signoff/pending: the comparator's delay after the crossing (1.83, 2.82 and 1.17 ns at tt, ss_cold and ff_hot at the untrimmed code, against 0.5 ns, scratch probe runs on this tree, doc/notes/comparator-delay.md) and the trial period's settling (doc/notes/trial-settling.md). The whole-loop trial and the count-rate records were not run again on this tree.
 

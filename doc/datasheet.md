@@ -142,7 +142,7 @@ The mean supply current is I = I_idle + Q m, with I_idle the armed idle current 
 
 ![Count loss and supply current against photon rate](count_rate.png)
 
-The records come from the model with the model's dead time and the jitter estimate, 1,000,000 photons a rate from fixed seeds, so each loss is known to better than 0.06 points. Transistor trains at 10, 30 and 100 Mcps (40, 40 and 100 photons) agree with the model photon by photon, and their mean supply current lies within 0.1 uA of I_idle + Q m at their own counted rate. The records are model figures at tt only. The records, the table, the plot, the recharge-window figures above and the parameters behind them (an idle current of 28.5 uA, a Q of 4.83 pC and a model dead time of 21.37 ns at the untrimmed code) come from run count-rate on the tree before the hold-off repairs (doc/notes/count-rate.md), and were not made again. Run H's macro draws 32.00 uA armed and idle and has a 22.41 ns untrimmed dead time at tt. The idle part of its mean supply current is therefore 3.47 uA above the table's at every rate. Q was not measured on run H's tree, so the table's mean supply current is not that of the present macro, and its loss columns belong to a 21.37 ns dead time; the plain law gives the loss for another dead time.
+The records come from the model with the model's dead time and the jitter estimate, 1,000,000 photons a rate from fixed seeds, so each loss is known to better than 0.06 points. Transistor trains at 10, 30 and 100 Mcps (40, 40 and 100 photons) agree with the model photon by photon, and their mean supply current lies within 0.1 uA of I_idle + Q m at their own counted rate. The records are model figures at tt only. They, the table, the plot, the recharge-window figures above and the parameters behind them (an idle current of 28.5 uA, a Q of 4.83 pC and a model dead time of 21.37 ns at the untrimmed code) come from run count-rate on the tree before the hold-off repairs (doc/notes/count-rate.md), and were not made again. Run H's macro draws 32.00 uA armed and idle and has a 22.41 ns untrimmed dead time at tt. The idle part of its mean supply current is therefore 3.47 uA above the table's at every rate. Q was not measured on run H's tree, so the table's mean supply current is not that of the present macro, and its loss columns belong to a 21.37 ns dead time; the plain law gives the loss for another dead time.
 
 ## Trip comparator and reference
 
